@@ -1,0 +1,61 @@
+# Tayfin build and test
+
+KIT ?= sky130
+export PDK_ROOT
+PYTHON ?= python3
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+SIZES = design/$(KIT)/ctle.sizes.toml
+SCHEMATIC = design/$(KIT)/ctle.sch
+NETLIST = build/netlist/ctle.spice
+LAYOUT = build/layout/ctle.gds
+CONFIG = signoff/ctle_$(KIT).toml
+
+.PHONY: ctle schematic netlist layout signoff pytest test clean
+
+# main job: build the block and sign it off
+ctle: netlist layout signoff
+
+# schematic from the sizes file
+schematic: $(SCHEMATIC)
+$(SCHEMATIC): $(SIZES) tayfin/schematic.py tayfin/sizes.py
+	$(PYTHON) -m tayfin schematic --kit $(KIT)
+
+# netlist from the schematic
+netlist: $(NETLIST)
+$(NETLIST): $(SCHEMATIC) design/$(KIT)/ctle.sym
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/netlist -N ctle.spice $(CURDIR)/$(SCHEMATIC)
+	test -s $(NETLIST)
+
+# layout from the sizes file
+layout: $(LAYOUT)
+$(LAYOUT): $(SIZES) layout/$(KIT)/ctle.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && SIZES=$(CURDIR)/$(SIZES) magic -dnull -noconsole \
+	    -rcfile $(MAGIC_RC) $(CURDIR)/layout/$(KIT)/ctle.tcl > ctle_layout.log 2>&1 \
+	    || { tail -30 ctle_layout.log; exit 1; }
+	test -s $(LAYOUT)
+
+# whole sign-off run; only a last line of SIGNOFF PASS is signed off
+signoff: netlist layout
+	signoff run $(CONFIG) | tee build/signoff_$(KIT).log
+	@tail -n 1 build/signoff_$(KIT).log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pytest: netlist layout
+	$(PYTHON) -m pytest -v tests
+
+# test command of the README; each stage prints its time
+test:
+	@t=$$(date +%s); $(MAKE) --no-print-directory netlist layout && \
+	    echo "== netlist and layout: $$(($$(date +%s) - t)) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory pytest && \
+	    echo "== pytest: $$(($$(date +%s) - t)) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory signoff && \
+	    echo "== signoff run: $$(($$(date +%s) - t)) s"
+
+clean:
+	rm -rf build

@@ -1,0 +1,191 @@
+Design review
+=============
+
+The plan ("Tayfin architecture") was reviewed once before design work began.
+The findings R1 to R10 are those of "Design review of the plan". C1 to C3
+come from a second review, which gave its cases without a severity. Each row
+names the fix and the test or run that covers it. Where that test is not
+built yet, the row names the key in ``signoff/pending`` that holds the
+finding open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Offset grows with the degeneration factor D = 1 + gm RS/2, because the
+       load term scales with D and the tail term with D - 1. The head
+       mismatch of res_high_po dominates the load term and does not shrink
+       with length. A 40-sample draw passes the 3sigma row reliably only
+       below about 4.0 mV sigma.
+     - high
+     - Loads are drawn 5.73 um wide. The offset is predicted in three terms
+       with the resistor head and body apart, and the design target is
+       4.0 mV sigma while the limit stays 5 mV.
+     - "CTLE hand sizing for SKY130", section "Offset" (3.19 mV predicted). The
+       ``offset_sigma`` and ``offset_3sigma`` rows of every ``signoff run``
+       (40 samples at tt 27 C). The sizer test against 40 schematic samples
+       at D = 2.5 and D = 4 is pending as ``tayfin:sizer``.
+   * - R2
+     - A candidate judged at tt only can lose its peaking margin at ff, where
+       low resistors and a low MIM raise the zero by about 30 percent and
+       lower D.
+     - high
+     - Every candidate is evaluated at every corner of the specification,
+       with passives scaled by the corner's files, and ranked by its
+       smallest margin.
+     - "CTLE hand sizing for SKY130", section "Corners" (7.14 dB of peaking at ff 0 C
+       with low passives). The ``peaking`` row at ``ff_0`` and ``ff_85`` in
+       every ``signoff run``. The sizer test that rejects such a candidate is
+       pending as ``tayfin:sizer``.
+   * - R3
+     - On 2 cores the ngspice stages take about four times as long, and one
+       run per AC bias point would cost thousands of runs for the short
+       characterisation alone.
+     - high
+     - The budget is kept as run counts with a 2-core column. One ngspice
+       process serves a kit, length and split, with the bias loop inside
+       ``.control``. The transient bench is bounded to one PRBS7 period plus
+       settling.
+     - ``taskset -c 0,1 make test`` once per issue that adds a bench or a
+       corner, with the time recorded below. The characterisation budget is
+       pending as ``tayfin:characterisation`` and the transient bench as
+       ``tayfin:tran_bench``.
+   * - R4
+     - VIP3 = sqrt(24 gm/gm3) is not finite wherever gm3 is negative, which
+       is most of the sweep and the pair's own bias, so a strict non-finite
+       rule fails every table.
+     - high
+     - gm3 is stored signed. VIP3 is computed from abs(gm3) with a sign
+       column, and points where abs(gm3) is below the fit's noise are
+       flagged unresolved. Any other NaN still fails.
+     - Pending as ``tayfin:characterisation`` (a synthetic ID(VGS) with a
+       known gm3 zero, the short characterisation through the sweet spot,
+       and a garbled input with one NaN).
+   * - R5
+     - The sky130 threshold mismatch scales with the instance's own width,
+       and Magic extracts each finger as its own device. Narrow fingers
+       therefore match worse after extraction than on the schematic.
+     - high
+     - Offset is predicted from per-finger instances at the candidate's own
+       finger width. The finger width has a lower bound from matching, and
+       candidates stay off the model's bin edges.
+     - "CTLE hand sizing for SKY130", section "Offset" (3.29 mV finger by finger against
+       3.19 mV on the schematic, 6 um fingers). Offset sigma over 40 samples
+       on the schematic and on the extracted netlist, recorded below. The
+       sizer test is pending as ``tayfin:sizer``.
+   * - R6
+     - The fault that drops the 1/N_F term cannot change the chosen split,
+       because fmax rises with the finger count on both models.
+     - high
+     - The split objective includes the gate strap resistance, the drawn
+       capacitance per finger and the drain capacitance. The fault test
+       first asserts that the clean optimum is interior and prints both
+       rankings.
+     - Pending as ``tayfin:fault_drop_nf`` and ``tayfin:gate_resistance``.
+   * - R7
+     - The VIP3 cross-check would expect a gap of sqrt(3), because
+       sqrt(24 gm/gm3) is the single-tone intercept and a two-tone run lands
+       at sqrt(8 gm/gm3).
+     - medium
+     - VIP3 is held against a single-tone transient, and gm3 is stated as
+       the third derivative of ID with respect to VGS.
+     - Pending as ``tayfin:characterisation`` (the cross-check at one bias
+       point per kit, and a planted gm3 times 4 that must fail it).
+   * - R8
+     - A poly comb compared at k = 1 never tests the tool's own Rg. It passes
+       a slip from k = 12 to k = 3, hides a doubled contact resistance, and
+       Magic may not extract a cell without MOS.
+     - medium
+     - The test structure is real MOS fingers with the block's own gate
+       contacts, segmented so that extraction returns a ladder, compared
+       within 30 percent on Re(Zin).
+     - Pending as ``tayfin:gate_resistance_magic`` (a long-finger and a
+       short-finger case, with planted k = 3 and doubled Rcon variants that
+       must fail).
+   * - R9
+     - Kit values can be misread. The sky130 Magic tech file holds each
+       extraction key for three variants, the IHP ITF has ``ContIntActiv``
+       ahead of ``Cont``, and the units differ.
+     - medium
+     - Readers select the typical variant, require exactly one value, match
+       whole names and convert units.
+     - Pending as ``tayfin:gate_resistance`` (reader tests on both kits,
+       reordered and duplicated keys, and ``nokit``).
+   * - R10
+     - The IHP split table has no drawing route in the first release, so
+       the sizer would pick the most fingers from model data alone.
+     - medium
+     - IHP splits are drawn and extracted with Magic, and the sizer refuses
+       a split table without drawn parasitics.
+     - Pending as ``tayfin:splits_ihp``.
+   * - C1
+     - Nothing stops the sizer from putting the zero far too low to
+       equalise the channel.
+     - not graded
+     - The project's own ``flatness`` row holds the spread of the
+       channel-plus-CTLE gain from 100 MHz to 1 GHz to 3 dB at every corner.
+       The first hand sizing (RS 4.0 um long, four 21 um MIM units) failed
+       that row at ss, with 3.62 dB predicted at ss 85 C. RS was lengthened
+       to 6.0 um and each MIM unit reduced to 13.5 um by 13.5 um, which
+       raises the zero and keeps the peaking at ff above 6 dB.
+     - The ``flatness`` row on the ``ac`` bench in every ``signoff run``, with
+       the figures recorded below. "CTLE hand sizing for SKY130", section
+       "The channel", predicts 1.46 dB at tt and 2.72 dB at ss 85 C with high
+       passives for the present sizes. The sizer's part is pending as
+       ``tayfin:sizer_flatness``.
+   * - C2
+     - The output polarity was undefined, and every row passes with the
+       outputs swapped.
+     - not graded
+     - ``outp`` is in phase with ``inp``. M2 (gate ``inn``) has its drain on
+       ``outp``.
+     - The project's own ``polarity`` row checks the sign of the 1 kHz
+       differential gain, and ``tests/test_hand_calc.py`` checks it at tt. The
+       sign of the Verilog-A model is pending as ``tayfin:verilog_a``.
+   * - C3
+     - The split is chosen from minimum-length data even when the sizer
+       picks a longer device.
+     - not graded
+     - The sizer must refuse split data whose length differs from the
+       candidate's.
+     - Pending as ``tayfin:split_length``.
+
+Recorded figures
+----------------
+
+The figures below are filled in from named runs. Until then they stand as
+marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Finding
+     - Figure
+     - Value and run
+   * - R5
+     - Offset sigma over 40 samples at tt 27 C, schematic netlist
+     - **To be recorded by the first signoff run.**
+   * - R5
+     - Offset sigma over 40 samples at tt 27 C, extracted netlist
+     - **To be recorded by the first signoff run.**
+   * - R5
+     - Ratio of the extracted to the schematic sigma
+     - **To be recorded by the first signoff run.**
+   * - R3
+     - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
+     - **To be recorded by the first signoff run.**
+   * - C1
+     - Largest flatness spread over the corners, extracted netlist, with its
+       corner
+     - **To be recorded by the first signoff run.**
+   * - C1
+     - Smallest peaking at 1 GHz over the corners, extracted netlist, with its
+       corner
+     - **To be recorded by the first signoff run.**

@@ -1,0 +1,593 @@
+# CTLE layout, SKY130
+#
+# Run from build/layout with SIZES set to the sizes file:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ctle.tcl
+# Writes ctle.mag and ctle.gds in the current folder. Coordinates are in um.
+
+# Read the sizes file
+proc read_sizes {path} {
+    if {![file exists $path]} {
+        error "sizes file $path does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set sizes [dict create]
+    set section ""
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^\[([A-Za-z0-9_.]+)\]$} $line -> section]} continue
+        if {[regexp {^([A-Za-z0-9_]+)\s*=\s*"([^"]*)"$} $line -> key value]} {
+        } elseif {[regexp {^([A-Za-z0-9_]+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                error "$path:$number: value of $key is not a number"
+            }
+        } elseif {[regexp {^([A-Za-z0-9_]+)\s*=\s*(true|false)$} $line -> key value]} {
+        } else {
+            error "$path:$number: line not understood: $line"
+        }
+        dict set sizes $section $key $value
+    }
+    return $sizes
+}
+
+proc size {section key} {
+    global sizes
+    if {![dict exists $sizes $section $key]} {
+        error "sizes file has no $key in \[$section\]"
+    }
+    return [dict get $sizes $section $key]
+}
+
+if {![info exists env(SIZES)]} {
+    error "set SIZES to the sizes file"
+}
+set sizes [read_sizes $env(SIZES)]
+if {[size "" kit] ne "sky130"} {
+    error "sizes file is for kit [size "" kit], not sky130"
+}
+foreach device {M1 M2 MD1 M3 M4 M5 MD2 RD1 RD2 RDD RS CS} {
+    if {![dict exists $sizes device.$device]} {
+        error "sizes file has no device $device"
+    }
+}
+
+# Drawing helpers
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# Label a port on metal at one point
+proc port_label {name layer x y index} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+}
+
+# Magic would load an old ctle.mag from this folder and draw over it
+if {[llength [glob -nocomplain ctle*.mag]] > 0} {
+    error "run in an empty folder: [glob ctle*.mag] exists"
+}
+load ctle -force
+tech unlock *
+snap internal
+drc off
+
+# Common rules of the rows (um)
+set sd_width 0.29       ;# source/drain strip between gates, holds one contact column
+set contact 0.17
+set stripe 0.23         ;# metal1 over each source/drain strip
+set via_size 0.26       ;# via1 with its metal enclosure
+set island_gap 0.5
+
+# Draw one diffusion island with vertical fingers.
+# sd_nets: net of each source/drain strip, left to right (one more than gates).
+# gate_nets: "strap" for a gate joined at the bottom strap, "dummy" for a gate tied
+# to its two neighbours at the top.
+# Returns a dict: sd_x (strip centres), gate_x (gate left edges), right (island right edge).
+proc island {x0 y0 w l sd_nets gate_nets} {
+    global sd_width contact stripe
+    set fingers [llength $gate_nets]
+    set width [expr {$fingers * $l + ($fingers + 1) * $sd_width}]
+    rect ndiff $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $w}]
+
+    set sd_x {}
+    set gate_x {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set left [expr {$x0 + $i * ($l + $sd_width)}]
+        set centre [grid [expr {$left + $sd_width / 2.0}]]
+        lappend sd_x $centre
+        set half [expr {$contact / 2.0}]
+        rect ndc [expr {$centre - $half}] [expr {$y0 + 0.06}] [expr {$centre + $half}] [expr {$y0 + $w - 0.06}]
+        rect li [expr {$centre - $half}] [expr {$y0 - 0.02}] [expr {$centre + $half}] [expr {$y0 + $w + 0.02}]
+        rect mcon [expr {$centre - $half}] [expr {$y0 + 0.1}] [expr {$centre + $half}] [expr {$y0 + $w - 0.1}]
+        set half [expr {$stripe / 2.0}]
+        rect m1 [expr {$centre - $half}] [expr {$y0 + 0.04}] [expr {$centre + $half}] [expr {$y0 + $w - 0.04}]
+        if {$i < $fingers} {
+            lappend gate_x [expr {$left + $sd_width}]
+        }
+    }
+
+    # Gates
+    for {set i 0} {$i < $fingers} {incr i} {
+        set gx [lindex $gate_x $i]
+        if {[lindex $gate_nets $i] eq "strap"} {
+            rect poly $gx [expr {$y0 - 0.3}] [expr {$gx + $l}] [expr {$y0 + $w + 0.13}]
+        } else {
+            # dummy gate: contact above the island, tied to both neighbours in li
+            rect poly $gx [expr {$y0 - 0.13}] [expr {$gx + $l}] [expr {$y0 + $w + 0.6}]
+            set left [lindex $sd_x $i]
+            set right [lindex $sd_x [expr {$i + 1}]]
+            set pcx [expr {$gx + $l / 2.0}]
+            rect poly [expr {$pcx - 0.175}] [expr {$y0 + $w + 0.25}] [expr {$pcx + 0.175}] [expr {$y0 + $w + 0.6}]
+            rect pc [expr {$pcx - 0.085}] [expr {$y0 + $w + 0.34}] [expr {$pcx + 0.085}] [expr {$y0 + $w + 0.51}]
+            rect li [expr {$left - 0.085}] [expr {$y0 + $w}] [expr {$left + 0.085}] [expr {$y0 + $w + 0.59}]
+            rect li [expr {$right - 0.085}] [expr {$y0 + $w}] [expr {$right + 0.085}] [expr {$y0 + $w + 0.59}]
+            rect li [expr {$left - 0.085}] [expr {$y0 + $w + 0.26}] [expr {$right + 0.085}] [expr {$y0 + $w + 0.59}]
+        }
+    }
+    return [dict create sd_x $sd_x gate_x $gate_x right [expr {$x0 + $width}]]
+}
+
+# Join the strap gates of an island at the bottom in poly, li and metal1.
+# Returns the strap's x range; its metal1 spans y0-0.665 to y0-0.335.
+proc gate_strap {y0 gate_x l} {
+    set extend [grid [expr {max(0.0, 0.085 - ($l - 0.17) / 2.0)}]]
+    set x1 [expr {[lindex $gate_x 0] - $extend}]
+    set x2 [expr {[lindex $gate_x end] + $l + $extend}]
+    rect poly $x1 [expr {$y0 - 0.7}] $x2 [expr {$y0 - 0.3}]
+    foreach gx $gate_x {
+        set cx [expr {$gx + $l / 2.0}]
+        rect pc [expr {$cx - 0.085}] [expr {$y0 - 0.585}] [expr {$cx + 0.085}] [expr {$y0 - 0.415}]
+    }
+    rect li $x1 [expr {$y0 - 0.665}] $x2 [expr {$y0 - 0.335}]
+    rect mcon [expr {$x1 + 0.06}] [expr {$y0 - 0.585}] [expr {$x2 - 0.06}] [expr {$y0 - 0.415}]
+    rect m1 $x1 [expr {$y0 - 0.665}] $x2 [expr {$y0 - 0.335}]
+    return [list $x1 $x2]
+}
+
+# Drop a via1 at (x, y) between a metal1 stripe and a metal2 bus
+proc via1_at {x y} {
+    global via_size
+    set half [expr {$via_size / 2.0}]
+    rect m1 [expr {$x - $half}] [expr {$y - $half - 0.03}] [expr {$x + $half}] [expr {$y + $half + 0.03}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+
+# Drop a via2 at (x, y) between metal2 and metal3
+proc via2_at {x y} {
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Drop a via3 at (x, y) between metal3 and metal4
+proc via3_at {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Via2 array over a box, with metal2 and metal3 around it
+proc via2_box {x1 y1 x2 y2} {
+    rect m2 [expr {$x1 - 0.09}] [expr {$y1 - 0.09}] [expr {$x2 + 0.09}] [expr {$y2 + 0.09}]
+    rect m3 [expr {$x1 - 0.09}] [expr {$y1 - 0.09}] [expr {$x2 + 0.09}] [expr {$y2 + 0.09}]
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+# Via3 array over a box, with metal3 and metal4 around it
+proc via3_box {x1 y1 x2 y2} {
+    rect m3 [expr {$x1 - 0.09}] [expr {$y1 - 0.09}] [expr {$x2 + 0.09}] [expr {$y2 + 0.09}]
+    rect m4 [expr {$x1 - 0.09}] [expr {$y1 - 0.09}] [expr {$x2 + 0.09}] [expr {$y2 + 0.09}]
+    rect via3 $x1 $y1 $x2 $y2
+}
+
+# Stack metal1 up to metal3 at (x, y)
+proc stack_m1_m3 {x y} {
+    via1_at $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via2_at $x $y
+}
+
+# Run a metal1 stripe from a strip's top to a bus centre and drop a via1
+proc stripe_up {x y_from y_bus} {
+    global stripe
+    set half [expr {$stripe / 2.0}]
+    rect m1 [expr {$x - $half}] $y_from [expr {$x + $half}] [expr {$y_bus + 0.16}]
+    via1_at $x $y_bus
+}
+
+# Horizontal bus of metal2, 0.5 um tall, centred on y
+proc bus {x1 x2 y} {
+    rect m2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Sizes of the rows
+set pair_w [size device.M1 w]
+set pair_l [size device.M1 l]
+set pair_unit [size layout pair_unit_fingers]
+foreach device {M2 MD1} {
+    if {[size device.$device l] != $pair_l} {
+        error "$device differs from M1 in l"
+    }
+}
+if {[size device.M2 w] > $pair_w || [size device.MD1 w] != $pair_w} {
+    error "M2 may not be wider than M1, and MD1 must match M1"
+}
+set finger_w [dict create A $pair_w B [size device.M2 w]]
+if {[size device.M1 fingers] != [size device.M2 fingers]} {
+    error "M1 and M2 differ in fingers"
+}
+if {[size device.M1 fingers] % (2 * $pair_unit) != 0} {
+    error "M1 fingers must be a multiple of twice the unit's $pair_unit"
+}
+if {[size device.MD1 fingers] != 2} {
+    error "MD1 must have two fingers, one at each row end"
+}
+set pair_units [expr {[size device.M1 fingers] / $pair_unit}]  ;# units of each side
+
+set tail_w [size device.M3 w]
+set tail_l [size device.M3 l]
+set tail_unit [size layout tail_unit_fingers]
+foreach device {M4 M5 MD2} {
+    if {[size device.$device w] != $tail_w || [size device.$device l] != $tail_l} {
+        error "$device differs from M3 in w or l"
+    }
+}
+if {$tail_unit != 2} {
+    error "the tail row is drawn in units of two fingers"
+}
+if {[size device.M3 fingers] != [size device.M4 fingers]} {
+    error "M3 and M4 differ in fingers"
+}
+if {[size device.M5 fingers] != $tail_unit} {
+    error "M5 must be one unit of $tail_unit fingers"
+}
+if {[size device.MD2 fingers] != 2} {
+    error "MD2 must have two fingers, one at each row end"
+}
+set tail_units [expr {[size device.M3 fingers] / $tail_unit}]
+
+# Row widths, so both rows centre on x = 0
+set pair_island [expr {$pair_unit * $pair_l + ($pair_unit + 1) * $sd_width}]
+set pair_dummy [expr {$pair_l + 2 * $sd_width}]
+set pair_width [expr {2 * $pair_dummy + 2 * $pair_units * $pair_island + (2 * $pair_units + 1) * $island_gap}]
+set tail_fingers [expr {2 * $tail_units * $tail_unit + $tail_unit + 2}]
+set tail_width [expr {$tail_fingers * $tail_l + ($tail_fingers + 1) * $sd_width}]
+set pair_left [grid [expr {-$pair_width / 2.0}]]
+set tail_left [grid [expr {-$tail_width / 2.0}]]
+set pair_right [expr {$pair_left + $pair_width}]
+set tail_right [expr {$tail_left + $tail_width}]
+
+# Vertical plan (um)
+set y_pair 0.0
+set y_s1 [expr {$y_pair + $pair_w + 1.0}]
+set y_s2 [expr {$y_s1 + 1.1}]
+set y_outn [expr {$y_s2 + 0.95}]
+set y_outp [expr {$y_outn + 0.8}]
+set y_inp [expr {$y_pair - 1.35}]
+set y_inn [expr {$y_inp - 0.8}]
+set y_tail_s1 [expr {$y_inn - 1.0}]
+set y_tail_s2 [expr {$y_tail_s1 - 0.8}]
+set y_tail_vss [expr {$y_tail_s2 - 0.8}]
+set y_tail [expr {$y_tail_vss - 0.6 - $tail_w}]
+set source_line 1.5     ;# width of the metal3 source lines
+set x_s1 [expr {$pair_left - 1.6}]
+set x_s2 [expr {$pair_right + 1.6}]
+
+# Pair row: dummy, ABBA units, dummy
+set x $pair_left
+set left_dummy [island $x $y_pair $pair_w $pair_l {vss vss} {dummy}]
+set x [expr {[dict get $left_dummy right] + $island_gap}]
+set pattern {}
+for {set i 0} {$i < 2 * $pair_units} {incr i} {
+    lappend pattern [lindex {A B B A} [expr {$i % 4}]]
+}
+set count_a [llength [lsearch -all $pattern A]]
+if {$count_a != $pair_units} {
+    error "pair pattern $pattern is not balanced"
+}
+set gate_bus_right $pair_left
+foreach side $pattern {
+    set strips {}
+    for {set i 0} {$i <= $pair_unit} {incr i} {
+        lappend strips [expr {$i % 2 == 0 ? "source" : "drain"}]
+    }
+    set unit_w [dict get $finger_w $side]
+    set unit [island $x $y_pair $unit_w $pair_l $strips [lrepeat $pair_unit strap]]
+    set strap [gate_strap $y_pair [dict get $unit gate_x] $pair_l]
+
+    # sources and drains up to their buses
+    foreach strip_x [dict get $unit sd_x] kind $strips {
+        if {$side eq "A"} {
+            set y_bus [expr {$kind eq "source" ? $y_s1 - 0.2 : $y_outn}]
+        } else {
+            set y_bus [expr {$kind eq "source" ? $y_s2 - 0.2 : $y_outp}]
+        }
+        stripe_up $strip_x [expr {$y_pair + $unit_w - 0.04}] $y_bus
+    }
+
+    # gate strap down to its input bus
+    set centre [grid [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]]
+    set y_bus [expr {$side eq "A" ? $y_inp : $y_inn}]
+    rect m1 [expr {$centre - 0.15}] [expr {$y_bus - 0.16}] [expr {$centre + 0.15}] [expr {$y_pair - 0.5}]
+    via1_at $centre $y_bus
+    set gate_bus_right [expr {max($gate_bus_right, $centre + 0.3)}]
+    set x [expr {[dict get $unit right] + $island_gap}]
+}
+set right_dummy [island $x $y_pair $pair_w $pair_l {vss vss} {dummy}]
+
+# Pair buses
+bus $pair_left $pair_right $y_outn
+bus $pair_left $pair_right $y_outp
+
+# Source buses: metal2 under metal3, joined by a via2 row along their upper half.
+# The source node carries the degeneration current at high frequency, so its
+# wiring must stay well below the MIM's own impedance.
+foreach y [list $y_s1 $y_s2] x1 [list $x_s1 $pair_left] x2 [list $pair_right $x_s2] {
+    rect m2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    rect m3 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    via2_box [expr {$pair_left + 0.2}] [expr {$y + 0.02}] [expr {$pair_right - 0.2}] [expr {$y + 0.30}]
+}
+
+# Tail row: dummy, mirrored units of M3 and M4 around M5, dummy
+set half {}
+for {set i 0} {$i < $tail_units} {incr i} {
+    lappend half [lindex {M3 M4 M4 M3} [expr {$i % 4}]]
+}
+if {[llength [lsearch -all $half M3]] * 2 != $tail_units} {
+    error "tail pattern $half is not balanced"
+}
+set units [concat $half M5 [lreverse $half]]
+set strips {vss vss}
+set gates {dummy}
+foreach unit $units {
+    lappend strips $unit vss
+    lappend gates strap strap
+}
+lappend strips vss
+lappend gates dummy
+set tail [island $tail_left $y_tail $tail_w $tail_l $strips $gates]
+set tail_gates [lrange [dict get $tail gate_x] 1 end-1]
+set tail_strap [gate_strap $y_tail $tail_gates $tail_l]
+
+# Tail sources and drains
+foreach strip_x [dict get $tail sd_x] net $strips {
+    set y_top [expr {$y_tail + $tail_w - 0.04}]
+    switch $net {
+        vss { stripe_up $strip_x $y_top $y_tail_vss }
+        M3 { stripe_up $strip_x $y_top $y_tail_s1 }
+        M4 { stripe_up $strip_x $y_top $y_tail_s2 }
+        M5 {
+            # the bias diode's drain joins the gate strap below
+            set half_stripe [expr {$stripe / 2.0}]
+            rect m1 [expr {$strip_x - $half_stripe}] [expr {$y_tail - 0.4}] [expr {$strip_x + $half_stripe}] [expr {$y_tail + 0.04}]
+        }
+    }
+}
+
+# Tail buses
+bus $tail_left $tail_right $y_tail_s1
+bus $tail_left $tail_right $y_tail_s2
+
+# Guard ring: p-tap on vss around every NMOS, contacted along its length
+set ring_left [expr {$tail_left - 1.5}]
+set ring_right [expr {$tail_right + 1.5}]
+set ring_top [expr {$y_outp + 1.0}]
+set ring_bottom [expr {$y_tail - 0.665 - 1.0}]
+set ring_width 0.5
+proc ring_side {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect psc [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+        rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+        rect mcon [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        rect psc [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
+        rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
+    }
+    rect m1 $x1 $y1 $x2 $y2
+}
+ring_side [expr {$ring_left - $ring_width}] [expr {$ring_bottom - $ring_width}] [expr {$ring_right + $ring_width}] $ring_bottom
+ring_side [expr {$ring_left - $ring_width}] $ring_top [expr {$ring_right + $ring_width}] [expr {$ring_top + $ring_width}]
+ring_side [expr {$ring_left - $ring_width}] [expr {$ring_bottom - $ring_width}] $ring_left [expr {$ring_top + $ring_width}]
+ring_side $ring_right [expr {$ring_bottom - $ring_width}] [expr {$ring_right + $ring_width}] [expr {$ring_top + $ring_width}]
+set ring_x_mid [expr {$ring_left - $ring_width / 2.0}]
+
+# Tail vss bus onto both sides of the ring
+bus [expr {$ring_left - $ring_width}] [expr {$ring_right + $ring_width}] $y_tail_vss
+via1_at [expr {$ring_left - $ring_width / 2.0}] $y_tail_vss
+via1_at [expr {$ring_right + $ring_width / 2.0}] $y_tail_vss
+
+# Pair dummies to the ring in metal1, below the pair row
+foreach dummy [list $left_dummy $right_dummy] edge [list [expr {$ring_left - 0.1}] [expr {$ring_right + 0.1}]] {
+    set strip_x [lindex [dict get $dummy sd_x] [expr {$edge < 0 ? 0 : 1}]]
+    set half_stripe [expr {$stripe / 2.0}]
+    rect m1 [expr {$strip_x - $half_stripe}] [expr {$y_pair - 0.665}] [expr {$strip_x + $half_stripe}] [expr {$y_pair + 0.04}]
+    rect m1 [expr {min($strip_x, $edge)}] [expr {$y_pair - 0.665}] [expr {max($strip_x, $edge)}] [expr {$y_pair - 0.335}]
+}
+
+# Input buses out to the left of the ring
+set x_port [expr {$ring_left - $ring_width - 1.0}]
+bus $x_port $gate_bus_right $y_inp
+bus $x_port $gate_bus_right $y_inn
+
+# Bias: gate strap out to the left of the ring in metal2
+set y_bias [expr {$y_tail - 0.5}]
+set x_bias [expr {[lindex $tail_strap 0] + 0.2}]
+via1_at $x_bias $y_bias
+rect m2 $x_port [expr {$y_bias - 0.165}] [expr {$x_bias + 0.13}] [expr {$y_bias + 0.165}]
+
+# Poly resistor from the kit's generator. The generator always draws at the
+# origin, so each length gets its own subcell, placed with its origin on (x, y).
+# Returns the centres of its top and bottom metal1 pads.
+proc resistor {x y l} {
+    set name [string map {. p} "ctle_res_$l"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -force
+        box values 0 0 0 0
+        set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
+            [dict create l $l guard 0 nx 1]]
+        sky130::sky130_fd_pr__res_high_po_5p73_draw $parameters
+        save $name
+        load ctle
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $name child 0 0 parent [um $x] [um $y]
+    set offset [expr {$l / 2.0 + 1.0}]
+    return [list [expr {$y + $offset}] [expr {$y - $offset}]]
+}
+set resistor_extra 2.28  ;# generator's outline beyond the body, each end
+
+foreach device {RD1 RD2 RDD RS} {
+    if {[size device.$device w] != 5.73} {
+        error "$device must be 5.73 um wide, the generator drawn here"
+    }
+}
+if {[size device.RD1 l] != [size device.RD2 l] || [size device.RDD l] != [size device.RD1 l]} {
+    error "RD1, RD2 and RDD must have equal length"
+}
+if {[size device.RS units] != 1} {
+    error "RS is drawn as one strip"
+}
+if {[size device.RD1 units] != [size device.RD2 units]} {
+    error "RD1 and RD2 differ in units"
+}
+if {[size device.RDD units] != 2} {
+    error "RDD must have two units, one at each end of the load row"
+}
+
+# Loads: units of RD1 and RD2 in ABBA order, a dummy at each end
+set load_l [size device.RD1 l]
+set load_units [size device.RD1 units]
+set load_pitch 7.0
+set order {}
+for {set i 0} {$i < 2 * $load_units} {incr i} {
+    lappend order [lindex {RD1 RD2 RD2 RD1} [expr {$i % 4}]]
+}
+if {[llength [lsearch -all $order RD1]] != $load_units} {
+    error "load order $order is not balanced"
+}
+set order [concat RDD $order RDD]
+set y_load [expr {$ring_top + $ring_width + 1.0 + $load_l / 2.0 + $resistor_extra}]
+set x_load [expr {-($load_pitch * ([llength $order] - 1)) / 2.0}]
+set loads {}
+foreach device $order {
+    lappend loads [list $device $x_load [resistor $x_load $y_load $load_l]]
+    set x_load [expr {$x_load + $load_pitch}]
+}
+set y_vdd [expr {$y_load + $load_l / 2.0 + 1.0}]
+set y_ring_top [expr {$ring_top + $ring_width / 2.0}]
+set vdd_left 1e9
+set vdd_right -1e9
+foreach load $loads {
+    lassign $load device x pads
+    lassign $pads y_top y_bottom
+    switch $device {
+        RDD {
+            # dummy: both ends to the ring in metal2
+            via1_at $x $y_top
+            via1_at $x $y_bottom
+            via1_at $x $y_ring_top
+            rect m2 [expr {$x - 0.2}] [expr {$y_ring_top - 0.2}] [expr {$x + 0.2}] [expr {$y_top + 0.2}]
+        }
+        default {
+            # top to the supply bus, bottom to its output bus in metal3
+            via1_at $x $y_top
+            set vdd_left [expr {min($vdd_left, $x - 0.5)}]
+            set vdd_right [expr {max($vdd_right, $x + 0.5)}]
+            if {$x < $pair_left + 0.2 || $x > $pair_right - 0.2} {
+                error "load at x = $x lies beyond the output buses"
+            }
+            set y_bus [expr {$device eq "RD1" ? $y_outn : $y_outp}]
+            via2_at $x $y_bus
+            stack_m1_m3 $x $y_bottom
+            rect m3 [expr {$x - 0.165}] [expr {$y_bus - 0.165}] [expr {$x + 0.165}] [expr {$y_bottom + 0.165}]
+        }
+    }
+}
+bus $vdd_left $vdd_right $y_vdd
+
+# Degeneration resistor below the ring
+set rs_l [size device.RS l]
+set y_rs [expr {$ring_bottom - $ring_width - 1.0 - $rs_l / 2.0 - $resistor_extra}]
+set pads_rs [resistor 0.0 $y_rs $rs_l]
+
+# Degeneration capacitor: MIM units in two columns below RS
+set cs_w [size device.CS w]
+set cs_l [size device.CS l]
+set cs_units [size device.CS units]
+if {$cs_units % 2 != 0} {
+    error "CS units must be even, drawn in two columns"
+}
+set cs_rows [expr {$cs_units / 2}]
+set cs_gap 1.2
+set y_cs_top [expr {$y_rs - $rs_l / 2.0 - $resistor_extra - 3.0}]
+set y_cs_bottom [expr {$y_cs_top - $cs_rows * $cs_l - ($cs_rows - 1) * $cs_gap}]
+set x_cs [expr {$cs_w + $cs_gap / 2.0}]
+rect m3 [expr {-$x_cs - 0.3}] [expr {$y_cs_bottom - 0.3}] [expr {$x_cs + 0.3}] [expr {$y_cs_top + 0.3}]
+for {set row 0} {$row < $cs_rows} {incr row} {
+    set top [expr {$y_cs_top - $row * ($cs_l + $cs_gap)}]
+    foreach left [list [expr {-$x_cs}] [expr {$cs_gap / 2.0}]] {
+        rect mimcap $left [expr {$top - $cs_l}] [expr {$left + $cs_w}] $top
+        rect mimcc [expr {$left + 0.2}] [expr {$top - $cs_l + 0.2}] [expr {$left + $cs_w - 0.2}] [expr {$top - 0.2}]
+    }
+}
+rect m4 [expr {-$x_cs + 0.195}] [expr {$y_cs_bottom + 0.195}] [expr {$x_cs - 0.195}] [expr {$y_cs_top - 0.195}]
+
+# Source lines in metal3 down the sides of the pair
+set half_line [expr {$source_line / 2.0}]
+set y_s1_via [expr {$y_cs_top + 2.5}]
+rect m3 [expr {$x_s1 - $half_line}] [expr {$y_s1_via - 0.9}] [expr {$x_s1 + $half_line}] [expr {$y_s1 + 0.4}]
+rect m3 [expr {$x_s2 - $half_line}] $y_cs_top [expr {$x_s2 + $half_line}] [expr {$y_s2 + 0.4}]
+foreach x [list $x_s1 $x_s2] y [list $y_tail_s1 $y_tail_s2] {
+    via2_box [expr {$x - $half_line + 0.1}] [expr {$y - 0.14}] [expr {$x + $half_line - 0.1}] [expr {$y + 0.14}]
+}
+
+# s1 onto the MIM top plates
+via3_box [expr {$x_s1 - $half_line + 0.1}] [expr {$y_s1_via - 0.7}] [expr {$x_s1 + $half_line - 0.1}] [expr {$y_s1_via + 0.7}]
+rect m4 [expr {$x_s1 - $half_line}] [expr {$y_cs_top - 1.0}] [expr {$x_s1 + $half_line}] [expr {$y_s1_via + 0.8}]
+
+# RS between the source lines
+set y_rs_top [lindex $pads_rs 0]
+set y_rs_bottom [lindex $pads_rs 1]
+stack_m1_m3 0.0 $y_rs_top
+stack_m1_m3 0.0 $y_rs_bottom
+rect m3 $x_s1 [expr {$y_rs_top - 0.3}] 0.3 [expr {$y_rs_top + 0.3}]
+rect m3 -0.3 [expr {$y_rs_bottom - 0.3}] $x_s2 [expr {$y_rs_bottom + 0.3}]
+
+# Ports, labelled on metal in the top cell
+port_label inp metal2 [expr {$x_port + 0.3}] $y_inp 1
+port_label inn metal2 [expr {$x_port + 0.3}] $y_inn 2
+port_label outp metal2 [expr {$pair_left + 0.3}] $y_outp 3
+port_label outn metal2 [expr {$pair_left + 0.3}] $y_outn 4
+port_label ibias metal2 [expr {$x_port + 0.3}] $y_bias 5
+port_label vdd metal2 0.0 $y_vdd 6
+port_label vss metal1 $ring_x_mid [expr {($ring_top + $ring_bottom) / 2.0}] 7
+
+# Name the source nodes for probes
+box [um [expr {$pair_left + 0.3}]] [um $y_s1] [um [expr {$pair_left + 0.3}]] [um $y_s1]
+label s1 c metal2
+box [um [expr {$pair_left + 0.3}]] [um $y_s2] [um [expr {$pair_left + 0.3}]] [um $y_s2]
+label s2 c metal2
+
+# Write the views
+select top cell
+puts "ctle bounding box (internal units): [box values]"
+save ctle
+gds write ctle
+quit -noprompt

@@ -1,0 +1,7 @@
+"""Tayfin command line entry."""
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

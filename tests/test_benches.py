@@ -1,0 +1,193 @@
+# Bench arithmetic tests
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "sky130"
+CASES = ROOT / "tests" / "cases"
+
+CORNER = {"vdd": 1.8, "vcm": 1.2, "cload": 50e-15, "ibias": 100e-6, "vid": 0.2}
+CHANNEL_LOSS_DB = 8.0
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"unparsed figure: {line.strip()}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"non-finite figure: {line.strip()}")
+        figures[name] = number
+    return figures
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise KeyError(f"figure {name} was not printed")
+    return figures[name]
+
+
+def run_deck(deck, netlist, folder, params=CORNER):
+    print(f"running {deck.name} on {netlist.name}")
+
+    # Put what signoff would supply between the title and the body
+    title, body = deck.read_text().split("\n", 1)
+    header = [f".param {name}={value}" for name, value in params.items()]
+    header += [".temp 27", f'.include "{netlist}"']
+    (folder / "deck.sp").write_text("\n".join([title, *header, body]))
+
+    # Keep the user's own start-up file out of the run
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {deck.name}: " + "; ".join(errors or [log[-400:]]))
+    return read_figures(log)
+
+
+def case_values(path):
+    match = re.search(r"^\.param (.*)$", path.read_text(), re.MULTILINE)
+    return {name: float(value) for name, value in (item.split("=") for item in match.group(1).split())}
+
+
+def variant(path, folder, **changes):
+    text = path.read_text()
+    for name, value in changes.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+        assert count == 1, f"{name} not found once in {path.name}"
+    copy = folder / path.name
+    copy.write_text(text)
+    return copy
+
+
+def reference_gain_db(values, cload, frequency):
+    s = 2j * np.pi * np.asarray(frequency)
+    degeneration = 1 + values["gm"] * values["rs"] / 2
+    output = values["gm"] * values["rd"] / (1 + s * values["rd"] * (cload + values["cpar"]))
+    shelf = (1 + s * values["rs"] * values["cs"]) / (degeneration + s * values["rs"] * values["cs"])
+    return 20 * np.log10(np.abs(output * shelf))
+
+
+def channel_pole_hz():
+    return 1e9 / math.sqrt(10 ** (CHANNEL_LOSS_DB / 10) - 1)
+
+
+def expected_ac(values, cload):
+    gain_db = lambda frequency: reference_gain_db(values, cload, frequency)
+
+    # Find the maximum on a dense grid
+    frequency = np.logspace(3, 11, 400001)
+    curve = gain_db(frequency)
+    peak = int(np.argmax(curve))
+    level = curve[peak] - 3
+
+    # Bisect the first crossing above the peak
+    above = peak + int(np.argmax(curve[peak:] < level))
+    assert curve[above] < level, "reference has no crossing in the grid"
+    low, high = frequency[above - 1], frequency[above]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain_db(middle) > level else (low, middle)
+
+    # Add the channel over the flatness window
+    window = (frequency >= 1e8) & (frequency <= 1e9)
+    channel_db = -10 * np.log10(1 + (frequency[window] / channel_pole_hz()) ** 2)
+    total_db = curve[window] + channel_db
+
+    dc_gain_db = float(gain_db(1e3))
+    return {
+        "dc_gain_db": dc_gain_db,
+        "peaking_db": float(gain_db(1e9)) - dc_gain_db,
+        "peak_ghz": frequency[peak] / 1e9,
+        "bw_ghz": low / 1e9,
+        "flat_db": float(total_db.max() - total_db.min()),
+        "idd_ma": (2 * values["itail"] + CORNER["ibias"]) * 1e3,
+    }
+
+
+def test_channel_loss_at_one_gigahertz():
+    loss_db = 10 * math.log10(1 + (1e9 / channel_pole_hz()) ** 2)
+    assert loss_db == pytest.approx(CHANNEL_LOSS_DB, abs=1e-9)
+
+
+# The second set has its zero higher, so the channel-plus-CTLE gain falls
+# across the window where the first one rises to a maximum inside it.
+@pytest.mark.parametrize("changes", [{}, {"cs": 0.5e-12}], ids=["peaked", "under_equalised"])
+def test_ac_matches_closed_form(tmp_path, changes):
+    netlist = variant(CASES / "bench_ctle_reference.spice", tmp_path, **changes)
+    values = case_values(netlist)
+    expected = expected_ac(values, CORNER["cload"])
+    figures = run_deck(BENCHES / "ac.sp", netlist, tmp_path)
+
+    for name, value in expected.items():
+        print(f"{name}: bench {figure(figures, name):.4f}, closed form {value:.4f}")
+    assert figure(figures, "dc_gain_db") == pytest.approx(expected["dc_gain_db"], abs=0.01)
+    assert figure(figures, "peaking_db") == pytest.approx(expected["peaking_db"], abs=0.01)
+    assert figure(figures, "peak_ghz") == pytest.approx(expected["peak_ghz"], rel=0.03)
+    assert figure(figures, "bw_ghz") == pytest.approx(expected["bw_ghz"], rel=0.01)
+    assert figure(figures, "flat_db") == pytest.approx(expected["flat_db"], abs=0.05)
+    assert figure(figures, "idd_ma") == pytest.approx(expected["idd_ma"], rel=1e-4)
+    assert figure(figures, "dc_sign") == 1
+
+
+def test_ac_sign_of_inverted_reference(tmp_path):
+    figures = run_deck(BENCHES / "ac.sp", CASES / "bench_ctle_inverted.spice", tmp_path)
+    expected = expected_ac(case_values(CASES / "bench_ctle_inverted.spice"), CORNER["cload"])
+    assert figure(figures, "dc_sign") == -1
+    assert figure(figures, "dc_gain_db") == pytest.approx(expected["dc_gain_db"], abs=0.01)
+
+
+def test_ac_without_crossing_voids_run(tmp_path):
+    # Without the output pole the gain never falls after its maximum
+    netlist = variant(CASES / "bench_ctle_reference.spice", tmp_path, cpar=0)
+    with pytest.raises(SimulationError, match="bw_hz"):
+        run_deck(BENCHES / "ac.sp", netlist, tmp_path, params=dict(CORNER, cload=0))
+
+
+def test_offset_of_reference(tmp_path):
+    netlist = CASES / "bench_offset_reference.spice"
+    values = case_values(netlist)
+    figures = run_deck(BENCHES / "offset.sp", netlist, tmp_path)
+    print(f"vos_mv: bench {figure(figures, 'vos_mv'):.4f}, source {values['offset'] * 1e3:.4f}")
+    assert figure(figures, "diff_gain") == pytest.approx(values["gain"], rel=1e-6)
+    assert figure(figures, "vos_mv") == pytest.approx(values["offset"] * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("deck", ["ac.sp", "offset.sp"])
+def test_missing_netlist_fails(tmp_path, deck):
+    with pytest.raises(SimulationError):
+        run_deck(BENCHES / deck, CASES / "bench_missing.spice", tmp_path)
+
+
+@pytest.mark.parametrize("text", ["bw_ghz = 5.5e+0x", "flat_db = nan", "vos_mv = inf"])
+def test_unparsed_figure_fails(text):
+    with pytest.raises(ValueError):
+        read_figures(f"dc_gain_db = 4.0\n{text}\n")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(KeyError):
+        figure(read_figures("dc_gain_db = 4.0\npeak_ghz = 1.5 at= 1.5e9\n"), "bw_ghz")

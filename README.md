@@ -1,0 +1,48 @@
+# Tayfin
+
+Tayfin sizes the input pair of a continuous-time linear equaliser (CTLE) from a kit's own models, and it holds the CTLE block itself, built for a 2 Gb/s receiver on SKY130 with IHP SG13G2 to follow. The sizes of the block are written once, in `design/sky130/ctle.sizes.toml`. The schematic and the layout are both generated from that file, and the sign-off tool judges the result over corners, mismatch and extraction.
+
+## Getting started
+
+On a machine with the tools below, these two lines build and check the block:
+
+```
+make ctle KIT=sky130
+make test
+```
+
+`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. `make test` is the test command. It builds the netlist and the layout, runs pytest and the whole sign-off run, and prints `signoff/pending`. CI runs the same command through `.ci/run`, which installs what it uses first.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Tools
+
+You need the following on your `PATH` or machine:
+
+- ngspice 45
+- xschem, with a `.xschem` folder in your home folder
+- Magic
+- Netgen
+- KLayout
+- OpenVAF
+- the SKY130 PDK under `$PDK_ROOT` (the folder that holds `sky130A`)
+- Python 3.11 with numpy and spicelib from PyPI, and pytest for the tests
+
+Install the package with `pip install -e '.[test]'`.
+
+## Repository layout
+
+| Path | Contents |
+| --- | --- |
+| `tayfin/` | The Python package: kits, the sizes file reader, the schematic writer, a netlist reader and the command line |
+| `design/sky130/` | The sizes file, the xschem schematic generated from it and the drawn symbol |
+| `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`) |
+| `layout/sky130/` | Magic Tcl that draws the CTLE from the sizes file |
+| `signoff/` | The sign-off configuration, the copied specification (`*.limits.toml`) and `pending` |
+| `doc/` | User guide in reStructuredText: the hand sizing and the design review table |
+| `tests/` | pytest suites, with inputs written here in `tests/cases/` |
+| `.ci/run` | CI entry point, which installs the tools it uses and runs `make test` |
+
+Built files go to `build/`, which is never committed.
