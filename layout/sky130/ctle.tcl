@@ -1,8 +1,4 @@
 # CTLE layout, SKY130
-#
-# Run from build/layout with SIZES set to the sizes file:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ctle.tcl
-# Writes ctle.mag and ctle.gds in the current folder. Coordinates are in um.
 
 # Read the sizes file
 proc read_sizes {path} {
@@ -42,6 +38,7 @@ proc size {section key} {
     return [dict get $sizes $section $key]
 }
 
+# Take the sizes file from SIZES; every coordinate below is in um
 if {![info exists env(SIZES)]} {
     error "set SIZES to the sizes file"
 }
