@@ -24,13 +24,18 @@ finding open.
        with length. A 40-sample draw passes the 3sigma row reliably only
        below about 4.0 mV sigma.
      - high
-     - Loads are drawn 5.73 um wide. The offset is predicted in three terms
-       with the resistor head and body apart, and the design target is
-       4.0 mV sigma while the limit stays 5 mV.
-     - "CTLE hand sizing for SKY130", section "Offset" (3.19 mV predicted). The
-       ``offset_sigma`` and ``offset_3sigma`` rows of every ``signoff run``
-       (40 samples at tt 27 C). The sizer test against 40 schematic samples
-       at D = 2.5 and D = 4 is pending as ``tayfin:sizer``.
+     - Each load is two units of 12.3 um in parallel, drawn 5.73 um wide.
+       The head is then a smaller share of each unit, and two heads average.
+       The offset is predicted in three terms with the resistor head and
+       body apart, and the design target is 4.0 mV sigma while the limit
+       stays 5 mV. With one 5.5 um unit per load, a sign-off run measured
+       4.24 mV on the extracted netlist, above the target.
+     - "CTLE hand sizing for SKY130", section "Offset" (2.22 mV predicted on
+       the schematic, 2.36 mV finger by finger). The ``offset_sigma`` and
+       ``offset_3sigma`` rows of every ``signoff run`` (40 samples at
+       tt 27 C), with the figures recorded below. The sizer test against 40
+       schematic samples at D = 2.5 and D = 4 is pending as
+       ``tayfin:sizer``.
    * - R2
      - A candidate judged at tt only can lose its peaking margin at ff, where
        low resistors and a low MIM raise the zero by about 30 percent and
@@ -39,7 +44,7 @@ finding open.
      - Every candidate is evaluated at every corner of the specification,
        with passives scaled by the corner's files, and ranked by its
        smallest margin.
-     - "CTLE hand sizing for SKY130", section "Corners" (7.14 dB of peaking at ff 0 C
+     - "CTLE hand sizing for SKY130", section "Corners" (7.13 dB of peaking at ff 0 C
        with low passives). The ``peaking`` row at ``ff_0`` and ``ff_85`` in
        every ``signoff run``. The sizer test that rejects such a candidate is
        pending as ``tayfin:sizer``.
@@ -75,10 +80,10 @@ finding open.
      - Offset is predicted from per-finger instances at the candidate's own
        finger width. The finger width has a lower bound from matching, and
        candidates stay off the model's bin edges.
-     - "CTLE hand sizing for SKY130", section "Offset" (3.29 mV finger by finger against
-       3.19 mV on the schematic, 6 um fingers). Offset sigma over 40 samples
-       on the schematic and on the extracted netlist, recorded below. The
-       sizer test is pending as ``tayfin:sizer``.
+     - "CTLE hand sizing for SKY130", section "Offset" (2.36 mV finger by finger against
+       2.22 mV on the schematic, 6 um fingers). Offset sigma over 40 samples
+       on the schematic and on the extracted netlist, recorded below with
+       their ratio of 1.28. The sizer test is pending as ``tayfin:sizer``.
    * - R6
      - The fault that drops the 1/N_F term cannot change the chosen split,
        because fmax rises with the finger count on both models.
@@ -131,13 +136,15 @@ finding open.
      - The project's own ``flatness`` row holds the spread of the
        channel-plus-CTLE gain from 100 MHz to 1 GHz to 3 dB at every corner.
        The first hand sizing (RS 4.0 um long, four 21 um MIM units) failed
-       that row at ss, with 3.62 dB predicted at ss 85 C. RS was lengthened
-       to 6.0 um and each MIM unit reduced to 13.5 um by 13.5 um, which
-       raises the zero and keeps the peaking at ff above 6 dB.
-     - The ``flatness`` row on the ``ac`` bench in every ``signoff run``, with
-       the figures recorded below. "CTLE hand sizing for SKY130", section
-       "The channel", predicts 1.46 dB at tt and 2.72 dB at ss 85 C with high
-       passives for the present sizes. The sizer's part is pending as
+       that row at ss, with 3.61 dB predicted at ss 85 C for the present
+       loads. RS was lengthened to 6.0 um and each MIM unit reduced to
+       13.5 um by 13.5 um, which raises the zero and keeps the peaking at ff
+       above 6 dB.
+     - The ``flatness`` row on the ``ac`` bench in every ``signoff run``. The
+       row is met after extraction at every corner, with 2.81 dB at ss_0 as
+       recorded below. "CTLE hand sizing for SKY130", section "The channel",
+       predicts 1.45 dB at tt and 2.71 dB at ss 85 C with high passives for
+       the present sizes. The sizer's part is pending as
        ``tayfin:sizer_flatness``.
    * - C2
      - The output polarity was undefined, and every row passes with the
@@ -146,8 +153,11 @@ finding open.
      - ``outp`` is in phase with ``inp``. M2 (gate ``inn``) has its drain on
        ``outp``.
      - The project's own ``polarity`` row checks the sign of the 1 kHz
-       differential gain, and ``tests/test_hand_calc.py`` checks it at tt. The
-       sign of the Verilog-A model is pending as ``tayfin:verilog_a``.
+       differential gain, and ``tests/test_hand_calc.py`` checks it at tt.
+       The row is met at every corner on the extracted netlist in the
+       sign-off run ``signoff run signoff/ctle_sky130.toml`` of the
+       committed design (SIGNOFF PASS). The sign of the Verilog-A model is
+       pending as ``tayfin:verilog_a``.
    * - C3
      - The split is chosen from minimum-length data even when the sizer
        picks a longer device.
@@ -159,8 +169,8 @@ finding open.
 Recorded figures
 ----------------
 
-The figures below are filled in from named runs. Until then they stand as
-marked.
+Each figure below names the run that made it. A figure still marked is
+not recorded yet.
 
 .. list-table::
    :header-rows: 1
@@ -171,21 +181,30 @@ marked.
      - Value and run
    * - R5
      - Offset sigma over 40 samples at tt 27 C, schematic netlist
-     - **To be recorded by the first signoff run.**
+     - 1.892 mV (3sigma span -6.483 mV to 4.867 mV), from
+       ``signoff sim signoff/ctle_sky130.toml offset --schematic --samples 40``
    * - R5
      - Offset sigma over 40 samples at tt 27 C, extracted netlist
-     - **To be recorded by the first signoff run.**
+     - 2.414 mV (3sigma span -5.375 mV to 9.111 mV), from the sign-off
+       run ``signoff run signoff/ctle_sky130.toml`` of the committed design
+       (SIGNOFF PASS)
    * - R5
      - Ratio of the extracted to the schematic sigma
-     - **To be recorded by the first signoff run.**
+     - 1.28, from the two figures above. The hand estimate is 1.07.
    * - R3
      - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
      - **To be recorded by the first signoff run.**
    * - C1
      - Largest flatness spread over the corners, extracted netlist, with its
        corner
-     - **To be recorded by the first signoff run.**
+     - 2.81 dB at ss_0 (limit 3 dB), from the sign-off run
+       ``signoff run signoff/ctle_sky130.toml`` of the committed design
+       (SIGNOFF PASS). The schematic gives 2.48 dB at ss_0 in
+       ``signoff sim signoff/ctle_sky130.toml ac --schematic``.
    * - C1
      - Smallest peaking at 1 GHz over the corners, extracted netlist, with its
        corner
-     - **To be recorded by the first signoff run.**
+     - 7.74 dB at ff_85 (limit 6 dB), from the sign-off run
+       ``signoff run signoff/ctle_sky130.toml`` of the committed design
+       (SIGNOFF PASS). The schematic gives 7.17 dB at ff_85 in
+       ``signoff sim signoff/ctle_sky130.toml ac --schematic``.

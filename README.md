@@ -11,7 +11,7 @@ make ctle KIT=sky130
 make test
 ```
 
-`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. `make test` is the test command. It builds the netlist and the layout, runs pytest and the whole sign-off run, and prints `signoff/pending`. CI runs the same command through `.ci/run`, which installs what it uses first.
+`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. `make test` is the test command. It builds the netlist and the layout, runs pytest and then the whole sign-off run, and prints the time of each of these three stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
 
 ## Sign-off
 
@@ -28,21 +28,22 @@ You need the following on your `PATH` or machine:
 - KLayout
 - OpenVAF
 - the SKY130 PDK under `$PDK_ROOT` (the folder that holds `sky130A`)
-- Python 3.11 with numpy and spicelib from PyPI, and pytest for the tests
+- Python 3.11 with numpy, and pytest for the tests
 
-Install the package with `pip install -e '.[test]'`.
+Install the package with `pip install -e '.[test]'`. This also installs spicelib from PyPI, which the package declares as a dependency for the characterisation step to come. No module of the present package imports it.
 
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `tayfin/` | The Python package: kits, the sizes file reader, the schematic writer, a netlist reader and the command line |
+| `tayfin/` | The Python package: kits, the sizes file reader, the schematic writer, a netlist reader, the check of the layout against the sizes file (`layout_sizes.py`) and the command line |
 | `design/sky130/` | The sizes file, the xschem schematic generated from it and the drawn symbol |
 | `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`) |
 | `layout/sky130/` | Magic Tcl that draws the CTLE from the sizes file |
 | `signoff/` | The sign-off configuration, the copied specification (`*.limits.toml`) and `pending` |
 | `doc/` | User guide in reStructuredText: the hand sizing and the design review table |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` |
-| `.ci/run` | CI entry point, which installs the tools it uses and runs `make test` |
+| `tests/faults/` | Deliberate test bugs as patches, which `signoff` plants in a copy of the project to show that its checks catch them |
+| `.ci/run` | CI entry point, which installs the Debian packages and the Python package, checks the EDA tools and the PDK, runs `make test` and prints `signoff/pending` |
 
 Built files go to `build/`, which is never committed.
