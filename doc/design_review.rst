@@ -169,8 +169,7 @@ finding open.
 Recorded figures
 ----------------
 
-Each figure below names the run that made it. A figure still marked is
-not recorded yet.
+Each figure below names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +192,10 @@ not recorded yet.
      - 1.28, from the two figures above. The hand estimate is 1.07.
    * - R3
      - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
-     - **To be recorded by the first signoff run.**
+     - 61 s: netlist and layout 1 s, pytest 13 s, sign-off run 47 s (DRC,
+       LVS, PEX, 7 corners of two benches, 40 offset samples and two
+       faults). Measured inside ``taskset -c 0,1 bash .ci/run`` on a clean
+       clone with an empty HOME, which took 71 s with its installs.
    * - C1
      - Largest flatness spread over the corners, extracted netlist, with its
        corner
