@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan ("Tayfin architecture") was reviewed once before design work began.
-The findings R1 to R10 are those of "Design review of the plan". C1 to C3
-come from a second review, which gave its cases without a severity. Each row
+The findings R1 to R10 against the plan ("Tayfin architecture") are those
+of "Design review of the plan". C1 to C3 are the cases of a second reading
+of the plan and the specification, which gave them without a severity. Each row
 names the fix and the test or run that covers it. Where that test is not
 built yet, the row names the key in ``signoff/pending`` that holds the
 finding open.
