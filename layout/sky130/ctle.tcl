@@ -170,12 +170,6 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Drop a via3 at (x, y) between metal3 and metal4
-proc via3_at {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # Via2 array over a box, with metal2 and metal3 around it
 proc via2_box {x1 y1 x2 y2} {
     rect m2 [expr {$x1 - 0.09}] [expr {$y1 - 0.09}] [expr {$x2 + 0.09}] [expr {$y2 + 0.09}]
