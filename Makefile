@@ -3,6 +3,7 @@
 KIT ?= sky130
 export PDK_ROOT
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -12,7 +13,7 @@ NETLIST = build/netlist/ctle.spice
 LAYOUT = build/layout/ctle.gds
 CONFIG = signoff/ctle_$(KIT).toml
 
-.PHONY: ctle schematic netlist layout signoff pytest test clean
+.PHONY: ctle schematic netlist layout signoff pytest test clean char char-short plots check-char check-vip3
 
 # main job: build the block and sign it off
 ctle: netlist layout signoff
@@ -44,6 +45,28 @@ $(LAYOUT): $(SIZES) layout/$(KIT)/ctle.tcl
 signoff: netlist layout
 	signoff run $(CONFIG) | tee build/signoff_$(KIT).log
 	@tail -n 1 build/signoff_$(KIT).log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# characterisation tables of both kits, in full
+char:
+	$(PYTHON) -m tayfin char --kit sky130 --jobs $(JOBS)
+	$(PYTHON) -m tayfin char --kit ihp-sg13g2 --jobs $(JOBS)
+
+# short form held against the committed tables
+char-short:
+	$(PYTHON) -m tayfin char --kit sky130 --short --jobs $(JOBS)
+	$(PYTHON) -m tayfin char --kit ihp-sg13g2 --short --jobs $(JOBS)
+
+# fT and VIP3 against second simulations
+check-char:
+	$(PYTHON) -m tayfin check --kit sky130 --jobs $(JOBS)
+	$(PYTHON) -m tayfin check --kit ihp-sg13g2 --jobs $(JOBS)
+
+check-vip3:
+	$(PYTHON) -m tayfin check --kit sky130 --check vip3 --jobs $(JOBS)
+
+plots:
+	$(PYTHON) -m tayfin plots --kit sky130
+	$(PYTHON) -m tayfin plots --kit ihp-sg13g2
 
 pytest: netlist layout
 	$(PYTHON) -m pytest -v tests

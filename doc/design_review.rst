@@ -33,7 +33,9 @@ finding open.
      - "CTLE hand sizing for SKY130", section "Offset" (2.22 mV predicted on
        the schematic, 2.36 mV finger by finger). The ``offset_sigma`` and
        ``offset_3sigma`` rows of every ``signoff run`` (40 samples at
-       tt 27 C), with the figures recorded below. The sizer test against 40
+       tt 27 C), with the figures recorded below. The ``resistors`` table of
+       the characterisation holds the head and body parts of dR/R apart
+       ("Characterisation", section "Mismatch"). The sizer test against 40
        schematic samples at D = 2.5 and D = 4 is pending as
        ``tayfin:sizer``.
    * - R2
@@ -58,9 +60,12 @@ finding open.
        ``.control``. The transient bench is bounded to one PRBS7 period plus
        settling.
      - ``taskset -c 0,1 make test`` once per issue that adds a bench or a
-       corner, with the time recorded below. The characterisation budget is
-       pending as ``tayfin:characterisation`` and the transient bench as
-       ``tayfin:tran_bench``.
+       corner, with the time recorded below. The characterisation runs one
+       ngspice process per kit, corner and length (and per split, finger
+       width and resistor width), with the bias loops inside ``.control``:
+       111 runs for SKY130 and 110 for IHP in full, 9 per kit in the short
+       form that CI runs ("Characterisation", section "Run time"). The
+       transient bench is pending as ``tayfin:tran_bench``.
    * - R4
      - VIP3 = sqrt(24 gm/gm3) is not finite wherever gm3 is negative, which
        is most of the sweep and the pair's own bias, so a strict non-finite
@@ -69,9 +74,12 @@ finding open.
      - gm3 is stored signed. VIP3 is computed from abs(gm3) with a sign
        column, and points where abs(gm3) is below the fit's noise are
        flagged unresolved. Any other NaN still fails.
-     - Pending as ``tayfin:characterisation`` (a synthetic ID(VGS) with a
-       known gm3 zero, the short characterisation through the sweet spot,
-       and a garbled input with one NaN).
+     - ``tests/test_derivative.py`` (a synthetic ID(VGS) with a known gm3
+       zero, flagged unresolved there and signed either side),
+       ``tests/test_characterise.py`` (the short characterisation of each kit
+       through the sweet spot, and the limit of the unresolved flag) and
+       ``tests/test_tables.py`` (a table with one NaN fails to load and to
+       save).
    * - R5
      - The sky130 threshold mismatch scales with the instance's own width,
        and Magic extracts each finger as its own device. Narrow fingers
@@ -83,7 +91,10 @@ finding open.
      - "CTLE hand sizing for SKY130", section "Offset" (2.36 mV finger by finger against
        2.22 mV on the schematic, 6 um fingers). Offset sigma over 40 samples
        on the schematic and on the extracted netlist, recorded below with
-       their ratio of 1.28. The sizer test is pending as ``tayfin:sizer``.
+       their ratio of 1.28. The ``mismatch`` table of the characterisation
+       is drawn as single-finger instances at each candidate finger width
+       ("Characterisation", section "Mismatch"). The sizer test is pending
+       as ``tayfin:sizer``.
    * - R6
      - The fault that drops the 1/N_F term cannot change the chosen split,
        because fmax rises with the finger count on both models.
@@ -100,8 +111,11 @@ finding open.
      - medium
      - VIP3 is held against a single-tone transient, and gm3 is stated as
        the third derivative of ID with respect to VGS.
-     - Pending as ``tayfin:characterisation`` (the cross-check at one bias
-       point per kit, and a planted gm3 times 4 that must fail it).
+     - ``tests/test_crosscheck.py`` holds VIP3 against a single-tone
+       transient at one bias point per kit within 15 percent
+       ("Characterisation", section "Second simulations"). The ``[[fault]]``
+       entry ``gm3_times_4`` of ``signoff/ctle_sky130.toml`` plants a gm3
+       four times too large and ``make check-vip3`` must fail on it.
    * - R8
      - A poly comb compared at k = 1 never tests the tool's own Rg. It passes
        a slip from k = 12 to k = 3, hides a doubled contact resistance, and

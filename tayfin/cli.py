@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import kits, schematic, sizes
+from . import characterise, crosscheck, kits, schematic, sizes, spice, tables
 
 
 def run_schematic(arguments) -> int:
@@ -12,14 +12,63 @@ def run_schematic(arguments) -> int:
     return 0
 
 
+def run_char(arguments) -> int:
+    if arguments.short:
+        agreed = characterise.check_short(arguments.kit, arguments.root, arguments.jobs)
+        return 0 if agreed else 1
+    characterise.run(arguments.kit, arguments.root, jobs=arguments.jobs)
+    return 0
+
+
+def run_check(arguments) -> int:
+    return 0 if crosscheck.main(arguments.kit, arguments.check, arguments.root, arguments.jobs) else 1
+
+
+def run_plots(arguments) -> int:
+    from . import plots
+
+    for path in plots.write(arguments.kit, arguments.root, arguments.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def jobs(text: str) -> int:
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"the number of parallel runs must be 1 or more, not {value}")
+    return value
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="tayfin", description="CTLE sizing tool")
     commands = top.add_subparsers(dest="command", required=True)
+    kit_help = f"one of {', '.join(kits.KITS)}"
 
     command = commands.add_parser("schematic", help="write design/<kit>/ctle.sch from the sizes file")
-    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
+    command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.set_defaults(run=run_schematic)
+
+    command = commands.add_parser("char", help="characterise the kit's devices into tables/<kit>/")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--root", default=".", help="project root (default: the current folder)")
+    command.add_argument("--jobs", type=jobs, default=None, help="parallel ngspice runs (default: the core count)")
+    command.add_argument("--short", action="store_true",
+                         help="run the short form into build/ and hold it against the committed tables")
+    command.set_defaults(run=run_char)
+
+    command = commands.add_parser("check", help="hold fT and VIP3 against second simulations")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--check", choices=[*crosscheck.CHECKS, "all"], default="all")
+    command.add_argument("--root", default=".", help="project root (default: the current folder)")
+    command.add_argument("--jobs", type=jobs, default=None, help="parallel ngspice runs (default: the core count)")
+    command.set_defaults(run=run_check)
+
+    command = commands.add_parser("plots", help="draw the characterisation tables into build/plots/")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--root", default=".", help="project root (default: the current folder)")
+    command.add_argument("--out", default=None, help="folder for the PNG files (default: build/plots)")
+    command.set_defaults(run=run_plots)
     return top
 
 
@@ -27,6 +76,7 @@ def main(argv=None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (kits.KitError, sizes.SizesError, schematic.SchematicError) as error:
+    except (kits.KitError, sizes.SizesError, schematic.SchematicError, tables.TableError,
+            characterise.CharacterisationError, crosscheck.CheckError, spice.SimulationError) as error:
         print(f"tayfin: error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,284 @@
+"""Second simulations of the characterised fT and VIP3."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, kits, spice
+
+# agreement asked of each second simulation; a factor of 2 or sqrt(3) lies well outside
+TOLERANCE = 0.15
+
+# single-tone transient, counted in periods and steps
+TONE_FREQUENCY = 100e3
+TONE_AMPLITUDES = (0.01, 0.02)
+TONE_PERIODS = 3
+TONE_STEPS = 2000
+
+# slope of the third harmonic against amplitude, which must be 3 within this
+SLOPE_TOLERANCE = 0.15
+
+# steps and ramps of the admittance check, counted in steps
+DC_STEP = 0.005
+RAMP_SWING = 0.02
+RAMP_STEP = 1e-9
+RAMP_STEPS = 1000
+
+# h21 sweep
+H21_START = 1e8
+H21_STOP = 1e13
+H21_POINTS = 50
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    check: str
+    kit: str
+    bias: str
+    table: float
+    second: float
+    unit: str
+
+    @property
+    def ratio(self) -> float:
+        return self.second / self.table
+
+    @property
+    def passed(self) -> bool:
+        return agrees(self.table, self.second)
+
+
+def agrees(table: float, second: float, tolerance: float = TOLERANCE) -> bool:
+    """Same sign and a ratio within the tolerance."""
+    if not (np.isfinite(table) and np.isfinite(second)) or table == 0:
+        raise CheckError(f"cannot compare {table!r} with {second!r}")
+    ratio = second / table
+    return abs(ratio - 1) <= tolerance
+
+
+def bias(kit: kits.Kit) -> dict:
+    """The bias point of both checks: minimum length, half supply on gate and drain."""
+    return {"length": kit.min_length, "vgs": round(kit.supply / 2, 6), "vds": round(kit.supply / 2, 6)}
+
+
+def table_point(kit: kits.Kit, corner: kits.Corner, folder: Path, jobs: int) -> dict:
+    """fT, gm and gm3 at the check's bias, by the characterisation's own deck and reader."""
+    point = bias(kit)
+    grid = characterise.Grid.of(kit)
+    device = kit.mos("1", "d g s b", kit.width, point["length"])
+    run = spice.Run("table point", folder / "table",
+                    characterise.device_deck(kit, corner, device, (0.0,), (point["vds"],), grid,
+                                             f"{kit.name} check point"),
+                    ("coarse.txt", "fine.txt", "gate.txt", "drain.txt", "bulk.txt"))
+
+    def reader(item):
+        item.data["values"] = characterise.read_device(item, (0.0,), (point["vds"],), grid.vgs)
+
+    spice.run_all([run], kit, jobs, reader)
+    index = grid.vgs.index(point["vgs"])
+    return {name: float(value[0, 0, index]) for name, value in run.data["values"].items()}
+
+
+def crossing(frequency, magnitude) -> float:
+    """The first frequency at which the magnitude falls through one, interpolated in log-log."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.shape != magnitude.shape or frequency.size < 2:
+        raise CheckError("frequency and magnitude must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude)) and np.all(magnitude > 0)):
+        raise CheckError("the |h21| sweep holds a value that is not a positive finite number")
+    if magnitude[0] <= 1:
+        raise CheckError(f"|h21| is {magnitude[0]:.3g} at the first frequency, {frequency[0]:.3g} Hz, already at or below one")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise CheckError(f"|h21| stays above one up to {frequency[-1]:.3g} Hz")
+    upper = int(below[0])
+    lower = upper - 1
+    slope = (np.log(magnitude[upper]) - np.log(magnitude[lower])) / (np.log(frequency[upper]) - np.log(frequency[lower]))
+    return float(np.exp(np.log(frequency[lower]) - np.log(magnitude[lower]) / slope))
+
+
+def harmonics(time, current, frequency: float, periods: int = 2):
+    """In-phase sine coefficients of the fundamental and third harmonic over the last whole periods."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise CheckError("the transient holds unequal or non-finite vectors")
+    start = time[-1] - periods / frequency
+    window = time >= start - 1e-15
+    samples = time[window]
+    values = current[window] - current[window].mean()
+    count = samples.size - 1
+    if count < 64:
+        raise CheckError(f"only {count} samples in the last {periods} periods")
+    angle = 2 * np.pi * frequency * samples[:-1]
+    first = 2 / count * np.sum(values[:-1] * np.sin(angle))
+    third = 2 / count * np.sum(values[:-1] * np.sin(3 * angle))
+    return first, third
+
+
+def intercept_from_tone(amplitude: float, first: float, third: float) -> float:
+    """Signed single-tone VIP3 from the sine coefficients at one drive amplitude.
+
+    A gate drive A sin(wt) gives gm A at the fundamental and -gm3 A^3/24 at sin(3wt), so
+    the two extrapolate to equal size at sqrt(24 gm/|gm3|), with the sign of gm3.
+    """
+    if first == 0 or third == 0:
+        raise CheckError("the fundamental or the third harmonic is zero")
+    return float(np.sign(-third / first) * amplitude * np.sqrt(abs(first / third)))
+
+
+def check_slope(amplitudes, thirds) -> float:
+    """The log-log slope of the third harmonic; it must be 3 within SLOPE_TOLERANCE."""
+    slope = float(np.log(abs(thirds[1] / thirds[0])) / np.log(amplitudes[1] / amplitudes[0]))
+    if abs(slope - 3) > SLOPE_TOLERANCE:
+        raise CheckError(f"the third harmonic grows with slope {slope:.3f}, not 3, so the tone is outside "
+                         "the third-order range and the intercept is undecided")
+    return slope
+
+
+def run_ft(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
+    kit = kits.kit(kit_name)
+    corner = kits.corners(kit, root)[0]
+    folder = Path(root) / "build" / "check" / kit.design / "ft"
+    point = bias(kit)
+    table = table_point(kit, corner, folder, jobs)
+
+    device = kit.mos("1", "d g s b", kit.width, point["length"])
+    deck = characterise.template("ft.sp").substitute(
+        title=f"{kit.name} VGS={point['vgs']:g} VDS={point['vds']:g}", models="\n".join(kit.model_lines(corner.process)),
+        temp=f"{corner.temp:g}", vgs=point["vgs"], vds=point["vds"], device=device, points=H21_POINTS,
+        start=f"{H21_START:g}", stop=f"{H21_STOP:g}")
+    run = spice.Run("h21 sweep", folder / "h21", deck, ("h21.txt",))
+
+    def reader(item):
+        data = spice.read_columns(item.folder / "h21.txt", 5)
+        gate = data[:, 1] + 1j * data[:, 2]
+        drain = data[:, 3] + 1j * data[:, 4]
+        item.data["second"] = crossing(data[:, 0], np.abs(drain / gate))
+
+    spice.run_all([run], kit, jobs, reader)
+    label = f"{corner.name}, L={point['length']:g} um, VGS={point['vgs']:g} V, VDS={point['vds']:g} V"
+    return Result("fT against |h21| = 1", kit.name, label, table["ft"], run.data["second"], "Hz")
+
+
+def run_vip3(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
+    kit = kits.kit(kit_name)
+    corner = kits.corners(kit, root)[0]
+    folder = Path(root) / "build" / "check" / kit.design / "vip3"
+    point = bias(kit)
+    table = table_point(kit, corner, folder, jobs)
+    if abs(table["gm3"]) <= table["gm3_noise"]:
+        raise CheckError(f"gm3 at the check's bias is unresolved ({table['gm3']:.3g} against noise "
+                         f"{table['gm3_noise']:.3g}); the check needs a resolved point")
+
+    device = kit.mos("1", "d g s b", kit.width, point["length"])
+    step = 1 / (TONE_FREQUENCY * TONE_STEPS)
+    runs = []
+    for amplitude in TONE_AMPLITUDES:
+        deck = characterise.template("vip3.sp").substitute(
+            title=f"{kit.name} VGS={point['vgs']:g} V, tone {amplitude * 1e3:g} mV",
+            models="\n".join(kit.model_lines(corner.process)), temp=f"{corner.temp:g}", vgs=point["vgs"],
+            vds=point["vds"], amplitude=f"{amplitude:g}", frequency=f"{TONE_FREQUENCY:g}", device=device,
+            step=f"{step:g}", stop=f"{TONE_PERIODS / TONE_FREQUENCY:g}")
+        runs.append(spice.Run(f"tone {amplitude * 1e3:g} mV", folder / f"tone_{amplitude * 1e3:g}mv", deck,
+                              ("tone.txt",), {"amplitude": amplitude}))
+
+    def reader(item):
+        data = spice.read_columns(item.folder / "tone.txt", 2)
+        item.data["first"], item.data["third"] = harmonics(data[:, 0], data[:, 1], TONE_FREQUENCY)
+
+    spice.run_all(runs, kit, jobs, reader)
+    check_slope(TONE_AMPLITUDES, [run.data["third"] for run in runs])
+    smallest = runs[0]
+    second = intercept_from_tone(smallest.data["amplitude"], smallest.data["first"], smallest.data["third"])
+    label = f"{corner.name}, L={point['length']:g} um, VGS={point['vgs']:g} V, VDS={point['vds']:g} V"
+    return Result("VIP3 against a single tone", kit.name, label, table["vip3"], second, "V")
+
+
+def run_admittance(kit_name: str, root: Path | str = ".", jobs: int = 1) -> list[Result]:
+    """gm, gds and gmb from DC steps and Cgg and Cgd from slow ramps, against the AC table values."""
+    kit = kits.kit(kit_name)
+    corner = kits.corners(kit, root)[0]
+    folder = Path(root) / "build" / "check" / kit.design / "admittance"
+    point = bias(kit)
+    table = table_point(kit, corner, folder, jobs)
+
+    device = kit.mos("1", "d g s b", kit.width, point["length"])
+    edge = RAMP_STEPS * RAMP_STEP
+    deck = characterise.template("admittance.sp").substitute(
+        title=f"{kit.name} VGS={point['vgs']:g} VDS={point['vds']:g}",
+        models="\n".join(kit.model_lines(corner.process)), temp=f"{corner.temp:g}", device=device,
+        vgs=point["vgs"], vds=point["vds"], swing=f"{RAMP_SWING:g}",
+        vgs_top=f"{point['vgs'] + RAMP_SWING:g}", vds_top=f"{point['vds'] + RAMP_SWING:g}",
+        t1=f"{edge:g}", t2=f"{2 * edge:g}", t3=f"{3 * edge:g}", t4=f"{4 * edge:g}",
+        vgs_low=f"{point['vgs'] - DC_STEP:g}", vgs_high=f"{point['vgs'] + DC_STEP:g}",
+        vds_low=f"{point['vds'] - DC_STEP:g}", vds_high=f"{point['vds'] + DC_STEP:g}", step=f"{DC_STEP:g}",
+        tran_step=f"{RAMP_STEP:g}", tran_stop=f"{4 * edge:g}")
+    run = spice.Run("steps and ramps", folder / "second", deck,
+                    ("gate_step.txt", "drain_step.txt", "bulk_step.txt", "ramp.txt"))
+
+    def reader(item):
+        found = {}
+        for name, file in (("gm", "gate_step.txt"), ("gds", "drain_step.txt"), ("gmb", "bulk_step.txt")):
+            data = spice.read_columns(item.folder / file, 2)
+            if len(data) != 3:
+                raise CheckError(f"{item.folder / file}: {len(data)} points where 3 were expected")
+            found[name] = float(-(data[2, 1] - data[0, 1]) / (data[2, 0] - data[0, 0]))
+        data = spice.read_columns(item.folder / "ramp.txt", 2)
+        found["cgg"], found["cgd"] = ramp_capacitances(data[:, 0], -data[:, 1], edge, RAMP_SWING)
+        item.data.update(found)
+
+    spice.run_all([run], kit, jobs, reader)
+    label = f"{corner.name}, L={point['length']:g} um, VGS={point['vgs']:g} V, VDS={point['vds']:g} V"
+    names = {"gm": ("gm against a DC step", "S"), "gds": ("gds against a DC step", "S"),
+             "gmb": ("gmb against a DC step", "S"), "cgg": ("Cgg against a gate ramp", "F"),
+             "cgd": ("Cgd against a drain ramp", "F")}
+    return [Result(check, kit.name, label, table[name], run.data[name], unit) for name, (check, unit) in names.items()]
+
+
+def ramp_capacitances(time, gate_current, edge: float, swing: float):
+    """Cgg and Cgd from the gate current on a gate triangle and then a drain triangle.
+
+    Each edge is averaged over its middle half, and the rising and falling edges are
+    subtracted, which removes any steady gate current.
+    """
+    time = np.asarray(time, dtype=float)
+    gate_current = np.asarray(gate_current, dtype=float)
+    if time.shape != gate_current.shape or time[-1] < 4 * edge * (1 - 1e-9):
+        raise CheckError(f"the ramp transient ends at {time[-1]:.3g} s, before its four edges of {edge:.3g} s")
+    slope = swing / edge
+
+    def middle(index):
+        window = (time >= (index + 0.25) * edge) & (time <= (index + 0.75) * edge)
+        if window.sum() < 10:
+            raise CheckError(f"only {int(window.sum())} samples in the middle of ramp edge {index + 1}")
+        return float(gate_current[window].mean())
+
+    cgg = (middle(0) - middle(1)) / (2 * slope)
+    cgd = -(middle(2) - middle(3)) / (2 * slope)
+    return cgg, cgd
+
+
+CHECKS = {"ft": run_ft, "vip3": run_vip3, "admittance": run_admittance}
+
+
+def main(kit_name: str, which: str, root: Path | str = ".", jobs: int | None = None, progress=print) -> bool:
+    names = list(CHECKS) if which == "all" else [which]
+    jobs = jobs or spice.cores()
+    results = []
+    for name in names:
+        progress(f"{kit_name}: {name} second simulation")
+        found = CHECKS[name](kit_name, root, jobs)
+        results += found if isinstance(found, list) else [found]
+    progress(f"  {'check':28} {'table':>11} {'second':>11} {'ratio':>7}  result")
+    for result in results:
+        state = "agrees" if result.passed else f"MISS, {result.check.split()[0]} outside {TOLERANCE:.0%}"
+        progress(f"  {result.check:28} {result.table:11.4g} {result.second:11.4g} {result.ratio:7.3f}  {state}")
+        progress(f"    at {result.bias}")
+    return all(result.passed for result in results)

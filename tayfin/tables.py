@@ -1,0 +1,222 @@
+"""Characterisation table files."""
+
+import json
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+FORMAT = 1
+
+# table name: (axes in order, quantities with their unit)
+LAYOUT = {
+    "gmid": (("corner", "length_um", "vsb", "vds", "vgs"), {
+        "id": "A", "gm": "S", "gmb": "S", "gds": "S", "cgs": "F", "cgd": "F", "cgg": "F", "cdd": "F",
+        "ft": "Hz", "gm_dc": "S", "gm3": "A/V3", "gm3_noise": "A/V3", "vip3": "V", "unresolved": "flag"}),
+    "splits": (("corner", "split", "vgs"), {
+        "id": "A", "gm": "S", "gmb": "S", "gds": "S", "cgs": "F", "cgd": "F", "cgg": "F", "cdd": "F",
+        "ft": "Hz", "gm_dc": "S", "gm3": "A/V3", "gm3_noise": "A/V3", "vip3": "V", "unresolved": "flag"}),
+    "mismatch": (("length_um", "finger_um", "bias", "vgs"), {
+        "id_w": "A/um", "sigma_dvgs": "V", "mean_dvgs": "V", "sigma_di": "1", "mean_di": "1"}),
+    "resistors": (("width_um", "length_um"), {
+        "r": "ohm", "sigma_dr": "1", "mean_dr": "1", "r_head": "ohm", "sigma_head_dr": "1",
+        "sigma_body_dr": "1"}),
+}
+
+# tables stored in single precision
+SINGLE = ("gmid", "splits")
+
+# axes whose entries are names, not numbers
+NAMED_AXES = ("corner", "split", "bias")
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass
+class Table:
+    path: Path
+    name: str
+    header: dict
+    arrays: dict
+
+    @property
+    def axes(self) -> dict:
+        return self.header["axes"]
+
+    def axis(self, name: str) -> np.ndarray:
+        values = self.axes[name]
+        return np.array(values) if name in NAMED_AXES else np.array(values, dtype=float)
+
+    def index(self, axis: str, value) -> int:
+        values = self.axes[axis]
+        for position, entry in enumerate(values):
+            if entry == value or (axis not in NAMED_AXES and abs(float(entry) - float(value)) < 1e-9):
+                return position
+        raise TableError(f"{self.path}: {axis} {value!r} is not in the table ({', '.join(map(str, values))})")
+
+    def __getitem__(self, quantity: str) -> np.ndarray:
+        if quantity not in self.arrays:
+            raise TableError(f"{self.path}: no quantity {quantity!r} in table {self.name}")
+        return self.arrays[quantity]
+
+
+def shape(name: str, axes: dict) -> tuple:
+    return tuple(len(axes[axis]) for axis in LAYOUT[name][0])
+
+
+def save(path: Path, name: str, header: dict, arrays: dict) -> Path:
+    """Write a table after checking it as load would."""
+    header = dict(header, format=FORMAT, table=name)
+    header["units"] = {quantity: LAYOUT[name][1][quantity] for quantity in arrays}
+    validate(path, name, header, arrays)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    # the device tables are large, and single precision is far finer than any tolerance here
+    precision = np.float32 if name in SINGLE else np.float64
+    stored = {quantity: (np.asarray(value).astype(bool) if LAYOUT[name][1][quantity] == "flag"
+                         else np.asarray(value).astype(precision))
+              for quantity, value in arrays.items()}
+    np.savez_compressed(path, header=np.array(json.dumps(header, sort_keys=True)), **stored)
+    return path
+
+
+def load(path: Path | str, name: str) -> Table:
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"table file {path} is missing; 'make char' builds it")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            contents = {key: data[key] for key in data.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
+        raise TableError(f"table file {path} cannot be read: {error}") from None
+    if "header" not in contents:
+        raise TableError(f"table file {path} has no header record")
+    try:
+        header = json.loads(str(contents.pop("header")))
+    except json.JSONDecodeError as error:
+        raise TableError(f"table file {path}: header record is not JSON: {error}") from None
+    validate(path, name, header, contents)
+    return Table(path, name, header, contents)
+
+
+def validate(path: Path, name: str, header: dict, arrays: dict):
+    if name not in LAYOUT:
+        raise TableError(f"no table layout named {name!r}")
+    if header.get("format") != FORMAT:
+        raise TableError(f"{path}: format {header.get('format')!r}, where this tool reads format {FORMAT}")
+    if header.get("table") != name:
+        raise TableError(f"{path}: holds table {header.get('table')!r}, not {name!r}")
+    for key in ("kit", "command", "models", "axes"):
+        if key not in header:
+            raise TableError(f"{path}: header record has no {key}")
+    axes, quantities = LAYOUT[name]
+    for axis in axes:
+        values = header["axes"].get(axis)
+        if not isinstance(values, list) or not values:
+            raise TableError(f"{path}: axis {axis} is missing or empty")
+        if axis not in NAMED_AXES and not all(isinstance(value, (int, float)) and np.isfinite(value)
+                                              for value in values):
+            raise TableError(f"{path}: axis {axis} holds a value that is not a finite number")
+    expected = shape(name, header["axes"])
+    for quantity in quantities:
+        if quantity not in arrays:
+            raise TableError(f"{path}: quantity {quantity} is missing")
+        value = np.asarray(arrays[quantity])
+        if value.shape != expected:
+            raise TableError(f"{path}: quantity {quantity} has shape {value.shape}, where the axes give {expected}")
+        if quantities[quantity] != "flag" and not np.all(np.isfinite(value)):
+            count = int(np.sum(~np.isfinite(value)))
+            raise TableError(f"{path}: quantity {quantity} holds {count} non-finite values")
+    extra = set(arrays) - set(quantities)
+    if extra:
+        raise TableError(f"{path}: unknown quantities {', '.join(sorted(extra))}")
+
+
+@dataclass
+class Deviation:
+    quantity: str
+    worst: float
+    where: str
+    points: int
+    passed: bool
+
+
+def compare(short: Table, full: Table, tolerance: float = 0.01) -> list[Deviation]:
+    """Every quantity of short against full at short's points, as the worst deviation relative to full.
+
+    gm3 is compared with an absolute floor of the larger fit noise of the two tables, because
+    it passes through zero at the linearity sweet spot. VIP3 is compared where both tables
+    resolve gm3.
+    """
+    if short.name != full.name:
+        raise TableError(f"cannot compare table {short.name} with table {full.name}")
+    if short.header["kit"] != full.header["kit"]:
+        raise TableError(f"cannot compare kit {short.header['kit']} with kit {full.header['kit']}")
+    axes = LAYOUT[short.name][0]
+    picks = [[full.index(axis, value) for value in short.axes[axis]] for axis in axes]
+    selector = np.ix_(*picks)
+
+    results = []
+    for quantity, unit in LAYOUT[short.name][1].items():
+        if unit == "flag" or quantity == "gm3_noise":
+            continue
+        ours = np.asarray(short[quantity], dtype=float)
+        theirs = np.asarray(full[quantity], dtype=float)[selector]
+        floor = np.zeros(ours.shape)
+        mask = np.ones(ours.shape, dtype=bool)
+        if quantity == "gm3":
+            floor = np.maximum(short["gm3_noise"], np.asarray(full["gm3_noise"])[selector])
+        if quantity == "vip3":
+            mask = ~(np.asarray(short["unresolved"], bool) | np.asarray(full["unresolved"], bool)[selector])
+        excess = np.abs(ours - theirs) - floor
+        with np.errstate(divide="ignore", invalid="ignore"):
+            relative = np.where(excess <= 0, 0.0, excess / np.abs(theirs))
+        relative = np.where(mask, relative, 0.0)
+        position = np.unravel_index(int(np.argmax(relative)), relative.shape)
+        worst = float(relative[position])
+        where = ", ".join(f"{axis}={short.axes[axis][index]}" for axis, index in zip(axes, position))
+        results.append(Deviation(quantity, worst, where, int(mask.sum()), worst <= tolerance))
+    return results
+
+
+def lookup(table: Table, quantity: str, corner: str, length_um: float, vsb: float, vds: float,
+           density: float) -> float:
+    """A gmid quantity at a drain current per um of width, interpolated in VSB, VDS and log density."""
+    if table.name != "gmid":
+        raise TableError(f"lookup reads the gmid table, not {table.name}")
+    if density <= 0:
+        raise TableError(f"current density must be positive, not {density:g}")
+    corner_index = table.index("corner", corner)
+    length_index = table.index("length_um", length_um)
+    width = float(table.header["width_um"])
+    value = 0.0
+    for vsb_index, vsb_weight in _weights(table, "vsb", vsb):
+        for vds_index, vds_weight in _weights(table, "vds", vds):
+            current = table["id"][corner_index, length_index, vsb_index, vds_index] / width
+            target = table[quantity][corner_index, length_index, vsb_index, vds_index]
+            value += vsb_weight * vds_weight * _along_density(current, target, density, table.path)
+    return float(value)
+
+
+def _weights(table: Table, axis: str, value: float):
+    grid = table.axis(axis)
+    if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+        raise TableError(f"{table.path}: {axis} {value:g} lies outside the table, {grid[0]:g} to {grid[-1]:g}")
+    upper = int(np.clip(np.searchsorted(grid, value), 1, len(grid) - 1)) if len(grid) > 1 else 0
+    if len(grid) == 1:
+        return [(0, 1.0)]
+    lower = upper - 1
+    fraction = (value - grid[lower]) / (grid[upper] - grid[lower])
+    return [(lower, 1 - fraction), (upper, fraction)]
+
+
+def _along_density(current, target, density, path):
+    rising = np.all(np.diff(current) > 0)
+    if not rising:
+        raise TableError(f"{path}: drain current does not rise with VGS, so it cannot index the table")
+    if not current[0] <= density <= current[-1]:
+        raise TableError(f"{path}: current density {density:g} A/um lies outside the table, "
+                         f"{current[0]:.3g} to {current[-1]:.3g}")
+    return float(np.interp(np.log(density), np.log(current), target))

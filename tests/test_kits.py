@@ -1,0 +1,118 @@
+"""Kit set-up tests."""
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from tayfin import kits
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_unknown_kit_names_the_kits():
+    with pytest.raises(kits.KitError) as caught:
+        kits.kit("nokit")
+    message = str(caught.value)
+    print(f"  {message}")
+    assert "nokit" in message
+    for name in kits.KITS:
+        assert name in message
+
+
+@pytest.mark.parametrize("name", list(kits.KITS))
+def test_model_files_are_hashed(name):
+    kit = kits.kit(name)
+    files = kit.model_files()
+    print(f"  {name}: {len(files)} model files")
+    assert kit.model_library in files
+    assert all(len(digest) == 64 for digest in files.values())
+    for path in kit.osdi:
+        assert path in files
+
+
+def test_ihp_start_up_loads_the_osdi_models():
+    text = kits.kit("ihp-sg13g2").spiceinit()
+    assert "set num_threads=1" in text
+    for name in ("psp103.osdi", "r3_cmc.osdi"):
+        assert any(line.startswith("osdi ") and line.endswith(name) for line in text.splitlines())
+
+
+def test_sky130_start_up_matches_signoff_behaviour():
+    text = kits.kit("sky130").spiceinit()
+    assert "set ngbehavior=hsa" in text
+    assert "osdi" not in text
+
+
+def test_missing_model_file_fails():
+    kit = dataclasses.replace(kits.kit("sky130"), sections={"tt": (("libs.tech/combined/missing.lib.spice", "tt"),)})
+    with pytest.raises(kits.KitError) as caught:
+        kit.model_lines("tt")
+    print(f"  {caught.value}")
+    assert "missing.lib.spice" in str(caught.value)
+
+
+def test_missing_included_model_file_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(".lib tt\n.include continuous/gone.spice\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kits.KitError) as caught:
+        kits.kit("sky130").model_files()
+    print(f"  {caught.value}")
+    assert "gone.spice" in str(caught.value)
+    assert "included by" in str(caught.value)
+
+
+def test_unknown_process_fails():
+    with pytest.raises(kits.KitError) as caught:
+        kits.kit("sky130").model_lines("xx")
+    assert "xx" in str(caught.value)
+
+
+def test_mismatch_has_only_the_typical_process():
+    kit = kits.kit("ihp-sg13g2")
+    lines = kit.model_lines("tt", mismatch=True)
+    assert any("mos_tt_mismatch" in line for line in lines)
+    assert any("res_typ_mismatch" in line for line in lines)
+    with pytest.raises(kits.KitError):
+        kit.model_lines("ss", mismatch=True)
+
+
+def test_corners_follow_the_specification():
+    found = kits.corners(kits.kit("sky130"), ROOT)
+    names = [corner.name for corner in found]
+    print(f"  {names}")
+    assert names[0] == "tt_27"
+    assert {"ss_0", "ss_85", "ff_0", "ff_85"} <= set(names)
+    assert len(names) == len(set(names))
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(kits.KitError) as caught:
+        kits.corners(kits.kit("sky130"), tmp_path)
+    assert "ctle_sky130.limits.toml" in str(caught.value)
+
+
+def test_garbled_specification_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "ctle_ihp.limits.toml").write_text("[[corner]\nname = tt\n")
+    with pytest.raises(kits.KitError) as caught:
+        kits.corners(kits.kit("ihp-sg13g2"), tmp_path)
+    assert "cannot be read" in str(caught.value)
+
+
+def test_corner_without_temperature_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "ctle_sky130.limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(kits.KitError) as caught:
+        kits.corners(kits.kit("sky130"), tmp_path)
+    assert "no process or temp" in str(caught.value)
+
+
+def test_instances_carry_units():
+    sky130 = kits.kit("sky130").mos("1", "d g s b", 72, 0.15, 4)
+    ihp = kits.kit("ihp-sg13g2").mos("1", "d g s b", 72, 0.13, 4)
+    assert " w=72 l=0.15 nf=4 " in sky130
+    assert "w=72u l=0.13u ng=4" in ihp
+    assert kits.kit("sky130").res("r", "a b 0", 5.73, 10).split()[4] == "sky130_fd_pr__res_high_po_5p73"

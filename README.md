@@ -27,21 +27,26 @@ You need the following on your `PATH` or machine:
 - Netgen
 - KLayout
 - OpenVAF
-- the SKY130 PDK under `$PDK_ROOT` (the folder that holds `sky130A`)
+- the SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT` (the folder that holds `sky130A` and `ihp-sg13g2`)
 - Python 3.11 with numpy, and pytest for the tests
 
-Install the package with `pip install -e '.[test]'`. This also installs spicelib from PyPI, which the package declares as a dependency for the characterisation step to come. No module of the present package imports it.
+Install the package with `pip install -e '.[test]'`. This also installs spicelib from PyPI, whose simulation runner starts the characterisation's ngspice runs and whose raw-file reader reads their results, and matplotlib, which draws the plots.
+
+## Characterisation
+
+The sizer reads the kit's own device data from `tables/<kit>/`, which `make char` rebuilds in full for both kits. `tayfin char --kit sky130 --short` runs a short form and holds it against the committed tables, and `make check-char` holds fT and VIP3 against second simulations. `make plots` draws the tables into `build/plots/`. The user guide "Characterisation" (`doc/characterisation.rst`) describes each table.
 
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `tayfin/` | The Python package: kits, the sizes file reader, the schematic writer, a netlist reader, the check of the layout against the sizes file (`layout_sizes.py`) and the command line |
+| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, second simulations (`crosscheck.py`), plots, the sizes file reader, the schematic writer, a netlist reader, the check of the layout against the sizes file (`layout_sizes.py`) and the command line |
+| `tables/sky130/`, `tables/ihp/` | Characterisation tables as compressed NumPy files, written by `make char` |
 | `design/sky130/` | The sizes file, the xschem schematic generated from it and the drawn symbol |
 | `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`) |
 | `layout/sky130/` | Magic Tcl that draws the CTLE from the sizes file |
 | `signoff/` | The sign-off configuration, the copied specification (`*.limits.toml`) and `pending` |
-| `doc/` | User guide in reStructuredText: the hand sizing and the design review table |
+| `doc/` | User guide in reStructuredText: characterisation, the hand sizing and the design review table |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` |
 | `tests/faults/` | Deliberate test bugs as patches, which `signoff` plants in a copy of the project to show that its checks catch them |
 | `.ci/run` | CI entry point, which installs the Debian packages and the Python package, checks the EDA tools and the PDK, runs `make test` and prints `signoff/pending` |
