@@ -19,7 +19,8 @@ Command                                            What it does
 ``tayfin char --kit sky130``                       rebuilds one kit (``ihp-sg13g2`` or ``ihp`` for IHP)
 ``tayfin char --kit sky130 --short``               runs the short form and holds it against the
                                                    committed tables (CI runs this)
-``make check-char``                                holds fT and VIP3 against second simulations
+``make check-char``                                holds fT, VIP3, gm, gds, gmb, Cgg and Cgd against
+                                                   second simulations
 ``make plots``                                     draws the tables into ``build/plots/``
 =================================================  ====================================================
 

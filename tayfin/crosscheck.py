@@ -142,19 +142,43 @@ def check_slope(amplitudes, thirds) -> float:
     return slope
 
 
-def run_ft(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
+@dataclass
+class Setting:
+    """What every check shares: the device at its bias, its folder and the table's values there."""
+
+    kit: kits.Kit
+    corner: kits.Corner
+    folder: Path
+    point: dict
+    table: dict
+
+    @property
+    def label(self) -> str:
+        return (f"{self.corner.name}, L={self.point['length']:g} um, VGS={self.point['vgs']:g} V, "
+                f"VDS={self.point['vds']:g} V")
+
+    def deck(self, name: str, title: str, **values) -> str:
+        """A check deck with the models, temperature, device and bias filled in."""
+        return characterise.template(name).substitute(
+            title=f"{self.kit.name} {self.label}, {title}", models="\n".join(self.kit.model_lines(self.corner.process)),
+            temp=f"{self.corner.temp:g}", vgs=self.point["vgs"], vds=self.point["vds"],
+            device=self.kit.mos("1", "d g s b", self.kit.width, self.point["length"]), **values)
+
+    def result(self, check: str, quantity: str, second: float, unit: str) -> Result:
+        return Result(check, self.kit.name, self.label, self.table[quantity], second, unit)
+
+
+def setting(kit_name: str, root: Path | str, name: str, jobs: int) -> Setting:
     kit = kits.kit(kit_name)
     corner = kits.corners(kit, root)[0]
-    folder = Path(root) / "build" / "check" / kit.design / "ft"
-    point = bias(kit)
-    table = table_point(kit, corner, folder, jobs)
+    folder = Path(root) / "build" / "check" / kit.design / name
+    return Setting(kit, corner, folder, bias(kit), table_point(kit, corner, folder, jobs))
 
-    device = kit.mos("1", "d g s b", kit.width, point["length"])
-    deck = characterise.template("ft.sp").substitute(
-        title=f"{kit.name} VGS={point['vgs']:g} VDS={point['vds']:g}", models="\n".join(kit.model_lines(corner.process)),
-        temp=f"{corner.temp:g}", vgs=point["vgs"], vds=point["vds"], device=device, points=H21_POINTS,
-        start=f"{H21_START:g}", stop=f"{H21_STOP:g}")
-    run = spice.Run("h21 sweep", folder / "h21", deck, ("h21.txt",))
+
+def run_ft(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
+    here = setting(kit_name, root, "ft", jobs)
+    deck = here.deck("ft.sp", "h21 sweep", points=H21_POINTS, start=f"{H21_START:g}", stop=f"{H21_STOP:g}")
+    run = spice.Run("h21 sweep", here.folder / "h21", deck, ("h21.txt",))
 
     def reader(item):
         data = spice.read_columns(item.folder / "h21.txt", 5)
@@ -162,65 +186,48 @@ def run_ft(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
         drain = data[:, 3] + 1j * data[:, 4]
         item.data["second"] = crossing(data[:, 0], np.abs(drain / gate))
 
-    spice.run_all([run], kit, jobs, reader)
-    label = f"{corner.name}, L={point['length']:g} um, VGS={point['vgs']:g} V, VDS={point['vds']:g} V"
-    return Result("fT against |h21| = 1", kit.name, label, table["ft"], run.data["second"], "Hz")
+    spice.run_all([run], here.kit, jobs, reader)
+    return here.result("fT against |h21| = 1", "ft", run.data["second"], "Hz")
 
 
 def run_vip3(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
-    kit = kits.kit(kit_name)
-    corner = kits.corners(kit, root)[0]
-    folder = Path(root) / "build" / "check" / kit.design / "vip3"
-    point = bias(kit)
-    table = table_point(kit, corner, folder, jobs)
-    if abs(table["gm3"]) <= table["gm3_noise"]:
-        raise CheckError(f"gm3 at the check's bias is unresolved ({table['gm3']:.3g} against noise "
-                         f"{table['gm3_noise']:.3g}); the check needs a resolved point")
+    here = setting(kit_name, root, "vip3", jobs)
+    if abs(here.table["gm3"]) <= here.table["gm3_noise"]:
+        raise CheckError(f"gm3 at the check's bias is unresolved ({here.table['gm3']:.3g} against noise "
+                         f"{here.table['gm3_noise']:.3g}); the check needs a resolved point")
 
-    device = kit.mos("1", "d g s b", kit.width, point["length"])
     step = 1 / (TONE_FREQUENCY * TONE_STEPS)
     runs = []
     for amplitude in TONE_AMPLITUDES:
-        deck = characterise.template("vip3.sp").substitute(
-            title=f"{kit.name} VGS={point['vgs']:g} V, tone {amplitude * 1e3:g} mV",
-            models="\n".join(kit.model_lines(corner.process)), temp=f"{corner.temp:g}", vgs=point["vgs"],
-            vds=point["vds"], amplitude=f"{amplitude:g}", frequency=f"{TONE_FREQUENCY:g}", device=device,
-            step=f"{step:g}", stop=f"{TONE_PERIODS / TONE_FREQUENCY:g}")
-        runs.append(spice.Run(f"tone {amplitude * 1e3:g} mV", folder / f"tone_{amplitude * 1e3:g}mv", deck,
-                              ("tone.txt",), {"amplitude": amplitude}))
+        label = f"tone {amplitude * 1e3:g} mV"
+        deck = here.deck("vip3.sp", label, amplitude=f"{amplitude:g}", frequency=f"{TONE_FREQUENCY:g}",
+                         step=f"{step:g}", stop=f"{TONE_PERIODS / TONE_FREQUENCY:g}")
+        runs.append(spice.Run(label, here.folder / f"tone_{amplitude * 1e3:g}mv", deck, ("tone.txt",),
+                              {"amplitude": amplitude}))
 
     def reader(item):
         data = spice.read_columns(item.folder / "tone.txt", 2)
         item.data["first"], item.data["third"] = harmonics(data[:, 0], data[:, 1], TONE_FREQUENCY)
 
-    spice.run_all(runs, kit, jobs, reader)
+    spice.run_all(runs, here.kit, jobs, reader)
     check_slope(TONE_AMPLITUDES, [run.data["third"] for run in runs])
     smallest = runs[0]
     second = intercept_from_tone(smallest.data["amplitude"], smallest.data["first"], smallest.data["third"])
-    label = f"{corner.name}, L={point['length']:g} um, VGS={point['vgs']:g} V, VDS={point['vds']:g} V"
-    return Result("VIP3 against a single tone", kit.name, label, table["vip3"], second, "V")
+    return here.result("VIP3 against a single tone", "vip3", second, "V")
 
 
 def run_admittance(kit_name: str, root: Path | str = ".", jobs: int = 1) -> list[Result]:
-    """gm, gds and gmb from DC steps and Cgg and Cgd from slow ramps, against the AC table values."""
-    kit = kits.kit(kit_name)
-    corner = kits.corners(kit, root)[0]
-    folder = Path(root) / "build" / "check" / kit.design / "admittance"
-    point = bias(kit)
-    table = table_point(kit, corner, folder, jobs)
-
-    device = kit.mos("1", "d g s b", kit.width, point["length"])
+    """gm, gds and gmb from DC steps and Cgg and Cgd from slow ramps, against the AC values of the table."""
+    here = setting(kit_name, root, "admittance", jobs)
+    vgs, vds = here.point["vgs"], here.point["vds"]
     edge = RAMP_STEPS * RAMP_STEP
-    deck = characterise.template("admittance.sp").substitute(
-        title=f"{kit.name} VGS={point['vgs']:g} VDS={point['vds']:g}",
-        models="\n".join(kit.model_lines(corner.process)), temp=f"{corner.temp:g}", device=device,
-        vgs=point["vgs"], vds=point["vds"], swing=f"{RAMP_SWING:g}",
-        vgs_top=f"{point['vgs'] + RAMP_SWING:g}", vds_top=f"{point['vds'] + RAMP_SWING:g}",
+    deck = here.deck(
+        "admittance.sp", "steps and ramps", swing=f"{RAMP_SWING:g}",
+        vgs_top=f"{vgs + RAMP_SWING:g}", vds_top=f"{vds + RAMP_SWING:g}",
         t1=f"{edge:g}", t2=f"{2 * edge:g}", t3=f"{3 * edge:g}", t4=f"{4 * edge:g}",
-        vgs_low=f"{point['vgs'] - DC_STEP:g}", vgs_high=f"{point['vgs'] + DC_STEP:g}",
-        vds_low=f"{point['vds'] - DC_STEP:g}", vds_high=f"{point['vds'] + DC_STEP:g}", step=f"{DC_STEP:g}",
-        tran_step=f"{RAMP_STEP:g}", tran_stop=f"{4 * edge:g}")
-    run = spice.Run("steps and ramps", folder / "second", deck,
+        vgs_low=f"{vgs - DC_STEP:g}", vgs_high=f"{vgs + DC_STEP:g}", vds_low=f"{vds - DC_STEP:g}",
+        vds_high=f"{vds + DC_STEP:g}", step=f"{DC_STEP:g}", tran_step=f"{RAMP_STEP:g}", tran_stop=f"{4 * edge:g}")
+    run = spice.Run("steps and ramps", here.folder / "second", deck,
                     ("gate_step.txt", "drain_step.txt", "bulk_step.txt", "ramp.txt"))
 
     def reader(item):
@@ -234,12 +241,11 @@ def run_admittance(kit_name: str, root: Path | str = ".", jobs: int = 1) -> list
         found["cgg"], found["cgd"] = ramp_capacitances(data[:, 0], -data[:, 1], edge, RAMP_SWING)
         item.data.update(found)
 
-    spice.run_all([run], kit, jobs, reader)
-    label = f"{corner.name}, L={point['length']:g} um, VGS={point['vgs']:g} V, VDS={point['vds']:g} V"
+    spice.run_all([run], here.kit, jobs, reader)
     names = {"gm": ("gm against a DC step", "S"), "gds": ("gds against a DC step", "S"),
              "gmb": ("gmb against a DC step", "S"), "cgg": ("Cgg against a gate ramp", "F"),
              "cgd": ("Cgd against a drain ramp", "F")}
-    return [Result(check, kit.name, label, table[name], run.data[name], unit) for name, (check, unit) in names.items()]
+    return [here.result(check, name, run.data[name], unit) for name, (check, unit) in names.items()]
 
 
 def ramp_capacitances(time, gate_current, edge: float, swing: float):

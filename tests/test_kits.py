@@ -94,20 +94,18 @@ def test_missing_specification_fails(tmp_path):
     assert "ctle_sky130.limits.toml" in str(caught.value)
 
 
-def test_garbled_specification_fails(tmp_path):
+@pytest.mark.parametrize("kit, text, words", [
+    ("ihp-sg13g2", "[[corner]\nname = tt\n", "cannot be read"),
+    ("sky130", '[[corner]]\nname = "tt"\nprocess = "tt"\n', "no process or temp"),
+])
+def test_garbled_specification_fails(tmp_path, kit, text, words):
+    design = kits.kit(kit).design
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "ctle_ihp.limits.toml").write_text("[[corner]\nname = tt\n")
+    (tmp_path / "signoff" / f"ctle_{design}.limits.toml").write_text(text)
     with pytest.raises(kits.KitError) as caught:
-        kits.corners(kits.kit("ihp-sg13g2"), tmp_path)
-    assert "cannot be read" in str(caught.value)
-
-
-def test_corner_without_temperature_fails(tmp_path):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "ctle_sky130.limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
-    with pytest.raises(kits.KitError) as caught:
-        kits.corners(kits.kit("sky130"), tmp_path)
-    assert "no process or temp" in str(caught.value)
+        kits.corners(kits.kit(kit), tmp_path)
+    print(f"  {caught.value}")
+    assert words in str(caught.value)
 
 
 def test_instances_carry_units():

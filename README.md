@@ -34,7 +34,7 @@ Install the package with `pip install -e '.[test]'`. This also installs spicelib
 
 ## Characterisation
 
-The sizer reads the kit's own device data from `tables/<kit>/`, which `make char` rebuilds in full for both kits. `tayfin char --kit sky130 --short` runs a short form and holds it against the committed tables, and `make check-char` holds fT and VIP3 against second simulations. `make plots` draws the tables into `build/plots/`. The user guide "Characterisation" (`doc/characterisation.rst`) describes each table.
+The sizer reads the kit's own device data from `tables/<kit>/`, which `make char` rebuilds in full for both kits. `tayfin char --kit sky130 --short` runs a short form and holds it against the committed tables, and `make check-char` holds fT, VIP3 and the small-signal values against second simulations. `make plots` draws the tables into `build/plots/`. The user guide "Characterisation" (`doc/characterisation.rst`) describes each table.
 
 ## Repository layout
 
