@@ -206,12 +206,12 @@ Each figure below names the run that made it.
      - 1.28, from the two figures above. The hand estimate is 1.07.
    * - R3
      - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
-     - 112 s: netlist and layout 0 s, pytest 75 s (unit tests, the short
+     - 124 s: netlist and layout 1 s, pytest 80 s (unit tests, the short
        characterisation of both kits and the second simulations of fT, VIP3
-       and the admittances), sign-off run 37 s (DRC, LVS, PEX, 7 corners of
+       and the admittances), sign-off run 43 s (DRC, LVS, PEX, 7 corners of
        two benches, 40 offset samples and three faults). Measured inside
-       ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone,
-       which took 121 s with its installs.
+       ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
+       the characterisation's landing, which took 132 s with its installs.
    * - C1
      - Largest flatness spread over the corners, extracted netlist, with its
        corner
