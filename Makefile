@@ -56,7 +56,7 @@ char-short:
 	$(PYTHON) -m tayfin char --kit sky130 --short --jobs $(JOBS)
 	$(PYTHON) -m tayfin char --kit ihp-sg13g2 --short --jobs $(JOBS)
 
-# fT and VIP3 against second simulations
+# fT, VIP3 and the small-signal values against second simulations
 check-char:
 	$(PYTHON) -m tayfin check --kit sky130 --jobs $(JOBS)
 	$(PYTHON) -m tayfin check --kit ihp-sg13g2 --jobs $(JOBS)

@@ -27,8 +27,8 @@ Command                                            What it does
 ``--jobs N`` sets the number of ngspice runs at a time, and the default is the
 core count. Every run has its own folder under ``build/char/<kit>/`` (the
 short form uses ``build/char/<kit>-short/``) holding the deck, the
-``.spiceinit``, the log and the raw output, so a failed run can be repeated
-by hand with ``ngspice -b run.sp`` in its folder. Progress is printed as runs
+``.spiceinit``, the log and the raw output, so you can repeat a failed run
+with ``ngspice -b run.sp`` in its folder. Progress is printed as runs
 finish.
 
 One ngspice process serves one kit, corner and length (or one split, one

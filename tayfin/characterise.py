@@ -235,47 +235,30 @@ def resistor_deck(kit: kits.Kit, corner: kits.Corner, width: float, seed: int, t
 
 
 def read_resistors(run: spice.Run, kit: kits.Kit):
-    names, heads = [], {}
-    for length_index in range(len(kit.resistor_lengths)):
-        for sample in range(SAMPLES):
-            for side in "ab":
-                name = f"r{length_index}s{sample}{side}"
-                names.append(f"v(n{name})")
-                head = kit.head_node(name)
-                if head:
-                    heads[name] = f"v({head})"
-    _, data = read_raw(run.folder / "run.raw", names + list(heads.values()))
-    result = {key: [] for key in tables.LAYOUT["resistors"][1]}
-    for length_index in range(len(kit.resistor_lengths)):
-        def values(side, part="total"):
-            out = []
-            for sample in range(SAMPLES):
-                name = f"r{length_index}s{sample}{side}"
-                total = float(data[f"v(n{name})"][0]) / RESISTOR_CURRENT
-                body = float(data[heads[name]][0]) / RESISTOR_CURRENT if name in heads else total
-                out.append({"total": total, "body": body, "head": total - body}[part])
-            return np.array(out)
+    shape = (len(kit.resistor_lengths), SAMPLES, 2)
+    names = [f"r{length}s{sample}{side}" for length in range(shape[0]) for sample in range(SAMPLES) for side in "ab"]
+    heads = {name: kit.head_node(name) for name in names}
+    vectors = [f"v(n{name})" for name in names] + [f"v({node})" for node in heads.values() if node]
+    _, data = read_raw(run.folder / "run.raw", vectors)
 
-        side_a, side_b = values("a"), values("b")
-        if not (np.all(np.isfinite(side_a)) and np.all(side_a > 0) and np.all(side_b > 0)):
-            raise spice.SimulationError(f"{run.folder}: a resistor reads no positive finite value")
-        middle = (side_a + side_b) / 2
-        difference = (side_a - side_b) / middle
-        result["r"].append(middle.mean())
-        result["sigma_dr"].append(difference.std(ddof=1))
-        result["mean_dr"].append(difference.mean())
-        if heads:
-            head_difference = (values("a", "head") - values("b", "head")) / middle
-            body_difference = (values("a", "body") - values("b", "body")) / middle
-            result["r_head"].append(((values("a", "head") + values("b", "head")) / 2).mean())
-            result["sigma_head_dr"].append(head_difference.std(ddof=1))
-            result["sigma_body_dr"].append(body_difference.std(ddof=1))
-        else:
-            # no node between head and body: the whole resistor counts as body
-            result["r_head"].append(0.0)
-            result["sigma_head_dr"].append(0.0)
-            result["sigma_body_dr"].append(difference.std(ddof=1))
-    return {key: np.array(value) for key, value in result.items()}
+    # where the model has no node between head and body, the whole resistor counts as body
+    total = np.array([data[f"v(n{name})"][0] for name in names]).reshape(shape) / RESISTOR_CURRENT
+    body = np.array([data[f"v({heads[name]})"][0] if heads[name] else data[f"v(n{name})"][0]
+                     for name in names]).reshape(shape) / RESISTOR_CURRENT
+    if not (np.all(np.isfinite(total)) and np.all(total > 0) and np.all(np.isfinite(body))):
+        raise spice.SimulationError(f"{run.folder}: a resistor reads no positive finite value")
+    head = total - body
+
+    middle = total.mean(axis=2)
+    difference = (total[..., 0] - total[..., 1]) / middle
+    return {
+        "r": middle.mean(axis=1),
+        "sigma_dr": difference.std(axis=1, ddof=1),
+        "mean_dr": difference.mean(axis=1),
+        "r_head": head.mean(axis=(1, 2)),
+        "sigma_head_dr": ((head[..., 0] - head[..., 1]) / middle).std(axis=1, ddof=1),
+        "sigma_body_dr": ((body[..., 0] - body[..., 1]) / middle).std(axis=1, ddof=1),
+    }
 
 
 # Plan and run
@@ -318,7 +301,6 @@ def ngspice_version() -> str:
 
 
 def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | None = None,
-        build: Path | str | None = None, out: Path | str | None = None, command: str = "",
         progress=print) -> dict[str, Path]:
     """Build every table of a kit and write them; returns the paths written."""
     kit = kits.kit(kit_name)
@@ -330,9 +312,9 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
         raise CharacterisationError(f"the specification's first corner is {typical.name}; mismatch runs at a typical one")
     work = plan(kit, corners, short)
     grid = Grid.of(kit)
-    folder = Path(build) if build else root / "build" / "char" / (kit.design + ("-short" if short else ""))
-    target = Path(out) if out else (folder / "tables" if short else root / "tables" / kit.design)
-    header = {"kit": kit.name, "command": command or f"tayfin char --kit {kit.name}" + (" --short" * short),
+    folder = root / "build" / "char" / (kit.design + ("-short" if short else ""))
+    target = folder / "tables" if short else root / "tables" / kit.design
+    header = {"kit": kit.name, "command": f"tayfin char --kit {kit.name}" + (" --short" * short),
               "models": kit.model_files(), "ngspice": ngspice_version(), "short": short}
 
     runs = []

@@ -168,17 +168,17 @@ class Setting:
         return Result(check, self.kit.name, self.label, self.table[quantity], second, unit)
 
 
-def setting(kit_name: str, root: Path | str, name: str, jobs: int) -> Setting:
+def setting(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Setting:
+    """The check's bias at the specification's first corner, with the table's values there, which every check shares."""
     kit = kits.kit(kit_name)
     corner = kits.corners(kit, root)[0]
-    folder = Path(root) / "build" / "check" / kit.design / name
+    folder = Path(root) / "build" / "check" / kit.design
     return Setting(kit, corner, folder, bias(kit), table_point(kit, corner, folder, jobs))
 
 
-def run_ft(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
-    here = setting(kit_name, root, "ft", jobs)
+def run_ft(here: Setting, jobs: int = 1) -> list[Result]:
     deck = here.deck("ft.sp", "h21 sweep", points=H21_POINTS, start=f"{H21_START:g}", stop=f"{H21_STOP:g}")
-    run = spice.Run("h21 sweep", here.folder / "h21", deck, ("h21.txt",))
+    run = spice.Run("h21 sweep", here.folder / "ft", deck, ("h21.txt",))
 
     def reader(item):
         data = spice.read_columns(item.folder / "h21.txt", 5)
@@ -187,11 +187,10 @@ def run_ft(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
         item.data["second"] = crossing(data[:, 0], np.abs(drain / gate))
 
     spice.run_all([run], here.kit, jobs, reader)
-    return here.result("fT against |h21| = 1", "ft", run.data["second"], "Hz")
+    return [here.result("fT against |h21| = 1", "ft", run.data["second"], "Hz")]
 
 
-def run_vip3(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
-    here = setting(kit_name, root, "vip3", jobs)
+def run_vip3(here: Setting, jobs: int = 1) -> list[Result]:
     if abs(here.table["gm3"]) <= here.table["gm3_noise"]:
         raise CheckError(f"gm3 at the check's bias is unresolved ({here.table['gm3']:.3g} against noise "
                          f"{here.table['gm3_noise']:.3g}); the check needs a resolved point")
@@ -202,7 +201,7 @@ def run_vip3(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
         label = f"tone {amplitude * 1e3:g} mV"
         deck = here.deck("vip3.sp", label, amplitude=f"{amplitude:g}", frequency=f"{TONE_FREQUENCY:g}",
                          step=f"{step:g}", stop=f"{TONE_PERIODS / TONE_FREQUENCY:g}")
-        runs.append(spice.Run(label, here.folder / f"tone_{amplitude * 1e3:g}mv", deck, ("tone.txt",),
+        runs.append(spice.Run(label, here.folder / f"vip3_{amplitude * 1e3:g}mv", deck, ("tone.txt",),
                               {"amplitude": amplitude}))
 
     def reader(item):
@@ -213,12 +212,11 @@ def run_vip3(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Result:
     check_slope(TONE_AMPLITUDES, [run.data["third"] for run in runs])
     smallest = runs[0]
     second = intercept_from_tone(smallest.data["amplitude"], smallest.data["first"], smallest.data["third"])
-    return here.result("VIP3 against a single tone", "vip3", second, "V")
+    return [here.result("VIP3 against a single tone", "vip3", second, "V")]
 
 
-def run_admittance(kit_name: str, root: Path | str = ".", jobs: int = 1) -> list[Result]:
+def run_admittance(here: Setting, jobs: int = 1) -> list[Result]:
     """gm, gds and gmb from DC steps and Cgg and Cgd from slow ramps, against the AC values of the table."""
-    here = setting(kit_name, root, "admittance", jobs)
     vgs, vds = here.point["vgs"], here.point["vds"]
     edge = RAMP_STEPS * RAMP_STEP
     deck = here.deck(
@@ -227,7 +225,7 @@ def run_admittance(kit_name: str, root: Path | str = ".", jobs: int = 1) -> list
         t1=f"{edge:g}", t2=f"{2 * edge:g}", t3=f"{3 * edge:g}", t4=f"{4 * edge:g}",
         vgs_low=f"{vgs - DC_STEP:g}", vgs_high=f"{vgs + DC_STEP:g}", vds_low=f"{vds - DC_STEP:g}",
         vds_high=f"{vds + DC_STEP:g}", step=f"{DC_STEP:g}", tran_step=f"{RAMP_STEP:g}", tran_stop=f"{4 * edge:g}")
-    run = spice.Run("steps and ramps", here.folder / "second", deck,
+    run = spice.Run("steps and ramps", here.folder / "admittance", deck,
                     ("gate_step.txt", "drain_step.txt", "bulk_step.txt", "ramp.txt"))
 
     def reader(item):
@@ -277,11 +275,11 @@ CHECKS = {"ft": run_ft, "vip3": run_vip3, "admittance": run_admittance}
 def main(kit_name: str, which: str, root: Path | str = ".", jobs: int | None = None, progress=print) -> bool:
     names = list(CHECKS) if which == "all" else [which]
     jobs = jobs or spice.cores()
+    here = setting(kit_name, root, jobs)
     results = []
     for name in names:
         progress(f"{kit_name}: {name} second simulation")
-        found = CHECKS[name](kit_name, root, jobs)
-        results += found if isinstance(found, list) else [found]
+        results += CHECKS[name](here, jobs)
     progress(f"  {'check':28} {'table':>11} {'second':>11} {'ratio':>7}  result")
     for result in results:
         state = "agrees" if result.passed else f"MISS, {result.check.split()[0]} outside {TOLERANCE:.0%}"

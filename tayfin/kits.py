@@ -31,8 +31,6 @@ class Kit:
     nfet: str
     resistor: str
     unit: str
-    model_library: str
-    resistor_library: str
     sections: dict
     mismatch_sections: dict
     osdi: tuple
@@ -158,8 +156,6 @@ KITS = {
         nfet="sky130_fd_pr__nfet_01v8",
         resistor="sky130_fd_pr__res_high_po",
         unit="",
-        model_library=SKY130_MODELS,
-        resistor_library=SKY130_MODELS,
         sections={process: ((SKY130_MODELS, process),) for process in ("tt", "ss", "ff")},
         mismatch_sections={"tt": ((SKY130_MODELS, "tt_mm"),)},
         osdi=(),
@@ -182,8 +178,6 @@ KITS = {
         nfet="sg13_lv_nmos",
         resistor="rppd",
         unit="u",
-        model_library=f"{IHP_MODELS}/cornerMOSlv.lib",
-        resistor_library=f"{IHP_MODELS}/cornerRES.lib",
         sections={process: ((f"{IHP_MODELS}/cornerMOSlv.lib", f"mos_{process}"),
                             (f"{IHP_MODELS}/cornerRES.lib", "res_typ")) for process in ("tt", "ss", "ff")},
         mismatch_sections={"tt": ((f"{IHP_MODELS}/cornerMOSlv.lib", "mos_tt_mismatch"),

@@ -104,27 +104,29 @@ def test_too_short_a_transient_fails():
 
 # Both kits
 
-@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
-def test_ft_against_h21(kit):
-    result = crosscheck.run_ft(kit, ROOT, 2)
-    print(f"  {kit}: table {result.table / 1e9:.2f} GHz, |h21| = 1 at {result.second / 1e9:.2f} GHz, "
+@pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
+def here(request):
+    return crosscheck.setting(request.param, ROOT, 2)
+
+
+def test_ft_against_h21(here):
+    result, = crosscheck.run_ft(here, 2)
+    print(f"  {here.kit.name}: table {result.table / 1e9:.2f} GHz, |h21| = 1 at {result.second / 1e9:.2f} GHz, "
           f"ratio {result.ratio:.3f}, at {result.bias}")
     assert result.passed
 
 
-@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
-def test_vip3_against_single_tone(kit):
-    result = crosscheck.run_vip3(kit, ROOT, 2)
-    print(f"  {kit}: table {result.table:.4f} V, single tone {result.second:.4f} V, ratio {result.ratio:.4f}, "
-          f"at {result.bias}")
+def test_vip3_against_single_tone(here):
+    result, = crosscheck.run_vip3(here, 2)
+    print(f"  {here.kit.name}: table {result.table:.4f} V, single tone {result.second:.4f} V, "
+          f"ratio {result.ratio:.4f}, at {result.bias}")
     assert result.passed
 
 
-@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
-def test_admittances_against_steps_and_ramps(kit):
-    results = crosscheck.run_admittance(kit, ROOT, 2)
+def test_admittances_against_steps_and_ramps(here):
+    results = crosscheck.run_admittance(here, 2)
     for result in results:
-        print(f"  {kit}: {result.check}: table {result.table:.4g}, second {result.second:.4g}, "
+        print(f"  {here.kit.name}: {result.check}: table {result.table:.4g}, second {result.second:.4g}, "
               f"ratio {result.ratio:.4f}")
     assert all(result.passed for result in results)
 

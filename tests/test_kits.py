@@ -25,7 +25,8 @@ def test_model_files_are_hashed(name):
     kit = kits.kit(name)
     files = kit.model_files()
     print(f"  {name}: {len(files)} model files")
-    assert kit.model_library in files
+    for file, _ in kit.sections["tt"] + kit.mismatch_sections["tt"]:
+        assert file in files
     assert all(len(digest) == 64 for digest in files.values())
     for path in kit.osdi:
         assert path in files
