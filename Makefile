@@ -14,8 +14,8 @@ NETLIST = build/netlist/ctle.spice
 LAYOUT = build/layout/ctle.gds
 CONFIG = signoff/ctle_$(KIT).toml
 
-.PHONY: ctle schematic netlist layout signoff pytest test clean char char-short plots check-char check-vip3 \
-	check-gate-magic check-split char-splits crossings
+.PHONY: ctle sizes schematic netlist layout signoff pytest test clean char char-short plots check-char check-vip3 \
+	check-gate-magic check-split check-offset char-splits crossings
 
 # main job: build the block and sign it off
 ctle: netlist layout signoff
@@ -50,8 +50,16 @@ $(LAYOUT): $(SIZES) layout/$(KIT)/ctle.tcl layout/$(KIT)/devices.tcl
 	    || { tail -30 ctle_layout.log; exit 1; }
 	test -s $(LAYOUT)
 
+# sizes from the sizer, into build/; the sign-off run holds the committed file equal to them
+SIZED = build/sizer/ctle.sizes.toml
+sizes: $(SIZED)
+$(SIZED): tayfin/sizer.py tayfin/ctle.py tayfin/split.py tayfin/gate.py tayfin/tables.py \
+	    design/$(KIT)/ctle.parasitics.toml $(wildcard tables/$(KIT)/*.npz) signoff/ctle_$(KIT).limits.toml \
+	    $(CONFIG)
+	$(PYTHON) -m tayfin size --kit $(KIT) --out $(SIZED)
+
 # whole sign-off run; only a last line of SIGNOFF PASS is signed off
-signoff: netlist layout
+signoff: netlist layout sizes
 	signoff run $(CONFIG) | tee build/signoff_$(KIT).log
 	@tail -n 1 build/signoff_$(KIT).log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -89,6 +97,11 @@ check-gate-magic:
 # split choice of the committed case
 check-split:
 	$(PYTHON) -m tayfin split --case tests/cases/split_sky130.toml
+	$(PYTHON) -m tayfin size --kit sky130 --check-split
+
+# sizer's offset terms against mismatch samples of the schematic, two RS lengths
+check-offset:
+	$(PYTHON) -m tayfin.offset_check
 
 plots:
 	$(PYTHON) -m tayfin plots --kit sky130

@@ -63,7 +63,7 @@ quantity, has a quantity of the wrong shape or holds a non-finite number.
 ==================  ===========================================  ======================================  ==========  ==========
 File                Axes                                         Quantities                              SKY130      IHP
 ==================  ===========================================  ======================================  ==========  ==========
-``gmid.npz``        corner (7), L (6), VSB (3), VDS (5), VGS     ID, gm, gmb, gds, Cgs, Cgd, Cgg, Cdd,   2140 kB     1430 kB
+``gmid.npz``        corner (7), L (6), VSB (4), VDS (7), VGS     ID, gm, gmb, gds, Cgs, Cgd, Cgg, Cdd,   4086 kB     2731 kB
                                                                  fT, gm (DC), gm3, its noise, VIP3,
                                                                  unresolved flag
 ``splits.npz``      corner (7), L (3), split (10), VGS           as ``gmid``, and Rg, fmax, NFmin,       882 kB      587 kB
@@ -86,8 +86,9 @@ Corners                     tt at 27, 0 and 85 C, ss and ff at     as SKY130, fr
                             0 and 85 C, from the specification     specification
 L (um)                      0.15, 0.18, 0.25, 0.35, 0.5, 1.0       0.13, 0.18, 0.25, 0.35, 0.5, 1.0
 VGS                         0 to 1.8 V in 25 mV                    0 to 1.2 V in 25 mV
-VDS (V)                     0.225, 0.45, 0.9, 1.35, 1.8            0.15, 0.3, 0.6, 0.9, 1.2
-VSB (V)                     0, 0.3, 0.6                            0, 0.2, 0.4
+VDS (V)                     0.1125, 0.225, 0.3375, 0.45, 0.9,      0.075, 0.15, 0.225, 0.3, 0.6, 0.9,
+                            1.35, 1.8                              1.2
+VSB (V)                     0, 0.3, 0.6, 0.9                       0, 0.2, 0.4, 0.6
 Device of ``gmid``          one finger, W = 4 um                   one finger, W = 4 um
 Splits at 72 um (W_F x      1.5x48, 2x36, 4x18, 4.5x16, 6x12,      as SKY130
 N_F)                        8x9, 9x8, 12x6, 18x4, 36x2
@@ -98,8 +99,11 @@ Resistor widths             0.35, 0.69, 1.41, 2.85, 5.73 um        0.5, 1, 2, 4 
 Resistor lengths            2, 5, 10, 20 um                        2, 5, 10, 20 um
 ==========================  =====================================  =====================================
 
-The VSB axis spans the pair's own source voltage, which is about 0.35 V on
-both kits at the specification's input common mode. The sizer reads the table
+The VSB axis reaches VDD/2, past the pair's own source voltage, which is
+about 0.35 V on both kits at the specification's input common mode and about
+0.45 V on IHP at vcm + 100 mV. The VDS axis starts at VDD/16 and is dense up
+to VDD/4, so that a tail near the edge of saturation at the low input common
+mode lies inside the table rather than past its first point. The sizer reads the table
 by current density with ``tayfin.tables.lookup``, which interpolates in VSB
 and VDS and in the logarithm of ID/W along VGS.
 
@@ -150,12 +154,12 @@ Performance Trends" shows in Section IV (its Fig. 4) and Section V-D, the
 linearity sweet spot. VIP3 itself is defined in its Section II.
 In the committed tables the sweet spot at tt 27 C, VDS = VDD/2 and VSB = 0
 lies between 0.75 and 0.775 V at L = 0.15 um on SKY130, and between 0.65 and
-0.675 V at L = 0.13 um on IHP. 53 of 45990 points on SKY130 and 39 of 30870 on
-IHP are unresolved. Of these, 49 and 36 lie next to a change of sign of gm3
-along VGS. The other four on SKY130 lie at VGS = 0 or 25 mV with 0.6 V of
-body bias, where the drain current is about 2 pA. The other three on IHP lie
-at VGS = 0.4 and 0.475 V with VDS = 1.2 V at tt 0 C, and at VGS = 1.2 V with
-VDS = 0.15 V at ss 85 C. A gm3 and a noise that are both exactly zero would give no finite
+0.675 V at L = 0.13 um on IHP. 160 of 85848 points on SKY130 and 79 of 57624 on
+IHP are unresolved. Of these, 113 and 73 lie next to a change of sign of gm3
+along VGS. The other 47 on SKY130 lie at VGS of 75 mV or less with 0.6 or
+0.9 V of body bias, where the drain current is a few picoamperes. The other
+six on IHP lie at single points of six corners and bias pairs with no common
+pattern (for example VGS = 1.2 V with VDS = 0.075 V at tt 27 C). A gm3 and a noise that are both exactly zero would give no finite
 VIP3, and fail the table.
 
 Splits
@@ -636,6 +640,7 @@ Run                                                             SKY130      IHP
 ==============================================================  ==========  ==========
 ``tayfin char --kit <kit> --table splits --jobs 3`` (420 runs)  479 s       49 s
 ``tayfin char --kit <kit> --table passives --jobs 3``            2.2 s       1.8 s
+``tayfin char --kit <kit> --table gmid --jobs 8`` (42 runs)     34 s        25 s
 Its short form, ``taskset -c 0,1`` and ``--jobs 2`` (4 runs)    7.2 s       2.4 s
 Whole short form, ``taskset -c 0,1 tayfin char --short``        27.6 s      7.2 s
 ==============================================================  ==========  ==========

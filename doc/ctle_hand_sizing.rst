@@ -10,8 +10,12 @@ and the tails M3 and M4 mirror it. M1 (gate ``inp``) drives ``outn`` and M2
 (gate ``inn``) drives ``outp``, so ``outp`` is in phase with ``inp``.
 
 This guide works the equations of "Tayfin architecture", section "The CTLE",
-for the sizes in ``design/sky130/ctle.sizes.toml``. It shows why those sizes
-meet the specification and where the calculation is weakest.
+for the hand-sized block, whose sizes are kept in
+``tests/cases/ctle_hand.sizes.toml``. It shows why those sizes met the
+specification and where the calculation is weakest. The block in
+``design/sky130/ctle.sizes.toml`` is now the sizer's (user guide "CTLE
+sizer"), which also compares the two. The figures below are those of the
+hand-sized block and its layout before the re-sizing.
 
 Ports
 -----

@@ -37,9 +37,14 @@ finding open.
        ``offset_3sigma`` rows of every ``signoff run`` (40 samples at
        tt 27 C), with the figures recorded below. The ``resistors`` table of
        the characterisation holds the head and body parts of dR/R apart
-       ("Characterisation", section "Mismatch"). The sizer test against 40
-       schematic samples at D = 2.5 and D = 4 is pending as
-       ``tayfin:sizer``.
+       ("Characterisation", section "Mismatch"). The sizer predicts the three
+       terms with the stage's own gmb and gds in the weights ("CTLE sizer",
+       section "Rows, corners and margins"), 3.585 mV for the committed design
+       against 3.478 mV over the 40 samples of its sign-off run. ``make
+       check-offset`` holds the terms against 40 schematic samples at D = 2.5
+       and D = 4 ("CTLE sizer", section "Figures of the offset check"). D = 4
+       keeps every limit; D = 2.5 misses the load weight and the total sigma
+       (-25.6 %), a listed miss as ``tayfin:offset_check_d2p5``.
    * - R2
      - A candidate judged at tt only can lose its peaking margin at ff, where
        low resistors and a low MIM raise the zero by about 30 percent and
@@ -50,8 +55,10 @@ finding open.
        smallest margin.
      - "CTLE hand sizing for SKY130", section "Corners" (7.13 dB of peaking at ff 0 C
        with low passives). The ``peaking`` row at ``ff_0`` and ``ff_85`` in
-       every ``signoff run``. The sizer test that rejects such a candidate is
-       pending as ``tayfin:sizer``.
+       every ``signoff run``. The sizer judges every candidate at 42 points
+       (14 corners, each at three vcm values), and
+       ``tests/test_sizer.py`` rejects the hand sizing with 11.5 um MIM units,
+       whose peaking holds at tt 27 C and misses at ff_0.
    * - R3
      - On 2 cores the ngspice stages take about four times as long, and one
        run per AC bias point would cost thousands of runs for the short
@@ -95,8 +102,11 @@ finding open.
        samples on the schematic and on the extracted netlist, recorded below
        with their ratio of 1.005. The ``mismatch`` table of the characterisation
        is drawn as single-finger instances at each candidate finger width
-       ("Characterisation", section "Mismatch"). The sizer test is pending
-       as ``tayfin:sizer``.
+       ("Characterisation", section "Mismatch"). The sizer predicts the pair
+       term at the split's own finger width, keeps splits within the table's
+       1.5 to 12 um and 0.05 um off the bin edges, and ``tests/test_sizer.py``
+       holds that 32 fingers of 1.5 um predict more sigma than 4 of 12 um at
+       the same width (1 um is a SKY130 bin edge below the table).
    * - R6
      - The fault that drops the 1/N_F term cannot change the chosen split,
        because fmax rises with the finger count on both models.
@@ -113,7 +123,10 @@ finding open.
        dropped the choice moves to 1.5x48, and the ``[[fault]]``
        ``drop_nf_term`` catches it ("Gate resistance and the RF figures",
        section "Choosing the split"). Unit tests fail a best split at either
-       end of the range in both orders.
+       end of the range in both orders. The sizer chooses the committed
+       design's split the same way among the drawable splits of its 192 um
+       (2x96 inside 12x16 to 1.5x128), and ``make check-split`` holds it too:
+       with the 1/N_F term dropped the choice moves to 1.5x128.
    * - R7
      - The VIP3 cross-check would expect a gap of sqrt(3), because
        sqrt(24 gm/gm3) is the single-tone intercept and a two-tone run lands
@@ -183,8 +196,11 @@ finding open.
        row is met after extraction at every corner, with 2.36 dB at
        ff_0_1p89v_high as recorded below. "CTLE hand sizing for SKY130",
        section "The channel", predicts 0.95 dB at tt and 1.94 dB at ss 85 C
-       with high passives for the present sizes. The sizer's part is pending
-       as ``tayfin:sizer_flatness``.
+       with high passives for the hand sizes. The sizer holds the row at every
+       point it judges, and ``tests/test_sizer.py`` rejects the hand sizing
+       with 20 um MIM units, whose spread passes 3 dB. On the sizer's block
+       the row's worst is 2.18 dB at ss_85 and 2.32 dB there at vcm 1.3 V in
+       its sign-off run ("CTLE sizer", section "Against the block").
    * - C2
      - The output polarity was undefined, and every row passes with the
        outputs swapped.
@@ -203,7 +219,10 @@ finding open.
      - not graded
      - The sizer must refuse split data whose length differs from the
        candidate's.
-     - Pending as ``tayfin:split_length``.
+     - The split table holds 0.15, 0.18 and 0.25 um (IHP 0.13, 0.18 and
+       0.25 um), the sizer searches exactly these pair lengths, and
+       ``tayfin.split`` refuses any other (``tests/test_sizer.py`` at
+       0.35 um, ``tests/test_split.py``).
    * - D1
      - Flatness misses at a crossing that the corners do not name: 3.037 dB
        at ff, 0 C, 1.89 V with high passives, and six more high-passive
@@ -340,11 +359,13 @@ Each figure below names the run that made it.
        corner
      - 2.355 dB at ff_0_1p89v_high (limit 3 dB), 2.438 dB there at vcm 1.3 V,
        from the sign-off run ``signoff run signoff/ctle_sky130.toml`` of the
-       committed design (SIGNOFF PASS). The schematic gives 1.94 dB at
+       hand-sized design (SIGNOFF PASS). The sizer's block: 2.183 dB at ss_85,
+       2.315 dB there at vcm 1.3 V ("CTLE sizer"). The schematic gives 1.94 dB at
        ff_85_1p89v_high in ``signoff sim signoff/ctle_sky130.toml ac --schematic``.
    * - C1
      - Smallest peaking at 1 GHz over the corners, extracted netlist, with its
        corner
      - 6.764 dB at ss_85_1p71v_low (limit 6 dB), 6.449 dB there at vcm 1.1 V,
        from the same sign-off run. The schematic gives 6.28 dB at
-       ss_85_1p71v_low.
+       ss_85_1p71v_low. The sizer's block: 7.293 dB at ff_0, 7.137 dB at
+       ss_85_1p71v_low at vcm 1.1 V ("CTLE sizer").

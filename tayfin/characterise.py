@@ -32,8 +32,8 @@ FIT_LIMIT = 1e-3
 MIM_SIDES = (5.0, 10.0, 15.0, 20.0)
 
 # VDS and VSB as fractions of the supply
-VDS_FRACTIONS = (0.125, 0.25, 0.5, 0.75, 1.0)
-VSB_FRACTIONS = (0.0, 1 / 6, 1 / 3)
+VDS_FRACTIONS = (0.0625, 0.125, 0.1875, 0.25, 0.5, 0.75, 1.0)
+VSB_FRACTIONS = (0.0, 1 / 6, 1 / 3, 1 / 2)
 PAIR_VDS_FRACTION = 0.5
 TAIL_VDS_FRACTION = 1 / 6
 

@@ -32,9 +32,18 @@ def run_split(arguments) -> int:
 
 
 def run_predict(arguments) -> int:
-    from . import ctle
+    from . import sizer
 
-    return 0 if ctle.check(arguments.kit, arguments.root, arguments.jobs or 4) else 1
+    return 0 if sizer.check(arguments.kit, arguments.root, arguments.jobs or 4) else 1
+
+
+def run_size(arguments) -> int:
+    from . import sizer
+
+    if arguments.check_split:
+        return 0 if sizer.split_check(arguments.kit, arguments.root) else 1
+    sizer.size(arguments.kit, arguments.root, arguments.out)
+    return 0
 
 
 def run_plots(arguments) -> int:
@@ -93,6 +102,15 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.add_argument("--jobs", type=jobs, default=None, help="cores for signoff sim (default 4)")
     command.set_defaults(run=run_predict)
+
+    command = commands.add_parser("size", help="search the CTLE's sizes over every corner and write the sizes file")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--root", default=".", help="project root (default: the current folder)")
+    command.add_argument("--out", default=None,
+                         help="sizes file to write (default: design/<kit>/ctle.sizes.toml under the root)")
+    command.add_argument("--check-split", action="store_true",
+                         help="choose the committed design's split again and hold it to the one it draws")
+    command.set_defaults(run=run_size)
 
     command = commands.add_parser("plots", help="draw the characterisation tables into build/plots/")
     command.add_argument("--kit", required=True, help=kit_help)

@@ -48,18 +48,20 @@ class Device:
     @property
     def vdsat(self) -> float:
         """Saturation voltage from gm/ID: 2 ID/gm in strong inversion, never below 4 kT/q."""
-        return max(2 / self.gm_id, 0.1)
+        return np.maximum(2 / self.gm_id, 0.1)
 
 
 @dataclass(frozen=True)
 class Stage:
-    """One half of the CTLE: pair device, tail output conductance and passives."""
+    """One half of the CTLE: pair device, tail output conductance, passives and node capacitances.
+    Every field may be an array; the response is then one per element."""
     pair: Device
     tail_gds: float
     rd: float
     rs: float
     cs: float
     cout: float
+    csource: float = 0.0
 
     @property
     def source_resistance(self) -> float:
@@ -82,7 +84,7 @@ class Stage:
 
     @property
     def zero(self) -> float:
-        return 1 / (2 * math.pi * self.source_resistance * 2 * self.cs)
+        return 1 / (2 * math.pi * self.source_resistance * (2 * self.cs + self.csource))
 
     @property
     def pole(self) -> float:
@@ -93,9 +95,24 @@ class Stage:
         return 1 / (2 * math.pi * self.output_resistance * self.cout)
 
     def gain(self, frequency) -> np.ndarray:
-        frequency = np.asarray(frequency, dtype=float)
-        return (self.dc_gain * (1 + 1j * frequency / self.zero)
-                / ((1 + 1j * frequency / self.pole) * (1 + 1j * frequency / self.output_pole)))
+        """Differential gain by nodal analysis of the half circuit, source and output nodes, with
+        the gate driven: Cgs joins gate and source, Cgd gate and output. The last axis is frequency."""
+        def field(value):
+            return np.asarray(value, dtype=float)[..., None]
+
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        pair = self.pair
+        gm, gmb, gds, cgs, cgd = (field(getattr(pair, name)) for name in ("gm", "gmb", "gds", "cgs", "cgd"))
+        source = 2 / field(self.rs) + field(self.tail_gds) + s * (2 * field(self.cs) + field(self.csource))
+        output = 1 / field(self.rd) + s * field(self.cout)
+
+        # source node: (gm + s Cgs)(vin - vs) - gmb vs + gds (vo - vs) = Ys vs, with vin = 1
+        # output node: -(gm (1 - vs) - gmb vs + gds (vo - vs)) + s Cgd (1 - vo) = Yo vo
+        a11, a12, b1 = gm + s * cgs + gmb + gds + source, -gds, gm + s * cgs
+        a21, a22, b2 = gm + gmb + gds, -(gds + s * cgd + output), gm - s * cgd
+        # a bias point outside the table is NaN and stays so
+        with np.errstate(invalid="ignore", divide="ignore"):
+            return -(a11 * b2 - a21 * b1) / (a11 * a22 - a12 * a21)
 
 
 def channel_db(frequency) -> np.ndarray:
@@ -103,29 +120,44 @@ def channel_db(frequency) -> np.ndarray:
     return -10 * np.log10(1 + (np.asarray(frequency, dtype=float) / corner) ** 2)
 
 
+def response(stage: Stage, grid: np.ndarray = GRID) -> dict:
+    """The ac bench's figures for a stage of arrays: DC gain, peaking, peak, bandwidth and flatness.
+    A response that does not fall 3 dB below its maximum inside the grid has a NaN bandwidth."""
+    def gain_db(frequency):
+        return 20 * np.log10(np.abs(stage.gain(frequency)))
+
+    curve = gain_db(grid)
+    dc_db = 20 * np.log10(stage.dc_gain)
+    top = np.argmax(curve, axis=-1)
+    maximum = np.take_along_axis(curve, top[..., None], -1)
+    after = (curve <= maximum - 3) & (np.arange(len(grid)) > top[..., None])
+    edge = np.argmax(after, axis=-1)
+    fallen = np.any(after, axis=-1)
+    edge = np.where(fallen, edge, 1)
+    high, low = (np.take_along_axis(curve, index[..., None], -1)[..., 0] for index in (edge, edge - 1))
+    fraction = (maximum[..., 0] - 3 - low) / (high - low)
+    fall = np.exp(np.log(grid[edge - 1]) + fraction * np.log(grid[edge] / grid[edge - 1]))
+    band = (grid >= FLAT_LOW) & (grid <= FLAT_HIGH)
+    total = curve[..., band] + channel_db(grid[band])
+    return {"dc_gain_db": dc_db,
+            "peaking_db": gain_db(np.array([PEAKING_AT]))[..., 0] - dc_db,
+            "peak_ghz": grid[top] / 1e9,
+            "bw_ghz": np.where(fallen, fall, np.nan) / 1e9,
+            "flat_db": total.max(axis=-1) - total.min(axis=-1)}
+
+
 def figures(stage: Stage, grid: np.ndarray = GRID) -> dict:
-    """The ac bench's figures of a stage: DC gain, peaking, peak, bandwidth and flatness."""
+    """The ac bench's figures of one stage, which must be a positive, finite circuit."""
     for name in ("rd", "rs", "cs", "cout"):
         value = getattr(stage, name)
         if not (math.isfinite(value) and value > 0):
             raise PredictionError(f"stage {name} is {value}, not a positive number")
-    gain_db = 20 * np.log10(np.abs(stage.gain(grid)))
-    if not np.all(np.isfinite(gain_db)):
+    found = {name: float(value) for name, value in response(stage, grid).items()}
+    if not all(math.isfinite(found[name]) for name in ("dc_gain_db", "peaking_db", "flat_db")):
         raise PredictionError("the predicted response is not finite")
-    dc_db = 20 * math.log10(stage.dc_gain)
-    top = int(np.argmax(gain_db))
-    below = np.nonzero(gain_db[top:] <= gain_db[top] - 3)[0]
-    if below.size == 0:
+    if not math.isfinite(found["bw_ghz"]):
         raise PredictionError(f"the response does not fall 3 dB below its maximum by {grid[-1]:.3g} Hz")
-    edge = top + int(below[0])
-    fall = float(np.interp(gain_db[top] - 3, [gain_db[edge], gain_db[edge - 1]], [grid[edge], grid[edge - 1]]))
-    band = (grid >= FLAT_LOW) & (grid <= FLAT_HIGH)
-    total = gain_db[band] + channel_db(grid[band])
-    return {"dc_gain_db": dc_db,
-            "peaking_db": float(20 * np.log10(np.abs(stage.gain(PEAKING_AT)))) - dc_db,
-            "peak_ghz": float(grid[top]) / 1e9,
-            "bw_ghz": fall / 1e9,
-            "flat_db": float(total.max() - total.min())}
+    return found
 
 
 # Device values from the gm/ID table
@@ -133,37 +165,16 @@ def figures(stage: Stage, grid: np.ndarray = GRID) -> dict:
 QUANTITIES = ("gm", "gmb", "gds", "cgs", "cgd", "cdd")
 
 
-def at_density(table: tables.Table, corner: str, length: float, vsb: float, vds: float, density: float) -> dict:
-    """Every small-signal quantity per um of width, and VGS, at a drain current per um."""
-    found = tables.lookup_point(table, QUANTITIES + ("vgs",), corner, length, vsb, vds, density)
+def at_density(table: tables.Table, corner: str, length: float, vsb, vds, density) -> dict:
+    """Every small-signal quantity per um of width, and VGS, at a drain current per um; arrays in,
+    arrays out, NaN outside the table."""
+    found = tables.lookup_many(table, QUANTITIES + ("vgs",), corner, length, vsb, vds, density)
     width = float(table.header["width_um"])
     return {name: value if name == "vgs" else value / width for name, value in found.items()}
 
 
-def pair_point(table: tables.Table, corner: str, length: float, width: float, current: float, vcm: float,
-               vout: float) -> Device:
-    """The pair device at its own source voltage: VGS at the current with VSB = VS equals vcm - VS."""
-    density = current / width
-    source = 0.3 * vcm
-    for _ in range(ITERATIONS):
-        values = at_density(table, corner, length, source, vout - source, density)
-        settled = vcm - values["vgs"]
-        if abs(settled - source) < SETTLED:
-            break
-        source = 0.5 * (source + settled)
-    else:
-        raise PredictionError(f"the pair's source voltage did not settle in {ITERATIONS} steps at {corner}")
-    if source <= 0:
-        raise PredictionError(f"the pair's source sits at {source:.3f} V at {corner}, below ground")
-    return Device(current, *(values[name] * width for name in QUANTITIES),
-                  vgs=values["vgs"], vds=vout - source, vsb=source)
-
-
-def tail_point(table: tables.Table, corner: str, length: float, width: float, current: float,
-               vds: float) -> Device:
-    values = at_density(table, corner, length, 0.0, vds, current / width)
-    return Device(current, *(values[name] * width for name in QUANTITIES),
-                  vgs=values["vgs"], vds=vds, vsb=0.0)
+def device(values: dict, width, current, vds, vsb) -> Device:
+    return Device(current, *(values[name] * width for name in QUANTITIES), vgs=values["vgs"], vds=vds, vsb=vsb)
 
 
 @dataclass(frozen=True)
@@ -176,35 +187,66 @@ class Bias:
     supply_current: float
 
 
+def solve_bias(table: tables.Table, corner: str, vdd: float, vcm: float, ibias, rd, pair_length: float,
+               pair_width, tail_length: float, tail_width, diode_width) -> Bias:
+    """Mirror, tail and pair solved together for arrays of sizes: the tail copies the diode's VGS at
+    its own VDS, which is the pair's source voltage, and the pair's VGS at its current and its own
+    VSB sets that source. A point that leaves the table or does not settle is NaN throughout."""
+    ibias, rd, pair_width, tail_width, diode_width = np.broadcast_arrays(
+        *(np.asarray(value, dtype=float) for value in (ibias, rd, pair_width, tail_width, diode_width)))
+
+    # diode: VDS = VGS at the reference current
+    vgs = np.full(ibias.shape, 0.5 * vdd)
+    for _ in range(ITERATIONS):
+        settled = at_density(table, corner, tail_length, 0.0, np.minimum(vgs, vdd), ibias / diode_width)["vgs"]
+        step, vgs = np.abs(settled - vgs), settled
+        if not np.any(step >= SETTLED):
+            break
+    vgs = np.where(step < SETTLED, vgs, np.nan)
+
+    # tail current and the pair's source together, damped by half a step
+    current = ibias * tail_width / diode_width
+    source = np.full(ibias.shape, 0.3 * vcm)
+    for _ in range(2 * ITERATIONS):
+        vout = vdd - current * rd
+        pair = at_density(table, corner, pair_length, source, vout - source, current / pair_width)
+        tail = tables.current_many(table, corner, tail_length, 0.0, source, vgs) * tail_width
+        new_source, new_current = vcm - pair["vgs"], tail
+        moved = np.maximum(np.abs(new_source - source), np.abs(new_current - current) / current * vdd)
+        source, current = 0.5 * (source + new_source), 0.5 * (current + new_current)
+
+        # stop once every point has settled or left the table
+        if not np.any(moved >= 2 * SETTLED):
+            break
+    failed = ~(moved < 2 * SETTLED) | ~(source > 0)
+    source, current = np.where(failed, np.nan, source), np.where(failed, np.nan, current)
+    vout = vdd - current * rd
+    pair = device(at_density(table, corner, pair_length, source, vout - source, current / pair_width),
+                  pair_width, current, vout - source, source)
+    tail = device(at_density(table, corner, tail_length, 0.0, source, current / tail_width),
+                  tail_width, current, source, 0.0)
+    return Bias(pair, tail, vgs, vout, 2 * current + ibias)
+
+
 def operating_point(table: tables.Table, corner: str, vdd: float, vcm: float, ibias: float, rd: float,
                     pair_length: float, pair_width: float, tail_length: float, tail_width: float,
                     diode_width: float) -> Bias:
-    """Mirror, tail and pair solved together: the tail copies the diode's VGS at its own VDS,
-    which is the pair's source voltage."""
-    # diode: VDS = VGS at the reference current
-    diode = ibias / diode_width
-    vgs = 0.5 * vdd
-    for _ in range(ITERATIONS):
-        settled = at_density(table, corner, tail_length, 0.0, min(vgs, vdd), diode)["vgs"]
-        if abs(settled - vgs) < SETTLED:
-            break
-        vgs = settled
-    else:
-        raise PredictionError(f"the bias diode did not settle in {ITERATIONS} steps at {corner}")
-
-    # tail current against the pair's source voltage
-    current = ibias * tail_width / diode_width
-    for _ in range(ITERATIONS):
-        vout = vdd - current * rd
-        pair = pair_point(table, corner, pair_length, pair_width, current, vcm, vout)
-        settled = tables.current_at(table, corner, tail_length, 0.0, pair.vsb, vgs) * tail_width
-        if abs(settled - current) < SETTLED * current:
-            break
-        current = 0.5 * (current + settled)
-    else:
-        raise PredictionError(f"the tail current did not settle in {ITERATIONS} steps at {corner}")
-    tail = tail_point(table, corner, tail_length, tail_width, current, pair.vsb)
-    return Bias(pair, tail, vgs, vout, 2 * current + ibias)
+    """The bias point of one set of sizes, which must settle inside the table."""
+    table.index("corner", corner)
+    bias = solve_bias(table, corner, vdd, vcm, ibias, rd, pair_length, pair_width, tail_length, tail_width,
+                      diode_width)
+    if not np.isfinite(bias.diode_vgs):
+        raise PredictionError(f"the bias diode did not settle inside the table in {ITERATIONS} steps at {corner}")
+    if not np.isfinite(bias.pair.vsb):
+        raise PredictionError(f"the pair and tail did not settle inside the table in {2 * ITERATIONS} steps "
+                              f"at {corner}, or the pair's source sits below ground")
+    scalar = {name: float(getattr(bias.pair, name)) for name in Device.__dataclass_fields__}
+    tail = {name: float(getattr(bias.tail, name)) for name in Device.__dataclass_fields__}
+    values = [*scalar.values(), *tail.values()]
+    if not all(math.isfinite(value) for value in values):
+        raise PredictionError(f"a small-signal value lies outside the table at {corner}")
+    return Bias(Device(**scalar), Device(**tail), float(bias.diode_vgs), float(bias.vout),
+                float(bias.supply_current))
 
 
 # Prediction of a sizes file at the specification's corners
@@ -230,41 +272,63 @@ class Passives:
     c_load_resistor: float
 
 
-def passives_at(table: tables.Table, corner: str, load_length: float, load_units: int, rs_length: float,
-                cs_width: float, cs_length: float, cs_units: int) -> Passives:
-    """RD, RS and CS at a corner from the passives table's fitted forms."""
+@dataclass(frozen=True)
+class PassiveForms:
+    """The passives table's fitted forms at one corner: R = head + body l per resistor width, and
+    the MIM's area, perimeter and fixed parts."""
+    widths: np.ndarray
+    head: np.ndarray
+    body: np.ndarray
+    substrate_fixed: np.ndarray
+    substrate_length: np.ndarray
+    area: float
+    perimeter: float
+    fixed: float
+
+    def column(self, width):
+        found = np.flatnonzero(np.abs(self.widths - width) < 1e-9)
+        if len(found) == 0:
+            raise PredictionError(f"the passives table holds resistor widths "
+                                  f"{', '.join(f'{value:g}' for value in self.widths)} um, not {width:g} um")
+        return int(found[0])
+
+    def resistance(self, width, length):
+        column = self.column(width)
+        return self.head[column] + self.body[column] * np.asarray(length, dtype=float)
+
+    def substrate(self, width, length):
+        column = self.column(width)
+        return self.substrate_fixed[column] + self.substrate_length[column] * np.asarray(length, dtype=float)
+
+    def mim(self, width, length):
+        width, length = np.asarray(width, dtype=float), np.asarray(length, dtype=float)
+        return self.area * width * length + self.perimeter * 2 * (width + length) + self.fixed
+
+
+def passive_forms(table: tables.Table, corner: str) -> PassiveForms:
     if table.name != "passives":
         raise PredictionError(f"passives come from the passives table, not {table.name}")
     index = table.index("corner", corner)
-    head, body = float(table["r_head"][index, 0]), float(table["r_body"][index, 0])
-    unit = head + body * load_length
-    substrate = float(table["c_sub_fixed"][index, 0]) + float(table["c_sub_length"][index, 0]) * load_length
-    mim = (float(table["c_area"][index]) * cs_width * cs_length
-           + float(table["c_perimeter"][index]) * 2 * (cs_width + cs_length) + float(table["c_fixed"][index]))
+    return PassiveForms(table.axis("width_um"), *(np.asarray(table[name][index], dtype=float) for name in
+                                                  ("r_head", "r_body", "c_sub_fixed", "c_sub_length")),
+                        *(float(table[name][index]) for name in ("c_area", "c_perimeter", "c_fixed")))
 
+
+def passives_at(table: tables.Table, corner: str, load: "sizes.Device", degeneration: "sizes.Device",
+                capacitor: "sizes.Device") -> Passives:
+    """RD, RS and CS of a sizes file at a corner from the passives table's fitted forms."""
+    forms = passive_forms(table, corner)
     # the resistor's substrate capacitance sits half at each end, and the supply end is AC ground
-    return Passives(unit / load_units, head + body * rs_length, cs_units * mim, load_units * substrate / 2)
+    return Passives(float(forms.resistance(load.w, load.l)) / load.units,
+                    float(forms.resistance(degeneration.w, degeneration.l)) / degeneration.units,
+                    capacitor.units * float(forms.mim(capacitor.w, capacitor.l)),
+                    load.units * float(forms.substrate(load.w, load.l)) / 2)
 
 
-def predict(sizes, gmid: tables.Table, passives: tables.Table, corner, vcm: float | None = None) -> dict:
-    """The ac bench's figures of a sizes file at one corner, with the bias point."""
-    devices = sizes.devices
-    pair, tail, diode = devices["M1"], devices["M3"], devices["M5"]
-    load, degeneration, capacitor = devices["RD1"], devices["RS"], devices["CS"]
-    values = passives_at(passives, corner.name, load.l, load.units, degeneration.l, capacitor.w, capacitor.l,
-                         capacitor.units)
-    params = corner.params
-    bias = operating_point(gmid, corner.device_corner, corner.vdd, params["vcm"] if vcm is None else vcm,
-                           params["ibias"], values.rd, pair.l, pair.w * pair.fingers, tail.l,
-                           tail.w * tail.fingers, diode.w * diode.fingers)
-    stage = Stage(bias.pair, bias.tail.gds, values.rd, values.rs, values.cs,
-                  params["cload"] + bias.pair.cdd + values.c_load_resistor)
-    found = figures(stage)
-    found.update({"idd_ma": bias.supply_current * 1e3,
-                  "tail_margin_v": bias.tail.vds - bias.tail.vdsat,
-                  "pair_margin_v": bias.pair.vds - bias.pair.vdsat,
-                  "degeneration": stage.degeneration, "zero_mhz": stage.zero / 1e6})
-    return found
+def source_capacitance(bias: Bias):
+    """Capacitance from a source node to ground: the tail's drain (its gate is AC ground) and the
+    pair's source junction, taken equal to its drain junction, Cdd less Cgd."""
+    return bias.tail.cdd + bias.pair.cdd - bias.pair.cgd
 
 
 # Predictions held against the schematic
@@ -273,7 +337,7 @@ def predict(sizes, gmid: tables.Table, passives: tables.Table, corner, vcm: floa
 GAIN_TOLERANCE_DB = 1.5
 PEAK_TOLERANCE = 0.25
 
-SIM_LINE = r"^ac (\S+): (.*)$"
+SIM_LINE = r"^ac (\S+(?: vcm=\S+)?): (.*)$"
 
 
 def read_simulated(output: str) -> dict:
@@ -317,35 +381,3 @@ def compare(predicted: dict, simulated: dict) -> list[dict]:
                      "peak_error": peak_error,
                      "passed": abs(gain_error) <= GAIN_TOLERANCE_DB and abs(peak_error) <= PEAK_TOLERANCE})
     return rows
-
-
-def check(kit_name: str = "sky130", root=".", jobs: int = 4, progress=print) -> bool:
-    """Predict the committed sizes at every corner and hold them against signoff sim on the schematic."""
-    import subprocess
-    from pathlib import Path
-
-    from . import kits, sizes as sizes_file
-
-    root = Path(root)
-    kit = kits.kit(kit_name)
-    design = sizes_file.read(root / "design" / kit.design / "ctle.sizes.toml")
-    gmid = tables.load(root / "tables" / kit.design / "gmid.npz", "gmid")
-    passives = tables.load(root / "tables" / kit.design / "passives.npz", "passives")
-    predicted = {corner.name: predict(design, gmid, passives, corner) for corner in spec_corners(kit_name, root)}
-    command = ["signoff", "sim", f"signoff/ctle_{kit.design}.toml", "ac", "--schematic", "--out",
-               "build/predict", "-j", str(jobs)]
-    progress(f"running {' '.join(command)}")
-    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    if done.returncode != 0 and "Not a sign-off" not in done.stdout:
-        raise PredictionError(f"signoff sim failed: {done.stderr.strip() or done.stdout[-400:]}")
-    rows = compare(predicted, {key: value for key, value in read_simulated(done.stdout).items() if " " not in key})
-    progress(f"{'corner':18} {'gain':>7} {'sim':>7} {'error':>7} {'peak':>7} {'sim':>7} {'error':>7}")
-    for row in rows:
-        progress(f"{row['corner']:18} {row['gain']:7.2f} {row['gain_sim']:7.2f} {row['gain_error']:+7.2f} "
-                 f"{row['peak']:7.3f} {row['peak_sim']:7.3f} {row['peak_error']:+7.1%}"
-                 f"{'' if row['passed'] else '  MISS'}")
-    worst_gain = max(rows, key=lambda row: abs(row["gain_error"]))
-    worst_peak = max(rows, key=lambda row: abs(row["peak_error"]))
-    progress(f"largest errors: DC gain {worst_gain['gain_error']:+.2f} dB at {worst_gain['corner']}, "
-             f"peak frequency {worst_peak['peak_error']:+.1%} at {worst_peak['corner']}")
-    return all(row["passed"] for row in rows)

@@ -31,7 +31,8 @@ KINDS = {"M": "mos", "R": "res", "C": "cap"}
 COUNT_KEY = {"mos": "fingers", "res": "units", "cap": "units"}
 MULTIPLIERS = ("m", "mult", "mf")
 HEADER_KEYS = ("kit", "cell", "origin")
-TABLES = ("device", "layout")
+# [tables], [search] and [prediction.*] are written by the sizer and read by no build step
+TABLES = ("device", "layout", "tables", "search", "prediction")
 
 
 class SizesError(ValueError):

@@ -109,45 +109,68 @@ def at_current(current: np.ndarray, values: np.ndarray, target: float, where: st
 
 
 def candidates(case: Case, gate_module=gate) -> list[Candidate]:
-    """Every candidate split at the case's bias, with its Rg, fmax and stage time constants."""
+    """Every candidate split of the case at its bias, drawn at the table's own total width."""
     table = tables.load(case.table, "splits")
+    return evaluate(table, case.kit, case.corner, case.length, case.current, float(table.header["total_width_um"]),
+                    case.load_resistance, case.load_capacitance, case.labels, gate_module)
+
+
+def split_table(table: tables.Table, kit: str, length: float) -> int:
+    """Index of the length in a split table, which must be drawn and of the kit (C3, R10)."""
     if not table.header.get("drawn"):
-        raise SplitError(f"{case.table}: the split table has no drawn parasitics; draw the splits first")
-    if table.header.get("kit") != case.kit:
-        raise SplitError(f"{case.table} is for kit {table.header.get('kit')}, the case for {case.kit}")
+        raise SplitError(f"{table.path}: the split table has no drawn parasitics; draw the splits first")
+    if table.header.get("kit") != kit:
+        raise SplitError(f"{table.path} is for kit {table.header.get('kit')}, the case for {kit}")
     lengths = table.axis("length_um")
-    held = np.flatnonzero(np.abs(lengths - case.length) < 1e-9)
+    held = np.flatnonzero(np.abs(lengths - length) < 1e-9)
     if len(held) == 0:
-        raise SplitError(f"{case.table} holds splits at L = {', '.join(f'{value:g}' for value in lengths)} um, "
-                         f"not at the case's {case.length:g} um")
-    at = int(held[0])
-    corner = table.index("corner", case.corner)
-    vgs = table.axis("vgs")
-    values = gate_module.read_values(case.kit)
+        raise SplitError(f"{table.path} holds splits at L = {', '.join(f'{value:g}' for value in lengths)} um, "
+                         f"not at the case's {length:g} um")
+    return int(held[0])
 
+
+def drawn_point(table: tables.Table, corner: str, at: int, label: str, current: float) -> dict:
+    """gm, gmb, gds, Cgs, Cgd, Cdd and VGS of one drawn split, on the table's total width, at a drain
+    current of that width."""
+    index = table.index("split", label)
+    column = (table.index("corner", corner), at, index)
+    flowing = table["id"][column]
+
+    # drop the points below a microamp, where the sweep is flat
+    live = flowing > 1e-6
+    where = f"{table.path} {corner} L={table.axis('length_um')[at]:g} {label}"
+    point = {name: at_current(flowing[live], table[name][column][live], current, where)
+             for name in ("gm", "gmb", "gds", "cgs", "cgd", "cdd")}
+    point["vgs"] = at_current(flowing[live], table.axis("vgs")[live], current, where)
+    return point
+
+
+def evaluate(table: tables.Table, kit: str, corner: str, length: float, current: float, width: float,
+             load_resistance: float, load_capacitance: float, labels, gate_module=gate) -> list[Candidate]:
+    """Splits of a pair of total width at its drain current, with Rg at the pair's own finger count
+    and the drawn values scaled from the table's width, and the stage time constants into a load."""
+    at = split_table(table, kit, length)
+    drawn_width = float(table.header["total_width_um"])
+    values = gate_module.read_values(kit)
     found = []
-    for label in case.labels:
-        index = table.index("split", label)
-        fingers = int(table.header["fingers"][label])
-        width = float(table.header["finger_um"][label])
-        current = table["id"][corner, at, index]
-
-        # drop the points below a microamp, where the sweep is flat
-        live = current > 1e-6
-        where = f"{case.table} {case.corner} L={case.length:g} {label}"
-        point = {name: at_current(current[live], table[name][corner, at, index][live], case.current, where)
-                 for name in ("gm", "gds", "cgs", "cgd", "cdd")}
-        point["vgs"] = at_current(current[live], vgs[live], case.current, where)
-        rg = gate_module.resistance(gate_module.split(case.kit, width, fingers, case.length), values)
+    for label in labels:
+        finger_width = float(table.header["finger_um"][label])
+        fingers = int(round(width / finger_width))
+        if abs(fingers * finger_width - width) > 1e-6 * width:
+            raise SplitError(f"split {label}: {width:g} um is not a whole number of {finger_width:g} um fingers")
+        scale = width / drawn_width
+        point = drawn_point(table, corner, at, label, current / scale)
+        point = {name: value if name == "vgs" else value * scale for name, value in point.items()}
+        rg = gate_module.resistance(gate_module.split(kit, finger_width, fingers, length), values)
         ft = rf.transit_frequency(point["gm"], point["cgs"], point["cgd"])
 
         # open-circuit time constants of the pair as a common-source stage into its load;
         # Cdd holds Cgd, which so sees Rg + Rout + gm Rg Rout in all
-        output = 1 / (1 / case.load_resistance + point["gds"])
+        output = 1 / (1 / load_resistance + point["gds"])
         input_time = rg * (point["cgs"] + point["cgd"] * (1 + point["gm"] * output))
-        output_time = output * (case.load_capacitance + point["cdd"])
-        found.append(Candidate(label, fingers, width, point["vgs"], point["gm"], point["gds"], point["cgs"],
-                               point["cgd"], point["cdd"], rg, ft,
+        output_time = output * (load_capacitance + point["cdd"])
+        found.append(Candidate(f"{finger_width:g}x{fingers}", fingers, finger_width, point["vgs"], point["gm"],
+                               point["gds"], point["cgs"], point["cgd"], point["cdd"], rg, ft,
                                rf.maximum_frequency(ft, rg, point["gds"], point["cgd"]), input_time, output_time))
     return sorted(found, key=lambda item: item.fingers)
 

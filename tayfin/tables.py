@@ -219,60 +219,91 @@ def lookup(table: Table, quantity: str, corner: str, length_um: float, vsb: floa
 def lookup_point(table: Table, quantities, corner: str, length_um: float, vsb: float, vds: float,
                  density: float) -> dict:
     """Several gmid quantities, and "vgs" for the gate voltage, at a drain current per um of width."""
-    if table.name != "gmid":
-        raise TableError(f"lookup reads the gmid table, not {table.name}")
     if density <= 0:
         raise TableError(f"current density must be positive, not {density:g}")
-    corner_index = table.index("corner", corner)
-    length_index = table.index("length_um", length_um)
-    width = float(table.header["width_um"])
-    vgs = table.axis("vgs")
-    found = dict.fromkeys(quantities, 0.0)
-    for vsb_index, vsb_weight in _weights(table, "vsb", vsb):
-        for vds_index, vds_weight in _weights(table, "vds", vds):
-            place = (corner_index, length_index, vsb_index, vds_index)
-            current = table["id"][place] / width
+    for axis, value in (("vsb", vsb), ("vds", vds)):
+        grid = table.axis(axis)
+        if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+            raise TableError(f"{table.path}: {axis} {value:g} lies outside the table, {grid[0]:g} to {grid[-1]:g}")
+    found = lookup_many(table, quantities, corner, length_um, np.array([vsb]), np.array([vds]),
+                        np.array([density]))
+    if not all(np.isfinite(value[0]) for value in found.values()):
+        current = table["id"][table.index("corner", corner), table.index("length_um", length_um)]
+        current = current / float(table.header["width_um"])
+        raise TableError(f"{table.path}: current density {density:g} A/um lies outside the table, "
+                         f"{current[..., 0].max():.3g} to {current[..., -1].min():.3g}")
+    return {quantity: float(value[0]) for quantity, value in found.items()}
+
+
+def lookup_many(table: Table, quantities, corner: str, length_um: float, vsb, vds, density) -> dict:
+    """gmid quantities at arrays of VSB, VDS and current per um: bilinear in VSB and VDS, linear in
+    log density along each VGS sweep. A point outside the table gives NaN."""
+    if table.name != "gmid":
+        raise TableError(f"lookup reads the gmid table, not {table.name}")
+    place = (table.index("corner", corner), table.index("length_um", length_um))
+    current = table["id"][place].astype(float) / float(table.header["width_um"])
+    if not np.all(current > 0) or not np.all(np.diff(current, axis=-1) > 0):
+        raise TableError(f"{table.path}: drain current does not rise with VGS, so it cannot index the table")
+    log_current = np.log(current)
+    vsb, vds, density = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vsb, vds, density)))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        target = np.log(np.where(density > 0, density, np.nan))
+    found = {quantity: np.zeros(vsb.shape) for quantity in quantities}
+    for vsb_index, vsb_weight in _weights_many(table, "vsb", vsb):
+        for vds_index, vds_weight in _weights_many(table, "vds", vds):
+            rows = log_current[vsb_index, vds_index]
+            upper = np.clip((rows < target[..., None]).sum(axis=-1), 1, rows.shape[-1] - 1)
+            low, high = (np.take_along_axis(rows, index[..., None], -1)[..., 0] for index in (upper - 1, upper))
+            fraction = (target - low) / (high - low)
+            fraction = np.where((fraction >= -1e-9) & (fraction <= 1 + 1e-9), fraction, np.nan)
+            weight = vsb_weight * vds_weight
             for quantity in quantities:
-                target = vgs if quantity == "vgs" else table[quantity][place]
-                found[quantity] += vsb_weight * vds_weight * _along_density(current, target, density, table.path)
-    return {quantity: float(value) for quantity, value in found.items()}
+                values = (np.broadcast_to(table.axis("vgs"), rows.shape) if quantity == "vgs"
+                          else table[quantity][place][vsb_index, vds_index])
+                first, second = (np.take_along_axis(values, index[..., None], -1)[..., 0]
+                                 for index in (upper - 1, upper))
+                found[quantity] = found[quantity] + weight * (first + fraction * (second - first))
+    return found
 
 
 def current_at(table: Table, corner: str, length_um: float, vsb: float, vds: float, vgs: float) -> float:
     """Drain current per um of width at a gate voltage, interpolated in VSB and VDS."""
+    for axis, value in (("vsb", vsb), ("vds", vds), ("vgs", vgs)):
+        grid = table.axis(axis)
+        if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+            raise TableError(f"{table.path}: {axis.upper() if axis == 'vgs' else axis} {value:g} lies outside "
+                             f"the table, {grid[0]:g} to {grid[-1]:g}")
+    return float(current_many(table, corner, length_um, np.array([vsb]), np.array([vds]), np.array([vgs]))[0])
+
+
+def current_many(table: Table, corner: str, length_um: float, vsb, vds, vgs) -> np.ndarray:
+    """Drain current per um of width at arrays of gate voltage; a point outside the table gives NaN."""
     if table.name != "gmid":
         raise TableError(f"current_at reads the gmid table, not {table.name}")
+    place = (table.index("corner", corner), table.index("length_um", length_um))
+    current = table["id"][place].astype(float) / float(table.header["width_um"])
     grid = table.axis("vgs")
-    if not grid[0] <= vgs <= grid[-1]:
-        raise TableError(f"{table.path}: VGS {vgs:g} lies outside the table, {grid[0]:g} to {grid[-1]:g}")
-    corner_index = table.index("corner", corner)
-    length_index = table.index("length_um", length_um)
-    width = float(table.header["width_um"])
-    value = 0.0
-    for vsb_index, vsb_weight in _weights(table, "vsb", vsb):
-        for vds_index, vds_weight in _weights(table, "vds", vds):
-            current = table["id"][corner_index, length_index, vsb_index, vds_index] / width
-            value += vsb_weight * vds_weight * float(np.interp(vgs, grid, current))
+    vsb, vds, vgs = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vsb, vds, vgs)))
+    upper = np.clip(np.searchsorted(grid, vgs), 1, len(grid) - 1)
+    fraction = (vgs - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+    fraction = np.where((vgs >= grid[0] - 1e-9) & (vgs <= grid[-1] + 1e-9), fraction, np.nan)
+    value = np.zeros(vgs.shape)
+    for vsb_index, vsb_weight in _weights_many(table, "vsb", vsb):
+        for vds_index, vds_weight in _weights_many(table, "vds", vds):
+            rows = current[vsb_index, vds_index]
+            first, second = (np.take_along_axis(rows, index[..., None], -1)[..., 0] for index in (upper - 1, upper))
+            value = value + vsb_weight * vds_weight * (first + fraction * (second - first))
     return value
 
 
-def _weights(table: Table, axis: str, value: float):
+def _weights_many(table: Table, axis: str, value: np.ndarray):
+    """Lower and upper grid index with their weights; a value outside the grid gets NaN weights."""
     grid = table.axis(axis)
-    if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
-        raise TableError(f"{table.path}: {axis} {value:g} lies outside the table, {grid[0]:g} to {grid[-1]:g}")
-    upper = int(np.clip(np.searchsorted(grid, value), 1, len(grid) - 1)) if len(grid) > 1 else 0
     if len(grid) == 1:
-        return [(0, 1.0)]
+        inside = np.abs(value - grid[0]) < 1e-9
+        return [(np.zeros(value.shape, dtype=int), np.where(inside, 1.0, np.nan))]
+    upper = np.clip(np.searchsorted(grid, value), 1, len(grid) - 1)
     lower = upper - 1
     fraction = (value - grid[lower]) / (grid[upper] - grid[lower])
+    fraction = np.where((value >= grid[0] - 1e-9) & (value <= grid[-1] + 1e-9), fraction, np.nan)
     return [(lower, 1 - fraction), (upper, fraction)]
-
-
-def _along_density(current, target, density, path):
-    rising = np.all(np.diff(current) > 0)
-    if not rising:
-        raise TableError(f"{path}: drain current does not rise with VGS, so it cannot index the table")
-    if not current[0] <= density <= current[-1]:
-        raise TableError(f"{path}: current density {density:g} A/um lies outside the table, "
-                         f"{current[0]:.3g} to {current[-1]:.3g}")
-    return float(np.interp(np.log(density), np.log(current), target))

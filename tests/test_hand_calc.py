@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DOCUMENT = ROOT / "doc" / "ctle_hand_sizing.rst"
 DECK = CASES / "ctle_hand_tt.sp"
-NETLIST = ROOT / "build" / "netlist" / "ctle.spice"
+HAND = ROOT / "tests" / "cases" / "ctle_hand.sizes.toml"
 AC_DATA = "ctle_hand_tt_ac.txt"
 
 RESULTS_TABLE = "Hand-calculated figures"
@@ -483,7 +483,14 @@ def test_zero_figure_cannot_be_compared():
 
 @pytest.fixture(scope="module")
 def netlist_run(tmp_path_factory):
-    return run_deck(NETLIST, tmp_path_factory.mktemp("hand_tt"))
+    # the hand sizing is no longer the committed block, so its own schematic is drawn and netlisted here
+    from tayfin import kits, offset_check, sizes
+
+    hand = sizes.read(HAND)
+    folder = tmp_path_factory.mktemp("hand_netlist")
+    drawing = offset_check.write_schematic(hand, folder / "ctle.sch", str(HAND.relative_to(ROOT)))
+    netlist = offset_check.write_netlist(kits.kit("sky130"), hand, drawing, ROOT)
+    return run_deck(netlist, tmp_path_factory.mktemp("hand_tt"))
 
 
 def test_missing_netlist_fails(tmp_path):

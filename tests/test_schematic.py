@@ -159,8 +159,8 @@ def edited(table, name, change):
     ("XRS_1", "L", 1.001, False),
     ("XCS_2", "W", 1e-6, False),
     ("XCS_2", "L", 0.95, False),
-    ("XCS_4", "m", "2", False),
-    ("XCS_4", "MF", "2", False),
+    ("XCS_2", "m", "2", False),
+    ("XCS_2", "MF", "2", False),
     ("XM3", "mult", "4", False),
     ("XM3", "m", "1.0", True),
     ("XM4", "W", "abc", False),
@@ -202,11 +202,11 @@ def test_compare_resistor_width_from_model(table):
 
 
 def test_compare_missing_and_extra(table):
-    found = [row for row in clean_rows(table) if row[0] != "XCS_4"]
+    found = [row for row in clean_rows(table) if row[0] != "XCS_2"]
     found.append(("R1", "", {}, ("s1", "s2")))
     problems = netlist.compare(found, table)
     print(f"  {problems}")
-    assert any(problem.startswith("CS_4") for problem in problems)
+    assert any(problem.startswith("CS_2") for problem in problems)
     assert any(problem.startswith("R1") for problem in problems)
     found = clean_rows(table) + [clean_rows(table)[0]]
     assert any("twice" in problem for problem in netlist.compare(found, table))

@@ -13,7 +13,8 @@ REFERENCE = ROOT / "tests" / "cases" / "sizes_reference.toml"
 
 
 def committed_text() -> str:
-    return COMMITTED.read_text()
+    # the hand sizing's file, whose form the reader tests edit line by line
+    return (ROOT / "tests" / "cases" / "ctle_hand.sizes.toml").read_text()
 
 
 def set_key(text: str, device: str, key: str, line: str | None) -> str:
@@ -101,6 +102,7 @@ def test_missing_file(tmp_path):
 
 def test_garbled_line(tmp_path):
     text = committed_text().replace("w = 6.0\n", "w = = 6.0\n", 1)
+    assert "w = = 6.0" in text
     read_fails(write(tmp_path, text), "not valid TOML", "line")
 
 

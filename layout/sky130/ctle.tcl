@@ -132,7 +132,8 @@ set tail_right [expr {$tail_left + $tail_width}]
 # shield and each other.
 # The tail buses stack in the order of the source buses at the same pitch, so the
 # tail current runs down equal lengths of source line on both sides.
-set source_bus 1.0      ;# height of the source buses and of the tail buses
+set source_bus 1.0      ;# height of the source buses
+set tail_bus 2.0        ;# height of the tail buses, which carry the tail current out to the source lines
 set vss_bus 1.0         ;# height of the tail vss bus
 set y_pair 0.0
 set y_shield_pair [expr {$y_pair + $pair_w + 0.6}]
@@ -145,9 +146,9 @@ set y_shield_out [expr {$y_outp + 0.8}]
 set y_inp [expr {$y_pair - 1.35}]
 set y_inn [expr {$y_inp - 0.8}]
 set y_shield_gate [expr {$y_inn - 0.8}]
-set y_tail_s2 [expr {$y_shield_gate - 0.55 - $source_bus / 2.0}]
-set y_tail_s1 [expr {$y_tail_s2 - $source_bus - 0.3}]
-set y_tail_vss [expr {$y_tail_s1 - $source_bus / 2.0 - 0.55 - $vss_bus / 2.0}]
+set y_tail_s2 [expr {$y_shield_gate - 0.55 - $tail_bus / 2.0}]
+set y_tail_s1 [expr {$y_tail_s2 - $tail_bus - 0.3}]
+set y_tail_vss [expr {$y_tail_s1 - $tail_bus / 2.0 - 0.55 - $vss_bus / 2.0}]
 set y_tail [expr {$y_tail_vss - $vss_bus / 2.0 - 0.35 - $tail_w}]
 set source_line 1.5     ;# width of the metal3 source lines
 set half_line [expr {$source_line / 2.0}]
@@ -176,6 +177,7 @@ set count_a [llength [lsearch -all $pattern A]]
 if {$count_a != $pair_units} {
     error "pair pattern $pattern is not balanced"
 }
+set unit_centres {}
 foreach side $pattern {
     set strips {}
     for {set i 0} {$i <= $pair_unit} {incr i} {
@@ -202,6 +204,7 @@ foreach side $pattern {
     set y_bus [expr {$side eq "A" ? $y_inp : $y_inn}]
     rect m1 [expr {$centre - 0.15}] [expr {$y_inn - 0.16}] [expr {$centre + 0.15}] [expr {$y_pair - 0.5}]
     via1_at $centre $y_bus
+    lappend unit_centres [expr {($x + [dict get $unit right]) / 2.0}]
     set x [expr {[dict get $unit right] + $island_gap}]
 }
 set right_dummy [island $x $y_pair $pair_w $pair_l {vss vss} {dummy}]
@@ -263,9 +266,11 @@ foreach strip_x [dict get $tail sd_x] net $strips {
     }
 }
 
-# Tail buses
+# Tail buses, out to the source lines where the pair row is the wider
+set tail_bus_left [expr {min($tail_left, $x_s1 - $half_line)}]
+set tail_bus_right [expr {max($tail_right, $x_s2 + $half_line)}]
 foreach y [list $y_tail_s1 $y_tail_s2] {
-    rect m2 $tail_left [expr {$y - $half_bus}] $tail_right [expr {$y + $half_bus}]
+    rect m2 $tail_bus_left [expr {$y - $tail_bus / 2.0}] $tail_bus_right [expr {$y + $tail_bus / 2.0}]
 }
 
 # Guard ring: p-tap on vss around every NMOS, contacted along its length
@@ -363,24 +368,47 @@ if {[size device.RDD units] != 2} {
     error "RDD must have two units, one at each end of the load row"
 }
 
-# Loads: units of RD1 and RD2 in ABBA order, a dummy at each end
+# Loads: RD1 above the pair's A units and RD2 above its B units, so that each load's
+# current runs the same length of output bus to its own fingers, with a dummy at each
+# end. Where the pair's units sit closer than a group of loads, the loads go in ABBA
+# order at the resistor pitch instead.
 set load_l [size device.RD1 l]
 set load_units [size device.RD1 units]
 set load_pitch 7.0
-set order {}
-for {set i 0} {$i < 2 * $load_units} {incr i} {
-    lappend order [lindex {RD1 RD2 RD2 RD1} [expr {$i % 4}]]
+if {$load_units % $pair_units != 0} {
+    error "RD1 has $load_units units, not a whole number for each of the $pair_units A units of the pair"
 }
-if {[llength [lsearch -all $order RD1]] != $load_units} {
+set group [expr {$load_units / $pair_units}]
+set unit_pitch [expr {[lindex $unit_centres 1] - [lindex $unit_centres 0]}]
+set placed {}
+if {$unit_pitch >= $group * $load_pitch} {
+    foreach side $pattern centre $unit_centres {
+        for {set j 0} {$j < $group} {incr j} {
+            set x_unit [expr {$centre + ($j - ($group - 1) / 2.0) * $load_pitch}]
+            lappend placed [list [expr {$side eq "A" ? "RD1" : "RD2"}] $x_unit]
+        }
+    }
+} else {
+    set x_load [expr {-($load_pitch * (2 * $load_units - 1)) / 2.0}]
+    for {set i 0} {$i < 2 * $load_units} {incr i} {
+        lappend placed [list [lindex {RD1 RD2 RD2 RD1} [expr {$i % 4}]] $x_load]
+        set x_load [expr {$x_load + $load_pitch}]
+    }
+}
+set placed [concat [list [list RDD [expr {[lindex $placed 0 1] - $load_pitch}]]] $placed \
+    [list [list RDD [expr {[lindex $placed end 1] + $load_pitch}]]]]
+set order {}
+foreach item $placed {
+    lappend order [lindex $item 0]
+}
+if {[llength [lsearch -all $order RD1]] != $load_units || [llength [lsearch -all $order RD2]] != $load_units} {
     error "load order $order is not balanced"
 }
-set order [concat RDD $order RDD]
 set y_load [expr {$ring_top + $ring_width + 1.0 + $load_l / 2.0 + $resistor_extra}]
-set x_load [expr {-($load_pitch * ([llength $order] - 1)) / 2.0}]
 set loads {}
-foreach device $order {
+foreach item $placed {
+    lassign $item device x_load
     lappend loads [list $device $x_load [resistor $x_load $y_load $load_l]]
-    set x_load [expr {$x_load + $load_pitch}]
 }
 set y_ring_top [expr {$ring_top + $ring_width / 2.0}]
 set drop_line 0.8       ;# width of the metal3 drops from the loads to the output buses
@@ -426,6 +454,21 @@ for {set i 1} {$i < [llength $order] - 1} {incr i 2} {
     via2_box [expr {$x_tap - 0.3}] [expr {$y_vdd - 0.4}] [expr {$x_tap + 0.3}] [expr {$y_vdd + 0.4}]
 }
 rect m3 [expr {[lindex $taps 0] - 1.0}] [expr {$y_vdd - 0.75}] [expr {[lindex $taps end] + 1.0}] [expr {$y_vdd + 0.75}]
+
+# The supply enters the strap at the mean of each half's taps, through a metal4 trunk
+# from the port in the middle, so that a tap serving only RD1 and one serving only RD2
+# sit at the same distance from it.
+set left_taps {}
+foreach x_tap $taps {
+    if {$x_tap < 0} {
+        lappend left_taps $x_tap
+    }
+}
+set x_feed [expr {abs([::tcl::mathop::+ {*}$left_taps] / double([llength $left_taps]))}]
+rect m4 [expr {-$x_feed - 0.75}] [expr {$y_vdd - 0.75}] [expr {$x_feed + 0.75}] [expr {$y_vdd + 0.75}]
+foreach x [list [expr {-$x_feed}] $x_feed] {
+    via3_box [expr {$x - 0.5}] [expr {$y_vdd - 0.5}] [expr {$x + 0.5}] [expr {$y_vdd + 0.5}]
+}
 
 # Degeneration resistor below the ring
 set rs_l [size device.RS l]
@@ -509,7 +552,7 @@ port_label inn metal2 [expr {$x_port_right - 0.3}] $y_inn 2
 port_label outp metal2 [expr {$pair_right - 0.3}] $y_outp 3
 port_label outn metal2 [expr {$pair_left + 0.3}] $y_outn 4
 port_label ibias metal2 [expr {$x_port_left + 0.3}] $y_bias 5
-port_label vdd metal3 0.0 $y_vdd 6
+port_label vdd metal4 0.0 $y_vdd 6
 port_label vss metal2 0.0 $y_tail_vss 7
 
 # Name the source nodes for probes

@@ -1,11 +1,11 @@
 # Split choice of the SKY130 pair, written here for tests/test_split.py and make check-split.
-# The stage is the committed block's: RD of 384.7 ohm from the hand sizing ("CTLE hand
+# The stage is the hand-sized block's (tests/cases/ctle_hand.sizes.toml): RD of 384.7 ohm from the hand sizing ("CTLE hand
 # sizing for SKY130", section "Passive values") and the pair's current density there
 # (1.2875 mA over 96 um) on the split table's 72 um. cload is read from the specification.
 kit = "sky130"
 table = "tables/sky130/splits.npz"
 corner = "tt_27"
-# the kit's minimum length; the block's own pair (design/sky130/ctle.sizes.toml) is at 0.25 um
+# the kit's minimum length, as the sizer's block has it; the hand-sized pair is at 0.25 um
 length_um = 0.15
 current_a = 0.966e-3
 load_resistance_ohm = 384.7

@@ -1,6 +1,6 @@
 # Tayfin
 
-Tayfin sizes the input pair of a continuous-time linear equaliser (CTLE) from a kit's own models, and it holds the CTLE block itself, built for a 2 Gb/s receiver on SKY130 with IHP SG13G2 to follow. The sizes of the block are written once, in `design/sky130/ctle.sizes.toml`. The schematic and the layout are both generated from that file, and the sign-off tool judges the result over corners, mismatch and extraction.
+Tayfin sizes the input pair of a continuous-time linear equaliser (CTLE) from a kit's own models, and it holds the CTLE block itself, built for a 2 Gb/s receiver on SKY130 with IHP SG13G2 to follow. The sizes of the block are written once, in `design/sky130/ctle.sizes.toml`, by the sizer (`python3 -m tayfin size --kit sky130`). The schematic and the layout are both generated from that file, and the sign-off tool judges the result over corners, mismatch and extraction.
 
 ## Getting started
 
@@ -38,20 +38,24 @@ The sizer reads the kit's own device data from `tables/<kit>/`, which `make char
 
 ## Gate resistance and the split
 
-`tayfin.gate` gives the gate resistance of a finger split from the sheet and contact resistances in the kit's own extraction files, and `tayfin.rf` holds fT, fmax, NFmin and VIP3 in the multi-finger study's form. `make check-gate-magic` holds the gate resistance against Magic's extraction of segmented gates, `tayfin check --kit sky130 --check fmax` holds fmax against the unilateral gain of a simulated device, `python3 -m tayfin.study` ranks the study's own splits, and `make check-split` chooses the pair's split for the committed case in `tests/cases/`. The user guide "Gate resistance and the RF figures" (`doc/gate_resistance.rst`) gives the model, its assumptions and the figures of each check.
+`tayfin.gate` gives the gate resistance of a finger split from the sheet and contact resistances in the kit's own extraction files, and `tayfin.rf` holds fT, fmax, NFmin and VIP3 in the multi-finger study's form. `make check-gate-magic` holds the gate resistance against Magic's extraction of segmented gates, `tayfin check --kit sky130 --check fmax` holds fmax against the unilateral gain of a simulated device, `python3 -m tayfin.study` ranks the study's own splits, and `make check-split` chooses the pair's split for the committed case in `tests/cases/` and for the committed design. The user guide "Gate resistance and the RF figures" (`doc/gate_resistance.rst`) gives the model, its assumptions and the figures of each check.
+
+## Sizer
+
+`python3 -m tayfin size --kit sky130` (or `--kit ihp`) searches the pair's length, width and split, the tails, the loads and the RC degeneration over every corner of the specification and the project, and writes `design/<kit>/ctle.sizes.toml` with its predictions. It takes the wiring of the drawn block from `design/<kit>/ctle.parasitics.toml`, which `python3 -m tayfin.parasitics` writes from the sign-off run's extracted netlist. `make sizes` writes the sizes into `build/sizer/`, and the sign-off run holds the committed file equal to them. `tayfin predict --kit sky130` holds the predictions against the schematic, `make check-split` holds the committed split, and `make check-offset` holds the offset terms against mismatch samples. The user guide "CTLE sizer" (`doc/sizer.rst`) gives the model, the search and the figures, beside the hand sizing it replaced ("CTLE hand sizing for SKY130", `doc/ctle_hand_sizing.rst`, now for `tests/cases/ctle_hand.sizes.toml`).
 
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
+| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer (`sizer.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
 | `tables/sky130/`, `tables/ihp/` | Characterisation tables as compressed NumPy files, written by `make char` |
-| `design/sky130/` | The sizes file, the xschem schematic generated from it and the drawn symbol |
-| `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`) |
+| `design/sky130/`, `design/ihp/` | The sizer's sizes files, and for SKY130 the xschem schematic generated from it, the drawn symbol and the wiring of the last extraction |
+| `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`, `cm.sp`) |
 | `layout/sky130/` | Magic Tcl that draws the CTLE from the sizes file, with the device drawing of its rows in `devices.tcl` |
 | `layout/test/` | Magic Tcl test structures: the segmented gate and the finger splits |
-| `signoff/` | The sign-off configuration, the copied specification (`*.limits.toml`) and `pending` |
-| `doc/` | User guide in reStructuredText: characterisation, gate resistance and the RF figures, the hand sizing and the design review table |
+| `signoff/` | The sign-off configurations (for IHP, its own rows only), the copied specification (`*.limits.toml`) and `pending` |
+| `doc/` | User guide in reStructuredText: characterisation, gate resistance and the RF figures, the sizer, the hand sizing, the crossings and the design review table |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` (the study's tables, with the script that extracts them) |
 | `tests/faults/` | Deliberate test bugs as patches, which `signoff` plants in a copy of the project to show that its checks catch them |
 | `.ci/run` | CI entry point, which installs the Debian packages and the Python package, checks the EDA tools and the PDK, runs `make test` and prints `signoff/pending` |
