@@ -373,6 +373,14 @@ def spec_corners(kit: kits.Kit, root: Path | str = ".") -> list[SpecCorner]:
     return found
 
 
+def spec_corner(kit: kits.Kit, root: Path | str, name: str) -> SpecCorner:
+    """One corner of the specification or the project, by name."""
+    found = next((entry for entry in spec_corners(kit, root) if entry.name == name), None)
+    if found is None:
+        raise CharacterisationError(f"the specification has no corner {name}")
+    return found
+
+
 def passive_sources(kit: kits.Kit, corner: SpecCorner) -> list[tuple[str, str]]:
     """The model files signoff reads at a corner, as (path under the kit, .lib section or '' for .include)."""
     for key in ("res", "cap") + (("hbt",) if kit.name != "sky130" else ()):

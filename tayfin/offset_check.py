@@ -53,12 +53,9 @@ def corner(kit: kits.Kit, root: Path, name: str = CORNER) -> characterise.SpecCo
     """The named corner of the specification, with its supply and bench parameters."""
     limits = f"signoff/ctle_{kit.design}.limits.toml"
     try:
-        found = characterise.spec_corners(kit, root)
+        chosen = characterise.spec_corner(kit, root, name)
     except characterise.CharacterisationError as error:
-        raise OffsetCheckError(str(error)) from None
-    chosen = next((item for item in found if item.name == name), None)
-    if chosen is None:
-        raise OffsetCheckError(f"{limits} has no corner {name}")
+        raise OffsetCheckError(f"{limits}: {error}") from None
     if chosen.source != limits:
         raise OffsetCheckError(f"corner {name} comes from {chosen.source}, not the specification {limits}")
     missing = [key for key in ("vcm", "cload", "ibias") if key not in chosen.params]

@@ -1,4 +1,4 @@
-"""Wiring capacitance of the drawn block, read from its extracted netlist for the sizer."""
+"""Wiring capacitance from an extraction."""
 
 import argparse
 import re
@@ -101,7 +101,8 @@ def write(design: str, root: Path, source: Path, out: Path) -> dict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m tayfin.parasitics", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m tayfin.parasitics",
+                                     description="write the wiring capacitance of the drawn block for the sizer")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--root", default=".")
     parser.add_argument("--netlist", help="extracted netlist (default: the sign-off run's)")

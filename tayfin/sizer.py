@@ -1,16 +1,15 @@
-"""CTLE sizer: the pair's length, bias and split, the tails, the loads and the degeneration,
-searched over every corner of the specification and the project."""
+"""CTLE sizer."""
 
 import hashlib
 import math
 import time
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import characterise, ctle, gate, kits, sizes as sizes_file, split as split_module, tables
+from . import characterise, crossings, ctle, gate, kits, sizes as sizes_file, split as split_module, tables
 
 
 class SizerError(ValueError):
@@ -40,13 +39,9 @@ SEARCH_GRID = np.logspace(7, 11.5, 451)
 # Rows
 
 @dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float | None
-    maximum: float | None
-    unit: str
-    vcm: tuple
+class Row(crossings.Row):
+    """A row the sizer predicts, with the vcm values it is swept over and its sample statistic."""
+    vcm: tuple = (None,)
     statistic: str = ""
 
     def limits(self) -> tuple:
@@ -55,7 +50,7 @@ class Row:
             return None, min(OFFSET_TARGET_MV, self.maximum)
         return self.minimum, self.maximum
 
-    def margin(self, value):
+    def fraction(self, value):
         """Distance inside the limits as a fraction of the limit; a margin in dB as the ratio it
         stands for. Negative when the row is missed, NaN where the value is."""
         value = np.asarray(value, dtype=float)
@@ -434,10 +429,10 @@ def row_margins(context: Context, figures: list, offset_mv) -> dict:
     for row in context.rows:
         if row.figure == OFFSET:
             value = offset_mv if row.statistic == "sigma" else 3 * offset_mv
-            found[row.name] = row.margin(value)
+            found[row.name] = row.fraction(value)
             continue
         key = FIGURE_KEYS[row.figure]
-        values = [row.margin(figures[index][key]) for index, point in enumerate(context.points)
+        values = [row.fraction(figures[index][key]) for index, point in enumerate(context.points)
                   if key in figures[index] and applies(row, point)]
         if values:
             found[row.name] = np.minimum.reduce(values)
@@ -458,14 +453,17 @@ def smallest(margins: dict):
 
 # Offset from the mismatch tables (R1, R5)
 
+def axis_index(table: tables.Table, axis: str, value: float) -> int:
+    try:
+        return table.index(axis, value)
+    except tables.TableError as error:
+        raise SizerError(str(error)) from None
+
+
 def along_density(table: tables.Table, quantity: str, length: float, finger: float, bias_name: str, density):
     """A mismatch quantity at a current density, interpolated in 1/sqrt(finger width) between the
     table's fingers; NaN outside the table."""
-    lengths = table.axis("length_um")
-    held = np.flatnonzero(np.abs(lengths - length) < 1e-9)
-    if len(held) == 0:
-        raise SizerError(f"the mismatch table holds L = {', '.join(f'{value:g}' for value in lengths)} um, "
-                         f"not {length:g} um")
+    held = [axis_index(table, "length_um", length)]
     fingers = table.axis("finger_um")
     if not fingers[0] - 1e-9 <= finger <= fingers[-1] + 1e-9:
         return np.full(np.shape(density), np.nan)
@@ -490,11 +488,7 @@ def along_density(table: tables.Table, quantity: str, length: float, finger: flo
 def resistor_mismatch(table: tables.Table, width: float, length) -> np.ndarray:
     """sigma(dR/R) of a pair of resistors of one unit each, head and body apart: the head's absolute
     spread is interpolated in length, the body's variance likewise."""
-    widths = table.axis("width_um")
-    held = np.flatnonzero(np.abs(widths - width) < 1e-9)
-    if len(held) == 0:
-        raise SizerError(f"the resistors table holds widths {', '.join(f'{value:g}' for value in widths)} um, "
-                         f"not {width:g} um")
+    held = [axis_index(table, "width_um", width)]
     lengths = table.axis("length_um")
     resistance = table["r"][held[0]]
     head = table["sigma_head_dr"][held[0]] * resistance

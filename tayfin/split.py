@@ -85,12 +85,9 @@ def load_capacitance(kit: kits.Kit, corner: str, root: Path) -> float:
     from . import characterise
 
     try:
-        corners = characterise.spec_corners(kit, root)
+        found = characterise.spec_corner(kit, root, corner)
     except characterise.CharacterisationError as error:
         raise SplitError(str(error)) from None
-    found = next((entry for entry in corners if entry.name == corner), None)
-    if found is None:
-        raise SplitError(f"the specification has no corner {corner}")
     try:
         return float(found.params["cload"])
     except (KeyError, TypeError, ValueError):

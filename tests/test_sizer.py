@@ -36,19 +36,19 @@ def row(name="peaking", figure="ac.peaking_db", minimum=6.0, maximum=None, unit=
     (row("offset_3sigma", "offset.vos_mv", -15.0, 15.0, "mV", "3sigma"), 14.99, 15.01),
 ])
 def test_a_case_just_past_each_limit(item, inside, outside):
-    assert item.margin(inside) > 0
-    assert item.margin(outside) < 0
+    assert item.fraction(inside) > 0
+    assert item.fraction(outside) < 0
 
 
 def test_a_db_margin_is_the_ratio_it_stands_for():
     # 6 dB over the limit is a factor of 1.995 in gain; 1 mA under 4 mA is a quarter
-    assert row().margin(12.0) == pytest.approx(10 ** 0.3 - 1)
-    assert row("supply_current", "ac.idd_ma", None, 4.0, "mA").margin(3.0) == pytest.approx(0.25)
+    assert row().fraction(12.0) == pytest.approx(10 ** 0.3 - 1)
+    assert row("supply_current", "ac.idd_ma", None, 4.0, "mA").fraction(3.0) == pytest.approx(0.25)
 
 
 def test_a_limit_of_zero_cannot_be_weighed():
     with pytest.raises(sizer.SizerError, match="limit of 0"):
-        row("polarity", "ac.idd_ma", 0.0, None, "").margin(1.0)
+        row("polarity", "ac.idd_ma", 0.0, None, "").fraction(1.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
