@@ -15,7 +15,7 @@ LAYOUT = build/layout/ctle.gds
 CONFIG = signoff/ctle_$(KIT).toml
 
 .PHONY: ctle sizes schematic netlist layout signoff pytest test clean char char-short plots check-char check-vip3 \
-	check-gate-magic check-split check-offset char-splits crossings
+	check-gate-magic check-split check-offset char-splits crossings mc500
 
 # main job: build the block and sign it off
 ctle: netlist layout signoff
@@ -102,6 +102,11 @@ check-split:
 # sizer's offset terms against mismatch samples of the schematic, two RS lengths
 check-offset:
 	$(PYTHON) -m tayfin.offset_check
+
+# offset over 500 mismatch samples of the extracted netlist, outside CI; make mc500 SEED=N for another draw
+SEED ?= 20261225
+mc500: netlist layout
+	$(PYTHON) -m tayfin.mc500 --seed $(SEED) --jobs $(JOBS)
 
 plots:
 	$(PYTHON) -m tayfin plots --kit sky130
