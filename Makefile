@@ -111,6 +111,11 @@ mc500: netlist layout
 plots:
 	$(PYTHON) -m tayfin plots --kit sky130
 	$(PYTHON) -m tayfin plots --kit ihp-sg13g2
+	rm -rf build/plots/noise_run build/plots/tran_run
+	signoff sim $(CONFIG) noise --out build/plots/noise_run -j $(JOBS)
+	$(PYTHON) -m tayfin.noise plot --run build/plots/noise_run
+	signoff sim $(CONFIG) tran --corner tt_27 --out build/plots/tran_run -j $(JOBS)
+	$(PYTHON) -m tayfin.eye --plot build/plots/tran_run/spec/tran/tt_27/eye_wave.txt build/plots/eye_sky130.png
 
 pytest: netlist layout
 	$(PYTHON) -m pytest -v tests

@@ -74,7 +74,9 @@ finding open.
        and as the model-only instance, finger width and resistor width), with
        the bias loops inside ``.control``: 223 runs for SKY130 and 222 for
        IHP in full, 11 per kit in the short form that CI runs ("Characterisation", section "Run time"). The
-       transient bench is pending as ``tayfin:tran_bench``.
+       transient bench runs one settling interval of 20 bits and one PRBS7
+       period at a fixed 5 ps maximum step, about 100 s a corner on one
+       thread ("Benches", section "Transient bench").
    * - R4
      - VIP3 = sqrt(24 gm/gm3) is not finite wherever gm3 is negative, which
        is most of the sweep and the pair's own bias, so a strict non-finite

@@ -1,6 +1,7 @@
 """Batch ngspice runs through spicelib."""
 
 import logging
+import math
 import os
 import re
 import shutil
@@ -28,6 +29,28 @@ _ERROR = re.compile(
     r"^\s*undefined parameter|no such parameter|no such vector|singular matrix|"
     r"too (?:few|many) parameters",
     re.I)
+
+
+# a bench's printed figure, "name = number"
+FIGURE_LINE = re.compile(r"^([A-Za-z_@][\w.@\[\]]*)\s*=\s*(\S+)")
+
+
+def read_figures(text: str, error=ValueError) -> dict:
+    """Every "name = number" line of a bench's output; an unparsed or non-finite number raises."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise error(f"unparsed figure: {line.strip()}") from None
+        if not math.isfinite(number):
+            raise error(f"non-finite figure: {line.strip()}")
+        figures[name] = number
+    return figures
 
 
 class SimulationError(RuntimeError):

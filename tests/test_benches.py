@@ -10,13 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tayfin import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "sky130"
 CASES = ROOT / "tests" / "cases"
 
 CORNER = {"vdd": 1.8, "vcm": 1.2, "cload": 50e-15, "ibias": 100e-6, "vid": 0.2}
 CHANNEL_LOSS_DB = 8.0
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 class SimulationError(RuntimeError):
@@ -24,20 +25,7 @@ class SimulationError(RuntimeError):
 
 
 def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"unparsed figure: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise ValueError(f"non-finite figure: {line.strip()}")
-        figures[name] = number
-    return figures
+    return spice.read_figures(text)
 
 
 def figure(figures, name):

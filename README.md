@@ -11,7 +11,7 @@ make ctle KIT=sky130
 make test
 ```
 
-`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make crossings` runs the ac bench at every combination of the specification's ranges outside CI and writes `doc/crossings.rst`. `make test` is the test command. It builds the netlist and the layout, runs pytest and then the whole sign-off run, and prints the time of each of these three stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
+`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make mc500` runs the offset bench over 500 samples of the extracted netlist (user guide "Benches"). `make crossings` runs the ac bench at every combination of the specification's ranges outside CI and writes `doc/crossings.rst`. `make test` is the test command. It builds the netlist and the layout, runs pytest and then the whole sign-off run, and prints the time of each of these three stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
 
 ## Sign-off
 
@@ -48,14 +48,14 @@ The sizer reads the kit's own device data from `tables/<kit>/`, which `make char
 
 | Path | Contents |
 | --- | --- |
-| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer (`sizer.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
+| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer (`sizer.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the noise bench's hand calculation (`noise.py`), the eye (`eye.py`), the 500-sample offset run (`mc500.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
 | `tables/sky130/`, `tables/ihp/` | Characterisation tables as compressed NumPy files, written by `make char` |
 | `design/sky130/`, `design/ihp/` | The sizer's sizes files, and for SKY130 the xschem schematic generated from it, the drawn symbol and the wiring of the last extraction |
-| `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`, `cm.sp`) |
+| `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`, `cm.sp`, `noise.sp`, `tran.sp`) and the eye's post script (`eye.py`) |
 | `layout/sky130/` | Magic Tcl that draws the CTLE from the sizes file, with the device drawing of its rows in `devices.tcl` |
 | `layout/test/` | Magic Tcl test structures: the segmented gate and the finger splits |
 | `signoff/` | The sign-off configurations (for IHP, its own rows only), the copied specification (`*.limits.toml`) and `pending` |
-| `doc/` | User guide in reStructuredText: characterisation, gate resistance and the RF figures, the sizer, the hand sizing, the crossings and the design review table |
+| `doc/` | User guide in reStructuredText: characterisation, gate resistance and the RF figures, the sizer, the benches, the hand sizing, the crossings and the design review table |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` (the study's tables, with the script that extracts them) |
 | `tests/faults/` | Deliberate test bugs as patches, which `signoff` plants in a copy of the project to show that its checks catch them |
 | `.ci/run` | CI entry point, which installs the Debian packages and the Python package, checks the EDA tools and the PDK, runs `make test` and prints `signoff/pending` |
