@@ -475,3 +475,12 @@ The sizer predicted 3.585 mV, and the 40 samples of the sign-off run give
 3.478 mV. The mean is close to the systematic offset of the extracted
 netlist (0.455 to 0.482 mV over the corners). The run took 6 min 53 s with
 three ngspice jobs on a machine shared with other work.
+
+Time of the test command
+========================
+
+On two cores (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean
+clone), ``make test`` took 1293 s: netlist and layout 0 s, pytest 159 s and
+the sign-off run 1134 s. Of the sign-off run, the spec rows took 978 s, most
+of it the transient bench at 14 corners, and the six faults 80 s. The whole
+``.ci/run`` took 1301 s.

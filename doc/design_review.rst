@@ -180,8 +180,8 @@ finding open.
        (``layout/test/split_ihp.tcl`` uses the kit's generator), with
        ``drawn = true`` in the header. ``tayfin.split`` refuses a split table
        without drawn parasitics. The CI short form draws 2x36 and 8x9 of each
-       kit ("Characterisation", section "Splits"). The sizer's own refusal
-       comes with ``tayfin:sizer``.
+       kit ("Characterisation", section "Splits"). The sizer refuses it
+       too, through ``tayfin.split``, and ``tests/test_sizer.py`` holds that.
    * - C1
      - Nothing stops the sizer from putting the zero far too low to
        equalise the channel.
@@ -347,14 +347,15 @@ Each figure below names the run that made it.
        40 samples of the sign-off run give 2.302 mV extracted.
    * - R3
      - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
-     - 196 s: netlist and layout 1 s, pytest 110 s (unit tests, the short
+     - 1293 s: netlist and layout 0 s, pytest 159 s (unit tests, the short
        characterisation of both kits with its drawn splits, the second
-       simulations of fT, VIP3, fmax and the admittances, the Magic gate
-       extraction, the split stage and the hand sizing runs), sign-off run
-       85 s (DRC, LVS, PEX, the rebuilt schematic, 14 corners of three
-       benches with the vcm points, 40 offset samples and six faults).
-       Measured inside ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a
-       clean clone of the re-centred design, which took 202 s with its
+       simulations, the Magic gate extraction, the split stage, the hand
+       sizing runs, the offset check and the noise and eye second
+       calculations), sign-off run 1134 s (the sizer's rebuilt sizes, DRC,
+       LVS, PEX, 14 corners of five benches with the vcm points and 40 offset
+       samples in 978 s, most of it the transient bench, and six faults in
+       80 s). Measured inside ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+       on a clean clone of the committed design, which took 1301 s with its
        installs.
    * - C1
      - Largest flatness spread over the corners, extracted netlist, with its

@@ -232,9 +232,10 @@ systematic offset is the row with the least margin. The long pair row (96
 fingers a device) runs the tail current along 85 um of source bus, and the
 loads had to be placed above their own pair units and fed from a metal4
 trunk before the row was met (``layout/sky130/ctle.tcl``, section "Loads").
-The 500-sample offset of the re-sized block is not yet measured (the
-``tayfin:mc500`` row); 200 samples with seed 7 gave 3.48 mV on the extracted
-netlist and 3.12 mV on the schematic for the design with 28 tail fingers.
+Over 500 samples of the extracted netlist (``make mc500``, seed 20261225) the
+re-sized block gives 3.493 mV of offset sigma and a mean of +0.539 mV (user
+guide "Benches", section "Offset over 500 samples"), against the 3.585 mV the
+sizer predicts.
 
 IHP SG13G2
 ----------
