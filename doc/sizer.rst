@@ -166,14 +166,16 @@ The predicted offset sigma is 3.585 mV (pair 1.591, tail 2.972 and load
 current at vcm + 100 mV and on peaking at vcm - 100 mV, 9.0 % on flatness at
 vcm + 100 mV and 10.4 % on the offset target.
 
-The design was found by the loop a designer runs by hand: size, lay out,
-extract, write the wiring, size again. The first run, with the wiring of the
+The design comes from repeating four steps: size, lay out, extract, and
+write the wiring from the extraction. The first run, with the wiring of the
 hand-sized layout, chose 28 tail fingers. Its layout carried 129 fF of output
 wiring where the hand-sized one had 37 fF, and the next run chose 36 tail
-fingers. With the wiring taken per um of the rows, the run after that kept
-36 fingers and moved RS by 0.2 um and the loads by 0.1 um, and the one after
-it wrote the same file again, so the committed sizes and ``ctle.parasitics.toml`` come from each
-other.
+fingers. With the wiring of that layout, held as fixed capacitances, the run
+after it went back to 28 fingers, so the wiring was then taken per um of the
+rows it runs along. The next run kept 36 fingers and moved RS by 0.2 um and
+the loads by 0.1 um. After its layout and extraction, the run after that wrote
+the same file again, so the committed sizes and ``ctle.parasitics.toml`` come
+from each other.
 
 Against the block
 -----------------

@@ -265,14 +265,6 @@ def spec_corners(kit_name: str, root) -> list:
 
 
 @dataclass(frozen=True)
-class Passives:
-    rd: float
-    rs: float
-    cs: float
-    c_load_resistor: float
-
-
-@dataclass(frozen=True)
 class PassiveForms:
     """The passives table's fitted forms at one corner: R = head + body l per resistor width, and
     the MIM's area, perimeter and fixed parts."""
@@ -312,23 +304,6 @@ def passive_forms(table: tables.Table, corner: str) -> PassiveForms:
     return PassiveForms(table.axis("width_um"), *(np.asarray(table[name][index], dtype=float) for name in
                                                   ("r_head", "r_body", "c_sub_fixed", "c_sub_length")),
                         *(float(table[name][index]) for name in ("c_area", "c_perimeter", "c_fixed")))
-
-
-def passives_at(table: tables.Table, corner: str, load: "sizes.Device", degeneration: "sizes.Device",
-                capacitor: "sizes.Device") -> Passives:
-    """RD, RS and CS of a sizes file at a corner from the passives table's fitted forms."""
-    forms = passive_forms(table, corner)
-    # the resistor's substrate capacitance sits half at each end, and the supply end is AC ground
-    return Passives(float(forms.resistance(load.w, load.l)) / load.units,
-                    float(forms.resistance(degeneration.w, degeneration.l)) / degeneration.units,
-                    capacitor.units * float(forms.mim(capacitor.w, capacitor.l)),
-                    load.units * float(forms.substrate(load.w, load.l)) / 2)
-
-
-def source_capacitance(bias: Bias):
-    """Capacitance from a source node to ground: the tail's drain (its gate is AC ground) and the
-    pair's source junction, taken equal to its drain junction, Cdd less Cgd."""
-    return bias.tail.cdd + bias.pair.cdd - bias.pair.cgd
 
 
 # Predictions held against the schematic

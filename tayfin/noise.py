@@ -202,17 +202,9 @@ def operating_point(root: Path | str = ".", corner: str = "tt_27") -> Point:
     index = keys.index(corner)
     point = context.points[index]
 
-    # repeat the evaluation of sizer.predict, keeping the stage
-    design, split = sizer.design_of(found)
-    biased = sizer.bias(context, design["pair_length"], design["pair_width"], design["tail_fingers"],
-                        design["load_width"], design["load_length"], design["load_units"], split.fingers)
-    corrected = sizer.correction(context, design["pair_length"], split.finger, biased, design["pair_width"])
-    stage = sizer.stages(context, biased, np.array([design["rs_length"]]), np.array([design["cs_side"]]),
-                         np.array([design["cs_units"]]), design["rs_width"], corrected, layout=False)[index]
-    predicted = sizer.predict(context, found, layout=False).figures[corner]
-    if not math.isclose(float(stage.degeneration[0, 0]), predicted["degeneration"], rel_tol=1e-9):
-        raise NoiseError(f"the stage rebuilt here has degeneration {float(stage.degeneration[0, 0]):.6g}, "
-                         f"the sizer's prediction {predicted['degeneration']:.6g}")
+    # the sizer's own half circuit at that point
+    result = sizer.predict(context, found, layout=False)
+    stage, biased = result.stages[index], result.biased
 
     def scalar(value) -> float:
         return float(np.ravel(value)[0])

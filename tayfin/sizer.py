@@ -599,6 +599,8 @@ class Result:
     headroom: float
     smallest: float
     worst_row: str
+    stages: list = field(default_factory=list, repr=False)     # half circuit at every point
+    biased: Biased | None = field(default=None, repr=False)
 
 
 def evaluate(context: Context, design: dict, layout: bool = True, grid=ctle.GRID,
@@ -642,7 +644,7 @@ def evaluate(context: Context, design: dict, layout: bool = True, grid=ctle.GRID
     if not headroom >= HEADROOM_V:
         least = -math.inf
     return Result(design, split, {point.key: figures[index] for index, point in enumerate(context.points)},
-                  margins, offset, headroom, least, worst)
+                  margins, offset, headroom, least, worst, found, biased)
 
 
 # The search
@@ -658,9 +660,9 @@ class Search:
     seconds: float
 
 
-def coarse(context: Context, pair_length: float, load_width: float, progress) -> list[tuple]:
+def coarse(context: Context, pair_length: float, load_width: float, progress) -> tuple[list, int]:
     """Every combination of the coarse grid at one pair length and load width, by its smallest margin
-    over the rows the band computes; returns (margin, design) for the best of them."""
+    over the rows the band computes; returns (margin, design) for the best of them and the count."""
     space = context.space
     grid = np.array(np.meshgrid(space.pair_widths, space.tail_fingers, space.load_lengths, space.load_units,
                                 indexing="ij")).reshape(4, -1)
@@ -768,7 +770,6 @@ def search(context: Context, progress=print) -> Search:
     best, refined = refine(context, results[0], progress)
     if best.smallest < results[0].smallest:
         best = evaluate(context, results[0].design, split=results[0].split)
-    best = evaluate(context, best.design, split=best.split)
     return Search(best, total + refined, total, len(shortlist), refined, rejected, time.process_time() - start)
 
 

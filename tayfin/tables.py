@@ -266,20 +266,10 @@ def lookup_many(table: Table, quantities, corner: str, length_um: float, vsb, vd
     return found
 
 
-def current_at(table: Table, corner: str, length_um: float, vsb: float, vds: float, vgs: float) -> float:
-    """Drain current per um of width at a gate voltage, interpolated in VSB and VDS."""
-    for axis, value in (("vsb", vsb), ("vds", vds), ("vgs", vgs)):
-        grid = table.axis(axis)
-        if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
-            raise TableError(f"{table.path}: {axis.upper() if axis == 'vgs' else axis} {value:g} lies outside "
-                             f"the table, {grid[0]:g} to {grid[-1]:g}")
-    return float(current_many(table, corner, length_um, np.array([vsb]), np.array([vds]), np.array([vgs]))[0])
-
-
 def current_many(table: Table, corner: str, length_um: float, vsb, vds, vgs) -> np.ndarray:
     """Drain current per um of width at arrays of gate voltage; a point outside the table gives NaN."""
     if table.name != "gmid":
-        raise TableError(f"current_at reads the gmid table, not {table.name}")
+        raise TableError(f"current_many reads the gmid table, not {table.name}")
     place = (table.index("corner", corner), table.index("length_um", length_um))
     current = table["id"][place].astype(float) / float(table.header["width_um"])
     grid = table.axis("vgs")
