@@ -14,8 +14,8 @@ NETLIST = build/netlist/ctle.spice
 LAYOUT = build/layout/ctle.gds
 CONFIG = signoff/ctle_$(KIT).toml
 
-.PHONY: ctle sizes schematic netlist layout signoff pytest test clean char char-short plots check-char check-vip3 \
-	check-gate-magic check-split check-offset char-splits crossings mc500
+.PHONY: ctle sizes schematic netlist layout signoff check-schematic pytest test clean char char-short plots check-char \
+	check-vip3 check-gate-magic check-split check-offset char-splits crossings mc500
 
 # main job: build the block and sign it off
 ctle: netlist layout signoff
@@ -62,6 +62,16 @@ $(SIZED): tayfin/sizer.py tayfin/ctle.py tayfin/split.py tayfin/gate.py tayfin/t
 signoff: netlist layout sizes
 	signoff run $(CONFIG) | tee build/signoff_$(KIT).log
 	@tail -n 1 build/signoff_$(KIT).log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# Binding and own rows again on the schematic. signoff run judges the extracted netlist only
+# where a layout exists, and signoff sim exits non-zero on a missed row or a failed run. The
+# noise and transient benches carry stretch rows only and stay on the extracted netlist.
+SCHEMATIC_BENCHES = ac offset cm
+check-schematic: netlist
+	@status=0; for bench in $(SCHEMATIC_BENCHES); do \
+	    echo "== signoff sim $(CONFIG) $$bench --schematic"; \
+	    signoff sim $(CONFIG) $$bench --schematic --out build/schematic_sim/$$bench -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # characterisation tables of both kits, in full
 char:
@@ -128,6 +138,8 @@ test:
 	    echo "== pytest: $$(($$(date +%s) - t)) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory signoff && \
 	    echo "== signoff run: $$(($$(date +%s) - t)) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory check-schematic && \
+	    echo "== schematic rows: $$(($$(date +%s) - t)) s"
 
 clean:
 	rm -rf build

@@ -197,7 +197,11 @@ Corners
 
 The figures below are from the run named above,
 ``signoff sim build/noise_work/ctle_noise.toml noise --out build/noise_work/run -j 3``,
-on the extracted netlist, at every corner of ``signoff/ctle_sky130.toml``.
+on the extracted netlist, at every corner of ``signoff/ctle_sky130.toml`` as
+it then stood, and of the block before it was re-sized in both views (user
+guide "CTLE sizer", section "The SKY130 design"). On the re-sized block the
+sign-off run ``signoff run signoff/ctle_sky130.toml`` gives 0.187 to
+0.221 mVrms over its 15 corners, the worst at ss_85.
 
 ====================  ===========================  =====================
 Corner                ``vn_in_100meg_nv``          ``vn_in_mvrms``
@@ -393,7 +397,9 @@ Results over the corners
 
 The figures below are from ``signoff sim build/tran_work/ctle_tran.toml tran
 --out build/tran_work/run -j 3``, run from the project's root on the
-extracted netlist. The last two columns hold the eye height against 2 vid
+extracted netlist of the block before it was re-sized in both views. On the
+re-sized block the sign-off run gives an eye height of 295.5 mV at worst, at
+ss_85_1p71v_low. The last two columns hold the eye height against 2 vid
 times the DC gain, with ``dc_gain_db`` from ``signoff sim
 build/tran_work/ctle_tran.toml ac --out build/tran_work/run_ac -j 3`` on the
 same netlist.
@@ -459,22 +465,25 @@ seeds 1 to 40, which are the sign-off run's own samples. It reads every
 sample's ``vos_mv`` from its run folder, fails on a missing or garbled one,
 and holds its own sigma to the one signoff reports.
 
-``make mc500 JOBS=3`` on the committed design gave:
+``make mc500 SEED=4242 JOBS=8`` on the committed design, and ``make mc500
+JOBS=3`` on the block before it was re-sized in both views, gave:
 
-==========================  ================================
-Figure                      Value
-==========================  ================================
-Samples, seed               500, 20261225
-Sigma                       3.493 mV
-Mean                        +0.539 mV
-3sigma span                 -9.941 to +11.019 mV
-Worst sample                +10.487 mV (seed 612250034)
-==========================  ================================
+==========================  =================================  ===========================
+Figure                      Committed design                   Block before re-sizing
+==========================  =================================  ===========================
+Samples, seed               500, 4242                          500, 20261225
+Sigma                       2.502 mV                           3.493 mV
+Mean                        +0.132 mV                          +0.539 mV
+3sigma span                 -7.376 to +7.639 mV                -9.941 to +11.019 mV
+Worst sample                +8.240 mV (tt_27_sample_42420287)  +10.487 mV (seed 612250034)
+Sizer's prediction          2.362 mV                           3.585 mV
+40 samples of the sign-off  2.722 mV                           3.478 mV
+==========================  =================================  ===========================
 
-The sizer predicted 3.585 mV, and the 40 samples of the sign-off run give
-3.478 mV. The mean is close to the systematic offset of the extracted
-netlist (0.455 to 0.482 mV over the corners). The run took 6 min 53 s with
-three ngspice jobs on a machine shared with other work.
+The mean is close to the systematic offset of the extracted netlist (0.209
+to 0.234 mV over the corners now, 0.455 to 0.482 mV before). The earlier
+run took 6 min 53 s with three ngspice jobs on a machine shared with other
+work.
 
 Time of the test command
 ========================

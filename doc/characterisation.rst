@@ -5,9 +5,10 @@ The sizer takes its device data from the kit's own models, never from a
 datasheet. ``tayfin char`` simulates the input-pair device
 (``sky130_fd_pr__nfet_01v8`` or ``sg13_lv_nmos``) over length, bias and
 corner, finger splits at a fixed total width as drawn and extracted, pairs
-of devices and resistors with mismatch, and the resistors and the MIM
-capacitor at every corner of the specification, and writes five tables per
-kit into ``tables/<kit>/``. The tables are committed, so the sizer and CI read them
+of devices and resistors with mismatch, the resistors and the MIM
+capacitor at every corner of the specification, and the junction capacitance
+of multi-finger instances, and writes six tables per kit into
+``tables/<kit>/``. The tables are committed, so the sizer and CI read them
 without running the full set.
 
 Running it
@@ -22,7 +23,8 @@ Command                                            What it does
 ``tayfin char --kit sky130 --short``               runs the short form and holds it against the
                                                    committed tables (CI runs this)
 ``make check-char``                                holds fT, VIP3, gm, gds, gmb, Cgg and Cgd against
-                                                   second simulations
+                                                   second simulations, and the junction table against
+                                                   the design's pair and tails
 ``make plots``                                     draws the tables into ``build/plots/``
 =================================================  ====================================================
 
@@ -74,10 +76,12 @@ File                Axes                                         Quantities     
                                                                  sigma of the head and body parts
 ``passives.npz``    corner (14 or 7), width (1 or 4), length     R, capacitance to the substrate, MIM    16 kB       9 kB
                     (4), MIM side (4)                            capacitance, and their fitted terms
+``junctions.npz``   corner (7), L (6), finger width (10), bias   fixed and per-finger terms of Cdd and   170 kB      135 kB
+                    (13)                                         Css, and the single finger's per um
 ==================  ===========================================  ======================================  ==========  ==========
 
 The sizes are those written by the ``make char`` run described in "Run
-time". The grids are:
+time", and for ``junctions.npz`` by its own build in the same section. The grids are:
 
 ==========================  =====================================  =====================================
 Axis                        SKY130                                 IHP SG13G2
@@ -547,12 +551,163 @@ short form runs the first and the last corner of the specification (tt 27 C,
 and ff 85 C with low or bcs passives), two runs a kit, in 1.4 s a kit under
 ``taskset -c 0,1 tayfin char --short --table passives --jobs 2``.
 
+Junctions of multi-finger instances
+-----------------------------------
+
+The ``gmid`` table characterises one finger of 4 um with a drain and a
+source diffusion of its own. The block draws its pair and its tails in many
+fingers, and adjacent fingers share a diffusion strip, so a multi-finger
+instance carries about half the junction area and perimeter per um of width.
+Scaled by width, the single finger overstates Cdd and Css of the drawn
+devices, and the sizer's peak frequency comes out low. ``junctions.npz``
+holds Cdd and Css of multi-finger instances as the schematic writes them,
+beside the single finger of ``gmid``, so that the sizer can take the
+difference.
+
+One ngspice run serves one corner and length and holds 31 instances, each
+written by ``Kit.mos`` exactly as the schematic writes it: 2, 4 and 8 fingers
+of each finger width, and the single finger of ``gmid`` (4 um, one finger).
+The SKY130 instances carry the ad, as, pd and ps formulas of the kit's
+xschem symbol. The IHP instances give ``ng`` to ``sg13_lv_nmos``, whose
+subcircuit computes the areas and perimeters from it. The finger widths are
+those of the splits and the tails' 8 um: 1.5, 2, 4, 4.5, 6, 8, 9, 12, 18 and
+36 um. The bias runs from 0 to 1.1 VDD in 13 points (0.165 V steps on
+SKY130, 0.11 V on IHP) inside ``.control``. The corners and lengths are those
+of ``gmid``, so a kit takes 42 runs.
+
+Condition
+~~~~~~~~~
+
+Every terminal of every instance has a source of its own on a common bias
+node. Gate and source sit at the bias, the drain 10 uV above it and the bulk
+at 0 V, so VGS = 0 and VSB = VDB = bias to within 10 uV. The channel is then
+off, and what differs between instances is the diffusion. A 1 V AC drive at
+100 MHz on every drain, and then on every source, gives each terminal's
+capacitance as Im(I)/omega of its own current. Because the instances share
+only the bias node and ground, both held by ideal sources, their currents do
+not interact. ``tests/test_junctions.py`` holds an 8 x 36 um instance run
+alone equal to the same instance among three others within 1e-9 on both
+kits.
+
+The drain is raised by 10 uV because BSIM4 takes its forward or reverse
+mode from the sign of VDS, which at VDS = 0 is a rounding residue, and its
+charge partition swaps the
+intrinsic shares of drain and source with the mode. At VDS = 0 the SKY130
+single finger's Cdd and Css change places from one bias to the next, and
+8-finger instances at 0 V lie up to 1900 percent off their line. With the
+step, every SKY130 instance runs in its forward mode, and at L = 1 um,
+tt 85 C and ss 0 C the values lie within 0.05 percent of those with a 1 uV
+step. PSP is
+symmetric, and the IHP single finger's Cdd equals its Css. Note that the
+forward-mode partition leaves the SKY130 single finger with Cdd above Css
+although its two diffusions are equal, at every point of the table and by up
+to a factor of 2.3 at L = 1 um, ff 85 C and 0 V. The multi-finger instances run in the same mode, so this share
+largely drops out of the difference that the sizer takes.
+
+Quantities
+~~~~~~~~~~
+
+=========================================  ======  ================================================
+Quantity                                   Unit    Meaning
+=========================================  ======  ================================================
+``drain_fixed``, ``drain_per_finger``      F       Cdd(n) = drain_fixed + drain_per_finger n for an
+                                                   even n, through the 2- and 4-finger instances
+``source_fixed``, ``source_per_finger``    F       the same for Css
+``drain_single``, ``source_single``        F/um    Cdd and Css of the single finger per um of
+                                                   width, over corner, L and bias only
+=========================================  ======  ================================================
+
+For an even finger count the diffusion geometry of both kits is affine in
+n. The SKY130 symbol gives n/2 drain strips and n/2 + 1 source strips. The
+even branch of ``sg13_lv_nmos`` gives the drain n/2 strips of z2 and the
+source two end strips of z1 and n/2 - 1 inner strips of z2. The 8-finger
+instance is therefore held against the line, and a point more than 1 percent
+off fails the table with its run named. The worst point lies 2.9e-5 off on
+SKY130 (ff 85 C, L = 0.15 um, 1.5 um fingers, 0 V) and 1.5e-10 off on IHP,
+and the header keeps it as ``fit_residual`` with ``fit_residual_at``. The
+header also states the condition.
+
+The SKY130 drain has no fixed area, so ``drain_fixed`` there is rounding,
+within 0.02 fF. On IHP ``drain_fixed`` is 0.2 fF per um of finger width at
+every bias, the model's outer fringe ``cfrw``, which the card divides by
+``ng``. The short form compares the two fixed terms with a floor of 0.1
+percent of the two-finger instance.
+
+Reading the table
+~~~~~~~~~~~~~~~~~
+
+``tayfin.junctions`` reads the table for the sizer. The call
+``excess(table, corner, length, finger, fingers, bias, side)`` gives the
+capacitance in F of an instance of ``fingers`` fingers of ``finger`` um,
+less the single finger's per-um value times the same total width.
+
+=================  ================================================================
+Function           Returns
+=================  ================================================================
+``load``           the table from a path, or ``JunctionError`` when the file is
+                   missing or cannot be read
+``capacitance``    Cdd or Css in F of the instance, with the arguments of ``excess``
+``single``         Cdd or Css in F/um of the single finger, from corner, length,
+                   bias and side
+``excess``         ``capacitance`` minus ``single`` times the instance's width
+=================  ================================================================
+
+``side`` is ``"drain"`` or ``"source"``. The functions interpolate linearly
+in bias, give NaN outside the table's bias range and take bias as a NumPy
+array of any shape. Corner, length and finger width must match the table's
+own values, and a finger count must be even. Otherwise a ``JunctionError``
+names what the table holds.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``python3 -m tayfin check --kit sky130 --check junctions`` (``--kit ihp``
+for IHP) simulates the pair device M1 and the tail device M3 of
+``design/<kit>/ctle.sizes.toml``, each as ``Kit.mos`` writes it, at tt 27 C
+in the table's condition at 0.4 V and at 1.2 V. Each device and bias is a
+run of its own with the bias written into the deck. The check holds the
+table's fixed term plus its per-finger term times the finger count within
+2 percent of the simulated Cdd and Css, and prints the single finger scaled
+to the device's width beside them. It fails without the sizes file or the
+table, on a value that is not finite and on an odd finger count.
+
+The figures below are from
+``python3 -m tayfin check --kit sky130 --check junctions --jobs 4`` and the
+same command with ``--kit ihp``, on the committed sizes files. The last
+two columns give the single finger scaled to the device's width and how far
+it lies above the second simulation.
+
+======  ======  =========  ========  ===  ==========  ===========  =====  ===========  ========
+Kit     Device  N_F x W_F  Bias (V)       Table (fF)  Second (fF)  Ratio  Scaled (fF)  Over (%)
+======  ======  =========  ========  ===  ==========  ===========  =====  ===========  ========
+SKY130  M1      96x2       0.4       Cdd  116.2       116.0        0.999  154.8        +33.4
+SKY130  M1      96x2       0.4       Css  114.3       114.2        0.999  151.5        +32.6
+SKY130  M1      96x2       1.2       Cdd  97.40       97.37        1.000  129.1        +32.6
+SKY130  M1      96x2       1.2       Css  97.20       97.17        1.000  128.0        +31.7
+SKY130  M3      20x8       0.4       Cdd  104.2       103.9        0.998  136.0        +30.9
+SKY130  M3      20x8       0.4       Css  95.36       95.26        0.999  124.7        +30.9
+SKY130  M3      20x8       1.2       Cdd  82.53       82.49        0.999  109.3        +32.4
+SKY130  M3      20x8       1.2       Css  82.03       82.01        1.000  106.3        +29.7
+IHP     M1      16x4.5     0.4       Cdd  43.96       43.95        1.000  68.5         +55.9
+IHP     M1      16x4.5     0.4       Css  45.34       45.33        1.000  68.5         +51.1
+IHP     M1      16x4.5     1.2       Cdd  41.74       41.74        1.000  64.54        +54.6
+IHP     M1      16x4.5     1.2       Css  42.9        42.9         1.000  64.54        +50.4
+IHP     M3      28x8       0.4       Cdd  135.3       135.3        1.000  213.1        +57.5
+IHP     M3      28x8       0.4       Css  137.7       137.7        1.000  213.1        +54.8
+IHP     M3      28x8       1.2       Cdd  128.4       128.4        1.000  200.8        +56.4
+IHP     M3      28x8       1.2       Css  130.5       130.5        1.000  200.8        +53.9
+======  ======  =========  ========  ===  ==========  ===========  =====  ===========  ========
+
+The table agrees within 0.3 percent, and the single finger's scaling lies
+30 to 34 percent high on SKY130 and 50 to 58 percent high on IHP, so the
+check tells the two apart by a wide margin.
+
 Short form
 ----------
 
-The short form runs 11 of the full set for each kit: the first and the last
-corner of the specification at two lengths (the minimum and 0.5 um), the
-2x36 split at minimum length and the 8x9 split at 0.25 um at the first corner
+The short form runs 15 of the full set for each kit: the first and the last
+corner of the specification at two lengths (the minimum and 0.5 um) for
+``gmid`` and for ``junctions``, the 2x36 split at minimum length and the 8x9 split at 0.25 um at the first corner
 as drawn and as the model-only instance, pairs of the narrowest and the widest
 finger at minimum length, and the widest resistor. It draws and extracts its
 two splits in Magic first. It writes its tables into
@@ -616,7 +771,8 @@ IHP       Cgg, gate ramp              6.454 fF      6.486 fF      1.005
 IHP       Cgd, drain ramp             2.432 fF      2.429 fF      0.999
 ========  ==========================  ============  ============  =======
 
-The figures are from ``make check-char``. The derivative routine is held
+The figures are from ``make check-char``, which also runs the junction check
+of "Junctions of multi-finger instances". The derivative routine is held
 against ``exp(2x) + sin(3x)``, whose third derivative is known, within 0.1
 percent in ``tests/test_derivative.py``.
 
@@ -635,15 +791,17 @@ here.
 Run time
 --------
 
-==============================================================  ==========  ==========
-Run                                                             SKY130      IHP
-==============================================================  ==========  ==========
-``tayfin char --kit <kit> --table splits --jobs 3`` (420 runs)  479 s       49 s
-``tayfin char --kit <kit> --table passives --jobs 3``            2.2 s       1.8 s
-``tayfin char --kit <kit> --table gmid --jobs 8`` (42 runs)     34 s        25 s
-Its short form, ``taskset -c 0,1`` and ``--jobs 2`` (4 runs)    7.2 s       2.4 s
-Whole short form, ``taskset -c 0,1 tayfin char --short``        27.6 s      7.2 s
-==============================================================  ==========  ==========
+=================================================================  ==========  ==========
+Run                                                                SKY130      IHP
+=================================================================  ==========  ==========
+``tayfin char --kit <kit> --table splits --jobs 3`` (420 runs)     479 s       49 s
+``tayfin char --kit <kit> --table passives --jobs 3``              2.2 s       1.8 s
+``tayfin char --kit <kit> --table gmid --jobs 8`` (42 runs)        34 s        25 s
+Its short form, ``taskset -c 0,1`` and ``--jobs 2`` (4 runs)       7.2 s       2.4 s
+``tayfin char --kit <kit> --table junctions --jobs 4`` (42 runs)   62 s        20 s
+Its short form, ``--short --table junctions --jobs 4`` (4 runs)    7.6 s       4.5 s
+Whole short form, ``taskset -c 0,1 tayfin char --short``           27.6 s      7.2 s
+=================================================================  ==========  ==========
 
 The runs shared the machine's 8 cores with other work. The whole short form
 was timed before the split lengths and the passives were added, and the

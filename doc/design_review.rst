@@ -5,7 +5,10 @@ The findings R1 to R10 against the plan ("Tayfin architecture") are those
 of "Design review of the plan". C1 to C3 are the cases of a second reading
 of the plan and the specification, which gave them without a severity. D1 to
 D5 are the design cases and K1 to K5 the code and test cases of the first
-review of the landed block, which ran it outside its seven corners. Each row
+review of the landed block, which ran it outside its seven corners. The
+second table holds the cases of "Design review of the plan", section "Review
+of the sized block and of the plan's changes", under that record's own
+numbers, so its D5 is not the D5 of the first table. Each row
 names the fix and the test or run that covers it. Where that test is not
 built yet, the row names the key in ``signoff/pending`` that holds the
 finding open.
@@ -201,8 +204,9 @@ finding open.
        with high passives for the hand sizes. The sizer holds the row at every
        point it judges, and ``tests/test_sizer.py`` rejects the hand sizing
        with 20 um MIM units, whose spread passes 3 dB. On the sizer's block
-       the row's worst is 2.18 dB at ss_85 and 2.32 dB there at vcm 1.3 V in
-       its sign-off run ("CTLE sizer", section "Against the block").
+       judged in both views the row's worst is 2.732 dB at ff_0_1p89v_high
+       at vcm 1.2 and 1.3 V in its sign-off run ("CTLE sizer", section
+       "Against the block").
    * - C2
      - The output polarity was undefined, and every row passes with the
        outputs swapped.
@@ -321,6 +325,71 @@ finding open.
      - ``tests/test_schematic.py``, ``tests/test_kits.py``,
        ``tests/test_sizes.py`` and the faults of ``signoff run``.
 
+Review of the sized block
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D5
+     - The sizer's block met peaking after extraction (7.29 dB at ff_0) but
+       missed it on its schematic: 5.904 dB at ff_0 and 5.818 dB at ff_0 with
+       vcm 1.1 V in ``signoff sim signoff/ctle_sky130.toml ac --schematic``.
+       About 1.4 dB came from 374 fF of source-node wiring a half circuit,
+       which no corner moves. The sizer judged the layout view only, and its
+       schematic view overstated the junctions of the multi-finger devices by
+       about 30 %, so the peak frequency was predicted 8.3 to 12.9 % low.
+     - high
+     - The sizer judges every candidate at every corner and vcm point in two
+       views, without wiring and with the drawn wiring, and keeps the
+       smallest margin of both. The ``junctions`` table gives the model's
+       own junction capacitance of the fingers as drawn. The block was
+       re-sized (20 tail fingers, RS 6.5 um, MIM units of 17.25 um), laid out
+       and signed off. ``tests/cases/ctle_d3c5e4a.sizes.toml`` keeps the old
+       block as a case the sizer must reject.
+     - ``make check-schematic`` in ``make test``: least schematic peaking
+       6.689 dB at ff_85 and 6.655 dB there at vcm 1.1 V, every row met.
+       ``tayfin predict`` in ``tests/test_sizer.py``: both views against
+       ``signoff sim``, peak frequency -1.7 to +1.7 % on the schematic and
+       -5.0 to -1.1 % after extraction. ``tests/test_sizer.py`` rejects the
+       old block in the schematic view. ``python3 -m tayfin check --check
+       junctions`` holds the table within 2 %.
+   * - P1
+     - ``signoff sim`` reads neither the pending list nor ``out_of_reach``, so
+       a schematic row shown out of reach would hold CI red for ever, and
+       nothing in CI ran the schematic.
+     - high
+     - ``make check-schematic`` runs ``signoff sim ... BENCH --schematic`` for
+       ``ac``, ``offset`` (the row's 40 samples) and ``cm`` after the
+       sign-off run and fails on a non-zero exit, with the command's own row
+       lines as the verdict. No schematic row is out of reach, so no 'tool:'
+       row was needed. ``noise`` and ``tran`` carry stretch rows only and
+       stay on the extracted netlist.
+     - ``make test``, whose fourth stage is ``make check-schematic``. The
+       IHP part waits for the IHP schematic and benches
+       (``tayfin:ihp_benches``).
+   * - P2
+     - Crossings were screened after extraction only. ff_0_1p71v_low
+       (7.215 dB extracted) and ss_0_1p71v_low at vcm 1.1 V (7.021 dB) lay
+       below every listed point and would be lower on the schematic.
+     - high
+     - ``make crossings`` runs both views, each at the specification's vcm
+       and 100 mV either side, keeps every crossing within 0.3 of a row in
+       either view, and fails when such a crossing is not a project corner.
+       On the re-sized block the low-passive crossings keep 0.60 dB of
+       peaking on the schematic (ff_85_1p71v_low at vcm 1.1 V).
+       ss_85_1p89v_high came within 0.3 dB of flatness after extraction and
+       is a project corner now.
+     - ``make crossings`` and "Crossings"; the eight crossings held as
+       ``[[corner]]`` entries of ``signoff/ctle_sky130.toml``, so every
+       ``signoff run`` and ``make check-schematic`` hold them.
+
 Recorded figures
 ----------------
 
@@ -362,13 +431,15 @@ Each figure below names the run that made it.
        corner
      - 2.355 dB at ff_0_1p89v_high (limit 3 dB), 2.438 dB there at vcm 1.3 V,
        from the sign-off run ``signoff run signoff/ctle_sky130.toml`` of the
-       hand-sized design (SIGNOFF PASS). The sizer's block: 2.183 dB at ss_85,
-       2.315 dB there at vcm 1.3 V ("CTLE sizer"). The schematic gives 1.94 dB at
-       ff_85_1p89v_high in ``signoff sim signoff/ctle_sky130.toml ac --schematic``.
+       hand-sized design (SIGNOFF PASS). The sizer's block judged in both
+       views: 2.732 dB at ff_0_1p89v_high, 2.732 dB there at vcm 1.3 V, and
+       2.265 dB at ss_85_1p89v_high on its schematic (``make
+       check-schematic``), from the runs named in "CTLE sizer".
    * - C1
      - Smallest peaking at 1 GHz over the corners, extracted netlist, with its
        corner
      - 6.764 dB at ss_85_1p71v_low (limit 6 dB), 6.449 dB there at vcm 1.1 V,
        from the same sign-off run. The schematic gives 6.28 dB at
-       ss_85_1p71v_low. The sizer's block: 7.293 dB at ff_0, 7.137 dB at
-       ss_85_1p71v_low at vcm 1.1 V ("CTLE sizer").
+       ss_85_1p71v_low. The sizer's block judged in both views: 7.193 dB at
+       ss_85_1p71v_low, 7.113 dB there at vcm 1.1 V, and 6.689 dB at ff_85 on
+       its schematic, from the runs named in "CTLE sizer".

@@ -22,9 +22,10 @@ Each candidate is a half circuit solved by nodal analysis at its source and
 output nodes (``tayfin.ctle.Stage``): the pair's gm, gmb, gds, Cgs and Cgd,
 RS/2 in parallel with the tail's output resistance, 2 CS, and the node
 capacitances. The source node carries the tail's Cdd, the pair's source
-junction (taken equal to its drain junction, Cdd less Cgd) and the wiring.
-The output node carries cload, the pair's Cdd less Cgd, half the load
-resistors' substrate capacitance and the wiring.
+junction (taken as its drain junction, Cdd less Cgd, with the source's own
+finger correction below) and the wiring. The output node carries cload, the
+pair's Cdd less Cgd, half the load resistors' substrate capacitance and the
+wiring.
 
 The bias point is solved together for the diode, the tails and the pair
 (``tayfin.ctle.solve_bias``): the tails copy the diode's VGS at their own VDS,
@@ -45,8 +46,38 @@ The layout's share is taken from drawn data, not from factors:
   per um of the rows the nets run along: the output buses along the pair row,
   the source nets along the pair and the tail rows.
 
-With ``layout = False`` (``sizer.predict``) the same evaluation leaves out the
-wiring and the drawn capacitances and stands for the schematic.
+The ``gmid`` table characterises one finger with a drain and a source of its
+own, while the schematic and the layout draw the pair and the tails in many
+fingers, where adjacent fingers share a diffusion. Scaled by width, the
+single finger overstates the junction capacitance by about 30 % on SKY130.
+The ``junctions`` table (user guide "Characterisation", section "Junctions of
+multi-finger instances") holds the model's own Cdd and Css of multi-finger
+instances, and the sizer adds their difference from the single finger at
+each node's own junction voltage: to the tails' Cdd at VDS, and in the
+schematic view to the pair's drain at its output voltage and to its source
+at VSB. The drawn split already carries the pair's junctions in the layout
+view.
+
+Two views
+---------
+
+Every candidate is judged in two views at every corner and vcm point, and
+must meet every row in both:
+
+==========  ================================================  =====================================
+View        Pair capacitances                                 Wiring
+==========  ================================================  =====================================
+schematic   the model's, with the junction correction above   none, as ``signoff sim --schematic``
+layout      the drawn split's                                 the last extraction, per um of rows
+==========  ================================================  =====================================
+
+Both views keep the drawn split's gm, gmb and gds, the same bias point and
+the same split, which is chosen from the layout view. A row's margin is the
+smaller of its two margins, so the block holds its peaking on the MIM, whose
+corners vary, and not on wiring capacitance, which no corner moves. The
+sizes file gives the predictions of both views as ``[prediction.schematic.*]``
+and ``[prediction.layout.*]``, and ``worst_view`` names the view of the
+smallest margin. ``sizer.predict`` evaluates one view of a sizes file.
 
 Rows, corners and margins
 -------------------------
@@ -103,7 +134,8 @@ CS                         2, 4 or 6 square MIM units, 8 to 20 um in steps of 2 
 =========================  =========================================================
 
 The coarse pass judges DC gain, peaking, flatness, supply current and offset
-(at the widest drawable finger) on a grid of the flatness band and 1 GHz. The
+(at the widest drawable finger) on a grid of the flatness band and 1 GHz, in
+both views. The
 best 40 candidates then get their split and the whole response (bandwidth and
 peak frequency on a 100-per-decade grid). The best of them is refined over
 the load length and RS in 0.1 um steps (21 each) and the MIM side in 0.25 um
@@ -122,136 +154,180 @@ hold the candidate's own length, or the split is refused. A candidate whose
 best split sits at either end of its drawable range is set aside, and the
 committed design's split is held by ``make check-split``.
 
-``python3 -m tayfin size --kit sky130`` on one core (``taskset -c 0``) judges
-868 833 candidates at 42 points (14 corners, each at the specification's vcm
-and at 1.1 and 1.3 V) in 77 s: 864 864 in the coarse pass, 40 shortlisted and
-3969 refinement steps. The IHP search judges 1 866 753 candidates at 21
-points in 70 s on the same machine with other work running.
+``python3 -m tayfin size --kit sky130`` judges 868 833 candidates at 45
+points (15 corners, each at the specification's vcm and at 1.1 and 1.3 V) in
+both views in 224 s of processor time: 864 864 in the coarse pass, 40
+shortlisted and 3969 refinement steps. The IHP search judges 1 866 753
+candidates at 21 points in 180 s. Both figures are from runs on a machine
+with other simulations running.
 
 The SKY130 design
 -----------------
 
-The run above wrote these sizes (``design/sky130/ctle.sizes.toml``):
+The run above wrote these sizes (``design/sky130/ctle.sizes.toml``). The
+previous columns are the sizer's block when it judged the layout view only,
+kept as ``tests/cases/ctle_d3c5e4a.sizes.toml``:
 
 =========  =============================================  ==================================
-Device     Size                                           Hand sizing
+Device     Size                                           Layout view only
 =========  =============================================  ==================================
-M1, M2     96 fingers of 2 um, L = 0.15 um (192 um)       16 fingers of 6 um, L = 0.25 um
-M3, M4     36 fingers of 8 um, L = 0.5 um                 28 fingers of 8 um, L = 0.5 um
-M5         2 fingers of 8 um                              as the sizer
-RD1, RD2   4 units of 5.73 by 16.8 um                     2 units of 5.73 by 12.3 um
-RS         5.73 by 9.8 um                                 5.73 by 5.7 um
-CS         2 MIM units of 12.25 by 12.25 um               4 units of 12.5 by 12.5 um
+M1, M2     96 fingers of 2 um, L = 0.15 um (192 um)       as now
+M3, M4     20 fingers of 8 um, L = 0.5 um                 36 fingers
+M5         2 fingers of 8 um                              as now
+RD1, RD2   4 units of 5.73 by 16.7 um                     4 units of 5.73 by 16.8 um
+RS         5.73 by 6.5 um                                 5.73 by 9.8 um
+CS         2 MIM units of 17.25 by 17.25 um               2 units of 12.25 by 12.25 um
 =========  =============================================  ==================================
 
-The sizer moves to a heavier degeneration (D of about 7 at tt 27 C against
-about 4), which widens the window between the peaking and the flatness rows
-at the cost of DC gain, and to the kit's shortest length, where the pair's
-fT is highest. Its candidate splits at 192 um, at the pair's bias at
-tt 27 C:
+The schematic view moves the design to a larger MIM and a shorter RS, so the
+zero is set by the MIM and the degeneration stays heavy at about half the
+tail current (2.0 mA of supply current against 3.5 mA). Its candidate
+splits at 192 um, at the pair's bias at tt 27 C:
 
 ================  ====  ======  ======  ======  ========  ========  ======  =========  ==========
 Split             N_F   W_F um  Rg ohm  fT GHz  fmax GHz  NFmin dB  VIP3 V  stage GHz  offset mV
 ================  ====  ======  ======  ======  ========  ========  ======  =========  ==========
-12x16             16    12      96.08   15.70   10.23     3.012     0.716   1.808      3.454
-8x24              24    8       46.39   15.59   14.65     2.404     0.718   2.381      3.438
-6x32              32    6       28.29   15.97   19.03     2.080     0.785   2.744      3.439
-4x48              48    4       14.77   16.26   26.63     1.769     0.701   3.011      3.580
-2x96 (chosen)     96    2       6.15    15.31   39.48     1.478     0.780   3.133      3.626
-1.5x128           128   1.5     4.97    14.73   42.72     1.409     0.796   3.082      3.797
+12x16             16    12      96.08   10.25   8.32      3.467     0.488   1.870      2.000
+8x24              24    8       46.39   10.19   11.92     2.721     0.488   2.349      1.973
+6x32              32    6       28.29   10.54   15.58     2.320     0.509   2.643      1.974
+4x48              48    4       14.77   10.52   21.53     1.952     0.467   2.845      2.212
+2x96 (chosen)     96    2       6.15    10.02   32.15     1.587     0.496   2.904      2.282
+1.5x128           128   1.5     4.97    9.70    34.91     1.497     0.508   2.849      2.541
 ================  ====  ======  ======  ======  ========  ========  ======  =========  ==========
 
-The predicted offset sigma is 3.585 mV (pair 1.591, tail 2.972 and load
-1.219 mV). The smallest margins of the search are 8.8 % on the supply
-current at vcm + 100 mV and on peaking at vcm - 100 mV, 9.0 % on flatness at
-vcm + 100 mV and 10.4 % on the offset target.
+The predicted offset sigma is 2.362 mV (pair 1.589, tail 1.652 and load
+0.569 mV). The smallest margin of the search is 5.4 % on peaking at
+vcm - 100 mV in the schematic view. The layout view's least margin is 5.5 %
+on flatness.
 
-The design comes from repeating four steps: size, lay out, extract, and
-write the wiring from the extraction. The first run, with the wiring of the
-hand-sized layout, chose 28 tail fingers. Its layout carried 129 fF of output
-wiring where the hand-sized one had 37 fF, and the next run chose 36 tail
-fingers. With the wiring of that layout, held as fixed capacitances, the run
-after it went back to 28 fingers, so the wiring was then taken per um of the
-rows it runs along. The next run kept 36 fingers and moved RS by 0.2 um and
-the loads by 0.1 um. After its layout and extraction, the run after that wrote
-the same file again, so the committed sizes and ``ctle.parasitics.toml`` come
-from each other.
+The design comes from repeating four steps: size, lay out, extract
+(``signoff extract signoff/ctle_sky130.toml``), and write the wiring from the
+extraction (``python3 -m tayfin.parasitics --netlist build/extracted/ctle.spice``).
+From the wiring of the layout-only block the first run chose 72 pair fingers
+and 16 tail fingers. Its layout carried 319 fF of source wiring on a shorter
+tail row, 3.5 fF per um of rows against the 2.6 fF per um it was sized with,
+because the shields and the MIM's substrate shield do not shrink with the
+rows. The next run went back to 96 pair fingers with 20 tail fingers, and the
+three runs after it moved the loads by 0.4 and 0.1 um, RS by 0.2 um and the
+MIM side by 0.25 um, and then wrote the same devices again. The block's
+source wiring is 417 fF per half circuit, against 374 fF before. The
+crossing ss_85_1p89v_high was then added as a project corner (see
+"Crossings"), and the run with it wrote the same devices.
 
 Against the block
 -----------------
 
-The sizer's predictions are held to ``signoff sim signoff/ctle_sky130.toml ac
---schematic`` at every corner and vcm point by ``tayfin predict`` (and
-``tests/test_sizer.py``), with the request's tolerances of 1.5 dB of DC gain
-and 25 % of peak frequency. On the committed design the largest errors are
-+0.23 dB of DC gain at ss_85 vcm=1.1 and -12.9 % of peak frequency at
-ss_85_1p71v_low.
+``tayfin predict`` holds the predictions of both views against ``signoff sim
+signoff/ctle_sky130.toml ac``, on the schematic (``--schematic``) and on the
+extracted netlist, at all 45 points, with the request's tolerances of 1.5 dB
+of DC gain and 25 % of peak frequency. It prints every point and marks each
+miss. On the committed design no point misses:
 
-Against the extracted netlist of the same sign-off run
-(``signoff run signoff/ctle_sky130.toml``, SIGNOFF PASS), the layout
-prediction errs by -0.22 to +0.08 dB of DC gain, -0.69 to -0.17 dB of peaking,
-+4 to +9 % of bandwidth, +0.07 to +0.12 mA of supply current and -0.21 to
-+0.42 dB of flatness, over all 42 points. The peaking is always predicted
-low, so the sizer's peaking margin is a floor. The flatness error changes sign
-with the passives, and its largest positive error lies at low passives, where
-flatness is least.
+==========  ==================  ==================  ==================
+View        DC gain             Peak frequency      Peaking
+==========  ==================  ==================  ==================
+schematic   -0.09 to +0.16 dB   -1.7 to +1.7 %      -0.27 to -0.01 dB
+layout      -0.10 to +0.13 dB   -5.0 to -1.1 %      -0.69 to -0.41 dB
+==========  ==================  ==================  ==================
 
-Every row's worst figure over the corners after extraction, with its margin:
+The errors are prediction less simulation. The ac bench finds its peak on a
+grid of 100 points a decade, 2.3 % apart, so the schematic view's peak
+frequency agrees to within that grid.
 
-=====================  ==========  =======================  ===============  =======================  ===============
-Row                    Limit       Sizer                    Corner           Hand sizing              Corner
-=====================  ==========  =======================  ===============  =======================  ===============
-dc_gain                -6 dB       -3.81 dB (2.19)          ss_85_1p71v_low  1.75 dB (7.75)           ss_85_1p71v_low
-peaking                6 dB        7.29 dB (1.29)           ff_0             6.76 dB (0.76)           ss_85_1p71v_low
-bandwidth              2 GHz       4.31 GHz (2.31)          ss_85            3.44 GHz (1.44)          ss_85
-supply_current         4 mA        3.52 mA (0.48)           ff_85            2.71 mA (1.29)           ff_85
-flatness               3 dB        2.18 dB (0.82)           ss_85            2.36 dB (0.64)           ff_0_1p89v_high
-dc_gain_vcm            -6 dB       -3.96 dB (2.04)          ss_85_1p71v_low  1.67 dB (7.67)           ss_85_1p71v_low
-peaking_vcm            6 dB        7.14 dB (1.14)           ss_85_1p71v_low  6.45 dB (0.45)           ss_85_1p71v_low
-bandwidth_vcm          2 GHz       4.24 GHz (2.24)          ss_85            3.43 GHz (1.43)          ss_85
-supply_current_vcm     4 mA        3.57 mA (0.43)           ff_85            2.76 mA (1.24)           ff_85
-flatness_vcm           3 dB        2.32 dB (0.68)           ss_85            2.44 dB (0.56)           ff_0_1p89v_high
-offset_sigma           5 mV        3.48 mV (1.52)           tt_27            2.30 mV (2.70)           tt_27
-offset_3sigma          15 mV       10.82 mV (4.18)          tt_27            -7.18 mV (7.82)          tt_27
-offset_systematic      0.5 mV      0.48 mV (0.02)           ss_85_1p71v_low  0.17 mV (0.33)           ss_85_1p71v_low
-common_mode            -40 dB      -45.7 dB (5.7)           ff_0_1p89v_high  -52.0 dB (12.0)          ff_0_1p89v_high
-area                   20000 um2   8631 um2                                  5015 um2
-=====================  ==========  =======================  ===============  =======================  ===============
+Before the junction correction the peak frequency was predicted low at every
+point, by 8.3 to 12.9 % on the schematic of the layout-only block. The
+cause is the diffusion of the multi-finger devices. Measured at the block's
+bias at tt 27 C, the 96-finger pair has 49 fF of drain junction and 33 fF of
+source junction, where the single 4 um finger of the ``gmid`` table, scaled
+to 192 um, gives 78 fF and 73 fF, and the 36-finger tail has 57 fF less
+drain capacitance than the scaled single finger. The output pole and the
+degeneration pole were therefore predicted low. With the ``junctions``
+table the schematic view of the same block lies within -1.1 to +1.7 % of
+its schematic at its 42 points.
 
-The sizer's column is the sign-off run ``signoff run signoff/ctle_sky130.toml``
-of the committed design (SIGNOFF PASS, six of six faults caught), the vcm
-rows at 1.1 and 1.3 V. The hand sizing's ac rows are from ``signoff sim
-signoff/ctle_sky130.toml ac`` on the extracted netlist of the hand-sized layout
-(``tests/cases/ctle_hand.sizes.toml``), run before the block was re-sized, and
-agree with its last sign-off run. Its offset rows, systematic offset, common
-mode and area are those of that sign-off run, from the user guide "CTLE hand
-sizing for SKY130", section "Sign-off figures".
+The remaining peaking error is low in both views, so the sizer's peaking
+margin is a floor. Two known parts of it are left in the model. The table's
+Cgs is Cgg less Cgd, which also holds the gate-to-bulk capacitance (about
+42 fF of the 180 fF on the pair), and the half circuit places all of it
+between gate and source. The drawn split's gm is 4 % above the schematic's
+at tt 27 C (24.8 against 23.8 mS) and its gds 10 % below, because the
+bias point is solved on the table's 4 um finger. Set to the schematic's
+values at tt 27 C, the two together move the predicted peaking by less than
+0.1 dB, so most of the remaining error is not yet explained.
 
-The sizer's block trades 5.6 dB of DC gain and 0.8 mA of supply current for
-0.5 to 0.7 dB more peaking margin and 0.1 to 0.2 dB more flatness margin, and
-its offset sigma rises from 2.3 to 3.5 mV with the heavier degeneration. Its
-systematic offset is the row with the least margin. The long pair row (96
-fingers a device) runs the tail current along 85 um of source bus, and the
-loads had to be placed above their own pair units and fed from a metal4
-trunk before the row was met (``layout/sky130/ctle.tcl``, section "Loads").
-Over 500 samples of the extracted netlist (``make mc500``, seed 20261225) the
-re-sized block gives 3.493 mV of offset sigma and a mean of +0.539 mV (user
-guide "Benches", section "Offset over 500 samples"), against the 3.585 mV the
-sizer predicts.
+Every row's worst figure over the corners, with its margin in the row's unit,
+on the extracted netlist (``signoff run signoff/ctle_sky130.toml``, SIGNOFF
+PASS, six of six faults caught) and on the schematic (``make
+check-schematic``), the vcm rows at 1.1 and 1.3 V:
+
+====================  ==========  ==========================  ====================  ==========================  ====================
+Row                   Limit       Extracted                   Corner                Schematic                   Corner
+====================  ==========  ==========================  ====================  ==========================  ====================
+dc_gain               -6 dB       -2.58 dB (3.42)             ss_85_1p71v_low       -2.60 dB (3.40)             ss_85_1p71v_low
+peaking               6 dB        7.19 dB (1.19)              ss_85_1p71v_low       6.69 dB (0.69)              ff_85
+bandwidth             2 GHz       3.11 GHz (1.11)             ss_85_1p89v_high      5.33 GHz (3.33)             ss_85
+supply_current        4 mA        2.03 mA (1.97)              ff_85                 2.03 mA (1.97)              ff_85
+flatness              3 dB        2.73 dB (0.27)              ff_0_1p89v_high       2.27 dB (0.73)              ss_85_1p89v_high
+dc_gain_vcm           -6 dB       -2.59 dB (3.41)             ss_85_1p71v_low 1.3   -2.61 dB (3.39)             ss_85_1p71v_low 1.3
+peaking_vcm           6 dB        7.11 dB (1.11)              ss_85_1p71v_low 1.1   6.65 dB (0.65)              ff_85 1.1
+bandwidth_vcm         2 GHz       3.09 GHz (1.09)             ss_85_1p89v_high 1.1  5.27 GHz (3.27)             ss_85 1.1
+supply_current_vcm    4 mA        2.05 mA (1.95)              ff_85 1.3             2.05 mA (1.95)              ff_85 1.3
+flatness_vcm          3 dB        2.73 dB (0.27)              ff_0_1p89v_high 1.3   2.29 dB (0.71)              ss_85_1p89v_high 1.3
+offset_sigma          5 mV        2.72 mV (2.28)              tt_27                 2.25 mV (2.75)              tt_27
+offset_3sigma         15 mV       8.60 mV (6.40)              tt_27                 -6.79 mV (8.21)             tt_27
+offset_systematic     0.5 mV      0.234 mV (0.266)            ss_85_1p71v_low       0.000 mV (0.5)              every corner
+common_mode           -40 dB      -44.7 dB (4.7)              ff_0_1p89v_high       -260 dB (220)               ff_0_1p71v_high
+polarity              0.5         1 (0.5)                     every corner          1 (0.5)                     every corner
+area                  20000 um2   8792 um2                                          
+====================  ==========  ==========================  ====================  ==========================  ====================
+
+Extraction adds -0.06 to +0.65 dB of peaking, the most at ff with low
+passives, against about 1.4 dB on the layout-only block:
+
+====================  =========  =========  =======
+Corner                Schematic  Extracted  Gap
+====================  =========  =========  =======
+tt_27                 8.233      8.550      +0.317
+tt_0                  8.284      8.640      +0.356
+tt_85                 8.124      8.352      +0.229
+ss_0                  9.427      9.482      +0.055
+ss_85                 9.269      9.205      -0.063
+ff_0                  6.828      7.476      +0.648
+ff_85                 6.689      7.203      +0.514
+ff_0_1p89v_high       9.580      9.715      +0.135
+ff_0_1p71v_high       9.463      9.580      +0.118
+ff_85_1p71v_high      9.148      9.132      -0.016
+ff_85_1p89v_high      9.248      9.242      -0.006
+ss_0_1p89v_high       9.522      9.591      +0.069
+ss_85_1p89v_high      9.346      9.291      -0.055
+tt_27_1p8v_high       9.439      9.497      +0.058
+ss_85_1p71v_low       6.727      7.193      +0.466
+====================  =========  =========  =======
+
+Peaking is in dB at 1 GHz, at each corner's own vcm. The flatness after
+extraction is the row with the least margin (0.27 dB at ff_0_1p89v_high,
+held there as a project corner). The layout view predicts it 0.2 dB low at
+high passives, which is why the crossing rule and not the sizer's 5.5 %
+margin holds it.
+
+Over 500 samples of the extracted netlist with a seed other than CI's
+(``make mc500 SEED=4242``) the block gives 2.502 mV of offset sigma and a
+mean of +0.132 mV (3sigma span -7.376 to +7.639 mV), against the 2.362 mV
+the sizer predicts.
 
 IHP SG13G2
 ----------
 
 ``python3 -m tayfin size --kit ihp`` writes ``design/ihp/ctle.sizes.toml``:
 16 fingers of 4.5 um at L = 0.18 um, 28 tail fingers, loads of four units of
-4 by 16.3 um, RS of 4 by 10.9 um and six MIM units of 9.5 um, with a
-predicted offset sigma of 3.30 mV and a smallest margin of 15.7 % (peaking
-at vcm - 100 mV). The split 4.5x16 is interior (stage bandwidth 5.133 GHz
-against 5.095 and 5.052 GHz beside it). The rows come from
-``signoff/ctle_ihp.toml``, which holds the project's own rows for IHP with
-vcm at 0.8 and 1.0 V. IHP has no layout yet, so the prediction carries no
-wiring, and the IHP schematic, benches and prediction check are pending
-(``tayfin:ihp_sizer_check``).
+4 by 17 um, RS of 4 by 11.4 um and four MIM units of 11.75 um, with a
+predicted offset sigma of 3.38 mV and a smallest margin of 15.1 % (peaking
+at vcm - 100 mV, schematic view). The split 4.5x16 is interior (stage
+bandwidth 4.607 GHz against 4.575 and 4.536 GHz beside it). The rows come
+from ``signoff/ctle_ihp.toml``, which holds the project's own rows for IHP
+with vcm at 0.8 and 1.0 V. IHP has no layout yet, so its layout view carries
+the drawn split without wiring, and the IHP schematic, benches and
+prediction check are pending (``tayfin:ihp_sizer_check``).
 
 Offset check
 ------------

@@ -31,6 +31,19 @@ PASSIVE_FREQUENCY = 1e6
 FIT_LIMIT = 1e-3
 MIM_SIDES = (5.0, 10.0, 15.0, 20.0)
 
+# junction instances: even finger counts, the line through the first two, the third held to it
+JUNCTION_FINGERS = (2, 4, 8)
+JUNCTION_LIMIT = 0.01
+TAIL_FINGER = 8.0
+JUNCTION_POINTS = 13
+JUNCTION_REACH = 1.1
+
+# At VDS = 0 exactly, BSIM4 takes its mode from the sign of a rounding residue, and its charge
+# partition then swaps the intrinsic shares of drain and source from one instance or bias to the
+# next. The drain is held 10 uV above the bias, which keeps the SKY130 model in its forward mode.
+# At L = 1 um, tt 85 C and ss 0 C the values lie within 0.05 percent of those with a 1 uV step.
+JUNCTION_DRAIN_STEP = 1e-5
+
 # VDS and VSB as fractions of the supply
 VDS_FRACTIONS = (0.0625, 0.125, 0.1875, 0.25, 0.5, 0.75, 1.0)
 VSB_FRACTIONS = (0.0, 1 / 6, 1 / 3, 1 / 2)
@@ -590,6 +603,140 @@ def write_passives(kit: kits.Kit, corners: list, runs: list, header: dict, targe
     return tables.save(target / "passives.npz", "passives", {**header, **extra}, arrays)
 
 
+# Junctions of multi-finger instances
+
+JUNCTION_CONDITION = ("gate and source at bias_v, drain at bias_v + 10 uV, bulk at 0 V (VGS = 0, VDS = 10 uV, "
+                      "VSB = bias_v, VDB = bias_v + 10 uV); "
+                      "C = Im(I)/omega of the driven terminal's own current at frequency_hz, every drain driven "
+                      "and then every source, each from its own source")
+
+
+def junction_fingers(kit: kits.Kit) -> tuple:
+    """Finger widths of the junction table: the splits' and the tails'."""
+    return tuple(sorted({float(finger) for finger, _ in kit.splits} | {TAIL_FINGER}))
+
+
+def junction_biases(kit: kits.Kit) -> tuple:
+    top = kit.supply * JUNCTION_REACH
+    return tuple(round(top * index / (JUNCTION_POINTS - 1), 6) for index in range(JUNCTION_POINTS))
+
+
+def junction_instances(kit: kits.Kit) -> list[tuple[float, int]]:
+    """(finger width, fingers) of every instance of a junction run, the gmid table's single finger last."""
+    return [(finger, count) for finger in junction_fingers(kit) for count in JUNCTION_FINGERS] + [(kit.width, 1)]
+
+
+def junction_deck(kit: kits.Kit, corner: kits.Corner, length: float, instances, biases, title: str) -> str:
+    devices, drains, sources = [], [], []
+    for index, (finger, count) in enumerate(instances):
+        devices += [f"Vd{index} d{index} bias dc {JUNCTION_DRAIN_STEP:g} ac 0", f"Vg{index} g{index} bias dc 0",
+                    f"Vs{index} s{index} bias dc 0 ac 0",
+                    kit.mos(f"j{index}", f"d{index} g{index} s{index} 0", finger * count, length, count)]
+        drains.append(f"vd{index}")
+        sources.append(f"vs{index}")
+
+    def alter(names, value):
+        return "\n".join(f"  alter {name} ac = {value}" for name in names)
+
+    return template("junctions.sp").substitute(
+        title=title, models="\n".join(kit.model_lines(corner.process)), temp=f"{corner.temp:g}",
+        devices="\n".join(devices), biases=words(biases), frequency=f"{FREQUENCY:g}",
+        drains_on=alter(drains, 1), drains_off=alter(drains, 0), sources_on=alter(sources, 1),
+        sources_off=alter(sources, 0), drain_currents=" ".join(f"i({name})" for name in drains),
+        source_currents=" ".join(f"i({name})" for name in sources))
+
+
+def read_junctions(folder: Path, count: int, points: int) -> dict:
+    """Cdd and Css of every instance of a junction run, shaped (bias, instance)."""
+    omega = 2 * np.pi * FREQUENCY
+    values = {}
+    for side in ("drain", "source"):
+        path = folder / f"{side}.txt"
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} is missing")
+        data = spice.read_columns(path, 1 + 2 * count)
+        if len(data) != points:
+            raise spice.SimulationError(f"{path}: {len(data)} rows where {points} were expected")
+        if np.max(np.abs(data[:, 0] / FREQUENCY - 1)) > 1e-9:
+            raise spice.SimulationError(f"{path}: an analysis is not at {FREQUENCY:g} Hz")
+
+        # ngspice gives a source's current from its + node inwards
+        capacitance = -data[:, 2::2] / omega
+        if not np.all(capacitance > 0):
+            raise spice.SimulationError(f"{path}: a terminal's capacitance is not positive")
+        values[side] = capacitance
+    return values
+
+
+def finger_line(values: dict, where, what: str):
+    """Fixed and per-finger terms of the line through the first two finger counts, and the worst
+    distance of the third count from it relative to the line; fails past JUNCTION_LIMIT.
+
+    values maps each count of JUNCTION_FINGERS to an array, all of one shape, and where(index)
+    names a point of that shape.
+    """
+    first, second, held = JUNCTION_FINGERS
+    low, high, check = (np.asarray(values[count], dtype=float) for count in JUNCTION_FINGERS)
+    per_finger = (high - low) / (second - first)
+    fixed = low - first * per_finger
+    line = fixed + held * per_finger
+    with np.errstate(divide="ignore", invalid="ignore"):
+        deviation = np.abs(check - line) / np.abs(line)
+    if not np.all(np.isfinite(deviation)):
+        raise CharacterisationError(f"{what}: the line cannot be judged, a value is zero or not finite")
+    worst = np.unravel_index(int(np.argmax(deviation)), deviation.shape)
+    if deviation[worst] > JUNCTION_LIMIT:
+        raise CharacterisationError(f"{what} of {held} fingers at {where(worst)} lies {deviation[worst]:.3%} off "
+                                    f"the line through {first} and {second} fingers, beyond {JUNCTION_LIMIT:.0%}")
+    return fixed, per_finger, float(deviation[worst]), where(worst)
+
+
+def write_junctions(kit: kits.Kit, work: "Plan", runs: list, header: dict, target: Path) -> Path:
+    fingers = junction_fingers(kit)
+    biases = junction_biases(kit)
+    axes = {"corner": [corner.name for corner in work.corners], "length_um": list(work.lengths),
+            "finger_um": list(fingers), "bias_v": list(biases)}
+    arrays = {name: empty(tables.shape("junctions", axes, name), unit)
+              for name, unit in tables.LAYOUT["junctions"][1].items()}
+    counts = len(JUNCTION_FINGERS)
+    measured = {side: {count: np.full(tables.shape("junctions", axes), np.nan) for count in JUNCTION_FINGERS}
+                for side in ("drain", "source")}
+    folders = {}
+    for item in runs:
+        position = (axes["corner"].index(item.data["corner"]), axes["length_um"].index(item.data["length"]))
+        folders[position] = item.folder.name
+        for side in ("drain", "source"):
+            values = item.data["values"][side]
+            for at, count in enumerate(JUNCTION_FINGERS):
+                measured[side][count][position] = values[:, at:counts * len(fingers):counts].T
+            arrays[f"{side}_single"][position] = values[:, -1] / kit.width
+
+    def where(index):
+        corner, length, finger, bias = index
+        return (f"{axes['corner'][corner]}, L = {axes['length_um'][length]:g} um, W_F = {fingers[finger]:g} um, "
+                f"{biases[bias]:g} V (run {folders.get((corner, length), '?')})")
+
+    fits = {}
+    for side, name in (("drain", "Cdd"), ("source", "Css")):
+        fixed, per_finger, deviation, at = finger_line(measured[side], where, f"{kit.name} {name}")
+        arrays[f"{side}_fixed"], arrays[f"{side}_per_finger"] = fixed, per_finger
+        fits[side] = {"residual": deviation, "at": at}
+    worst = max(fits, key=lambda side: fits[side]["residual"])
+
+    extra = {
+        "axes": axes, "device": kit.nfet, "frequency_hz": FREQUENCY, "condition": JUNCTION_CONDITION,
+        "temps": {corner.name: corner.temp for corner in work.corners},
+        "instances": "tayfin.kits.Kit.mos, total width finger_um times the finger count",
+        "fitted_fingers": list(JUNCTION_FINGERS[:2]), "held_fingers": JUNCTION_FINGERS[2],
+        "fit_limit": JUNCTION_LIMIT, "fit_residual": fits[worst]["residual"], "fit_residual_at": fits[worst]["at"],
+        "fits": fits,
+        "single": {"width_um": kit.width, "fingers": 1, "as": "the gmid table's device, per um of width"},
+        "forms": {"drain": "drain_fixed + drain_per_finger * n for an even n",
+                  "source": "source_fixed + source_per_finger * n for an even n"},
+    }
+    return tables.save(target / "junctions.npz", "junctions", {**header, **extra}, arrays)
+
+
 # Plan and run
 
 @dataclass
@@ -675,6 +822,18 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
                                   ("coarse.txt", "fine.txt", "gate.txt", "drain.txt", "bulk.txt"),
                                   {"table": "gmid", "corner": corner.name, "length": length}))
 
+    # junctions: one run per corner and length with every instance of that length
+    instances = junction_instances(kit)
+    biases = junction_biases(kit)
+    for corner in work.corners if "junctions" in selected else ():
+        for length in work.lengths:
+            title = f"{kit.name} {corner.name} L={length:g} um, {len(instances)} instances"
+            runs.append(spice.Run(f"junctions {corner.name} L={length:g}",
+                                  folder / f"junctions_{corner.name}_l{length:g}",
+                                  junction_deck(kit, corner, length, instances, biases, title),
+                                  ("drain.txt", "source.txt"),
+                                  {"table": "junctions", "corner": corner.name, "length": length}))
+
     # split table, half supply on the drain, no body bias: each split at each of its lengths
     # as drawn and extracted, and the model-only instance of the same fingers
     extracted = {}
@@ -750,6 +909,8 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
             item.data["values"] = read_mismatch(item, kit, item.data["finger"], grid.vgs)
         elif kind == "passives":
             item.data["values"] = read_passives(item.folder, passive_widths(kit), kit.resistor_lengths, MIM_SIDES)
+        elif kind == "junctions":
+            item.data["values"] = read_junctions(item.folder, len(instances), len(biases))
         else:
             item.data["values"] = read_resistors(item, kit)
 
@@ -819,6 +980,10 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
     # passives
     if "passives" in selected:
         written["passives"] = write_passives(kit, passive_corners, by_table["passives"], header, target)
+
+    # junctions
+    if "junctions" in selected:
+        written["junctions"] = write_junctions(kit, work, by_table["junctions"], header, target)
 
     for name, path in written.items():
         progress(f"wrote {path} ({path.stat().st_size / 1024:.0f} kB)")

@@ -96,8 +96,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.set_defaults(run=run_split)
 
-    command = commands.add_parser("predict", help="predict the committed sizes at every corner and hold them "
-                                  "against signoff sim on the schematic")
+    command = commands.add_parser("predict", help="predict the committed sizes at every corner in both views and "
+                                  "hold them against signoff sim on the schematic and on the extracted layout")
     command.add_argument("--kit", default="sky130", help=kit_help)
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.add_argument("--jobs", type=jobs, default=None, help="cores for signoff sim (default 4)")

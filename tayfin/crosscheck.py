@@ -1,11 +1,11 @@
 """Second simulations of the characterised fT, VIP3 and fmax."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import characterise, gate, kits, rf, spice
+from . import characterise, gate, junctions, kits, rf, sizes, spice, tables
 
 # agreement asked of each second simulation; a factor of 2 or sqrt(3) lies well outside
 TOLERANCE = 0.15
@@ -30,6 +30,11 @@ H21_START = 1e8
 H21_STOP = 1e13
 H21_POINTS = 50
 
+# junctions of the committed design's pair and tail, in the table's condition
+JUNCTION_DEVICES = ("M1", "M3")
+JUNCTION_BIASES = (0.4, 1.2)
+JUNCTION_TOLERANCE = 0.02
+
 
 class CheckError(RuntimeError):
     pass
@@ -43,6 +48,8 @@ class Result:
     table: float
     second: float
     unit: str
+    tolerance: float = TOLERANCE
+    others: dict = field(default_factory=dict)
 
     @property
     def ratio(self) -> float:
@@ -50,7 +57,7 @@ class Result:
 
     @property
     def passed(self) -> bool:
-        return agrees(self.table, self.second)
+        return agrees(self.table, self.second, self.tolerance)
 
 
 def agrees(table: float, second: float, tolerance: float = TOLERANCE) -> bool:
@@ -151,6 +158,7 @@ class Setting:
     folder: Path
     point: dict
     table: dict
+    root: Path = Path(".")
 
     @property
     def label(self) -> str:
@@ -173,7 +181,7 @@ def setting(kit_name: str, root: Path | str = ".", jobs: int = 1) -> Setting:
     kit = kits.kit(kit_name)
     corner = kits.corners(kit, root)[0]
     folder = Path(root) / "build" / "check" / kit.design
-    return Setting(kit, corner, folder, bias(kit), table_point(kit, corner, folder, jobs))
+    return Setting(kit, corner, folder, bias(kit), table_point(kit, corner, folder, jobs), Path(root))
 
 
 def run_ft(here: Setting, jobs: int = 1) -> list[Result]:
@@ -305,7 +313,81 @@ def ramp_capacitances(time, gate_current, edge: float, swing: float):
     return cgg, cgd
 
 
-CHECKS = {"ft": run_ft, "vip3": run_vip3, "admittance": run_admittance, "fmax": run_fmax}
+def junction_devices(kit: kits.Kit, root: Path | str) -> dict:
+    """The committed design's pair and tail devices, as (per-finger w, l, fingers)."""
+    try:
+        design = sizes.load(kit.name, root)
+    except sizes.SizesError as error:
+        raise CheckError(str(error)) from None
+    return {name: (design.devices[name].w, design.devices[name].l, design.devices[name].fingers)
+            for name in JUNCTION_DEVICES}
+
+
+def junction_rows(kit: kits.Kit, corner: kits.Corner, table: tables.Table, devices: dict, simulated: dict,
+                  biases=JUNCTION_BIASES) -> list[Result]:
+    """The table's Cdd and Css of each device against its simulation, simulated[(name, bias, side)] in F.
+
+    Each row carries beside it the gmid single finger scaled to the device's width.
+    """
+    results = []
+    for name, (finger, length, fingers) in devices.items():
+        for value in biases:
+            for side, label in (("drain", "Cdd"), ("source", "Css")):
+                try:
+                    expected = junctions.capacitance(table, corner.name, length, finger, fingers, value, side)
+                    scaled = junctions.single(table, corner.name, length, value, side) * finger * fingers
+                except tables.TableError as error:
+                    raise CheckError(str(error)) from None
+                second = simulated[name, value, side]
+                for what, number in (("table", expected), ("single-finger scaling", scaled), ("simulation", second)):
+                    if not np.isfinite(number):
+                        raise CheckError(f"{label} of {name} at {value:g} V: the {what} is {number!r}, not a finite "
+                                         "number")
+                step = characterise.JUNCTION_DRAIN_STEP * 1e6
+                where = f"{corner.name}, L={length:g} um, VSB={value:g} V, VGS=0, VDS={step:g} uV"
+                results.append(Result(f"{label} {name} {fingers}x{finger:g} um", kit.name, where, expected, second,
+                                      "F", JUNCTION_TOLERANCE, {"single finger scaled": scaled}))
+    return results
+
+
+def run_junctions(here: Setting, jobs: int = 1) -> list[Result]:
+    """Cdd and Css of the design's pair and tail as kit.mos writes them, against the junction table."""
+    kit = here.kit
+    devices = junction_devices(kit, here.root)
+    try:
+        table = junctions.load(here.root / "tables" / kit.design / "junctions.npz")
+    except tables.TableError as error:
+        raise CheckError(str(error)) from None
+
+    runs = []
+    for name, (finger, length, fingers) in devices.items():
+        for value in JUNCTION_BIASES:
+            device = kit.mos(name, "d g s 0", finger * fingers, length, fingers)
+            deck = characterise.template("junction_check.sp").substitute(
+                title=f"{kit.name} {here.corner.name} {name} {fingers}x{finger:g} um L={length:g} um at {value:g} V",
+                models="\n".join(kit.model_lines(here.corner.process)), temp=f"{here.corner.temp:g}",
+                bias=f"{value:g}", drain=f"{value + characterise.JUNCTION_DRAIN_STEP:.9g}", device=device,
+                frequency=f"{characterise.FREQUENCY:g}")
+            runs.append(spice.Run(f"junctions {name} {value:g} V", here.folder / f"junctions_{name}_{value:g}v", deck,
+                                  ("drain.txt", "source.txt"), {"name": name, "bias": value}))
+
+    def reader(item):
+        for side in ("drain", "source"):
+            path = item.folder / f"{side}.txt"
+            data = spice.read_columns(path, 3)
+            if len(data) != 1 or abs(data[0, 0] / characterise.FREQUENCY - 1) > 1e-9:
+                raise CheckError(f"{path}: not one row at {characterise.FREQUENCY:g} Hz")
+            # ngspice gives a source's current from its + node inwards
+            item.data[side] = float(-data[0, 2] / (2 * np.pi * characterise.FREQUENCY))
+
+    spice.run_all(runs, kit, jobs, reader)
+    simulated = {(run.data["name"], run.data["bias"], side): run.data[side] for run in runs
+                 for side in ("drain", "source")}
+    return junction_rows(kit, here.corner, table, devices, simulated)
+
+
+CHECKS = {"ft": run_ft, "vip3": run_vip3, "admittance": run_admittance, "fmax": run_fmax,
+          "junctions": run_junctions}
 
 
 def main(kit_name: str, which: str, root: Path | str = ".", jobs: int | None = None, progress=print) -> bool:
@@ -318,7 +400,9 @@ def main(kit_name: str, which: str, root: Path | str = ".", jobs: int | None = N
         results += CHECKS[name](here, jobs)
     progress(f"  {'check':28} {'table':>11} {'second':>11} {'ratio':>7}  result")
     for result in results:
-        state = "agrees" if result.passed else f"MISS, {result.check.split()[0]} outside {TOLERANCE:.0%}"
+        state = "agrees" if result.passed else f"MISS, {result.check.split()[0]} outside {result.tolerance:.0%}"
         progress(f"  {result.check:28} {result.table:11.4g} {result.second:11.4g} {result.ratio:7.3f}  {state}")
         progress(f"    at {result.bias}")
+        for label, value in result.others.items():
+            progress(f"    {label}: {value:.4g} {result.unit}, {value / result.second - 1:+.1%} off the second")
     return all(result.passed for result in results)

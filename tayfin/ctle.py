@@ -346,13 +346,18 @@ def compare(predicted: dict, simulated: dict) -> list[dict]:
         if corner not in simulated:
             raise PredictionError(f"no simulated figures for corner {corner}")
         other = simulated[corner]
-        for key in ("dc_gain_db", "peak_ghz"):
+        for key in ("dc_gain_db", "peak_ghz", "peaking_db"):
             if key not in other:
                 raise PredictionError(f"the simulation of {corner} printed no {key}")
+            if not (math.isfinite(figure[key]) and math.isfinite(other[key])):
+                raise PredictionError(f"{key} at {corner} is not finite")
+        if not other["peak_ghz"] > 0:
+            raise PredictionError(f"the simulated peak at {corner} is {other['peak_ghz']} GHz")
         gain_error = figure["dc_gain_db"] - other["dc_gain_db"]
         peak_error = figure["peak_ghz"] / other["peak_ghz"] - 1
         rows.append({"corner": corner, "gain": figure["dc_gain_db"], "gain_sim": other["dc_gain_db"],
                      "gain_error": gain_error, "peak": figure["peak_ghz"], "peak_sim": other["peak_ghz"],
-                     "peak_error": peak_error,
+                     "peak_error": peak_error, "peaking": figure["peaking_db"], "peaking_sim": other["peaking_db"],
+                     "peaking_error": figure["peaking_db"] - other["peaking_db"],
                      "passed": abs(gain_error) <= GAIN_TOLERANCE_DB and abs(peak_error) <= PEAK_TOLERANCE})
     return rows

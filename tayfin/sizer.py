@@ -1,5 +1,6 @@
 """CTLE sizer."""
 
+import dataclasses
 import hashlib
 import math
 import time
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, crossings, ctle, gate, kits, sizes as sizes_file, split as split_module, tables
+from . import characterise, crossings, ctle, gate, junctions, kits, sizes as sizes_file, split as split_module, tables
 
 
 class SizerError(ValueError):
@@ -30,6 +31,11 @@ HEADROOM_V = 0.0
 
 # how many coarse candidates go on to the split choice and the whole response
 SHORTLIST = 40
+
+# Every candidate is judged as the schematic is simulated (no wiring, the model's own device
+# capacitances) and as the block is extracted (the drawn split and the drawn wiring), and must meet
+# every row in both
+VIEWS = ("schematic", "layout")
 
 # frequency grids: the flatness band with 1 GHz for the coarse pass, the whole response after it
 BAND = np.logspace(8, 9, 26)
@@ -226,6 +232,7 @@ class Context:
     mismatch: tables.Table
     resistors: tables.Table
     splits: tables.Table
+    junctions: tables.Table
     wiring: Wiring
     checksums: dict
     forms: dict = field(default_factory=dict)
@@ -260,7 +267,7 @@ def context(kit_name: str, root: Path | str = ".") -> Context:
 
     folder = root / "tables" / kit.design
     loaded, checksums = {}, {}
-    for name in ("gmid", "passives", "mismatch", "resistors", "splits"):
+    for name in ("gmid", "passives", "mismatch", "resistors", "splits", "junctions"):
         path = folder / f"{name}.npz"
         try:
             loaded[name] = tables.load(path, name)
@@ -293,6 +300,7 @@ class Biased:
     pair_length: float = 0.0
     pair_fingers: np.ndarray | float = 0.0
     tail_fingers: np.ndarray | float = 0.0
+    pair_width: np.ndarray | float = 0.0
 
 
 def bias(context: Context, pair_length: float, pair_width, tail_fingers, load_width: float, load_length,
@@ -328,7 +336,7 @@ def bias(context: Context, pair_length: float, pair_width, tail_fingers, load_wi
     return Biased({name: stack(value) for name, value in pair.items()},
                   {name: stack(value) for name, value in tail.items()},
                   stack(rd), stack(c_load_resistor), stack(supply), stack(headroom), pair_length,
-                  np.broadcast_to(np.asarray(pair_fingers, dtype=float), pair_width.shape), tail_fingers)
+                  np.broadcast_to(np.asarray(pair_fingers, dtype=float), pair_width.shape), tail_fingers, pair_width)
 
 
 def widest_finger(context: Context, width: float) -> float:
@@ -373,12 +381,33 @@ def correction(context: Context, pair_length: float, finger: float, biased: Bias
 
 # Stage figures
 
+def junction_excess(context: Context, corner: str, length: float, finger, fingers, bias, side: str) -> np.ndarray:
+    """Junction capacitance of even finger counts of each finger width, less the gmid table's single
+    finger of the same total width, for arrays of candidates. The excess is affine in the count, so
+    it is taken from two and four fingers."""
+    finger, fingers, bias = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                                  for value in (finger, fingers, bias)))
+    if np.any(np.abs(fingers - 2 * np.round(fingers / 2)) > 1e-9) or np.any(fingers < 2):
+        raise SizerError(f"the junction table holds even finger counts, not {sorted(set(fingers.tolist()))}")
+    found = np.full(finger.shape, np.nan)
+    try:
+        for width in np.unique(finger):
+            chosen = finger == width
+            two, four = (junctions.excess(context.junctions, corner, length, float(width), count, bias[chosen], side)
+                         for count in (2, 4))
+            found[chosen] = two + (four - two) / 2 * (fingers[chosen] - 2)
+    except junctions.JunctionError as error:
+        raise SizerError(str(error)) from None
+    return found
+
+
 def stages(context: Context, biased: Biased, rs_length, cs_side, cs_units, rs_width: float,
            corrected: dict | None = None, layout: bool = True):
     """Half circuits at every point for candidates that broadcast over (bias, passives)."""
     pair_row, tail_row = (np.broadcast_to(value, biased.rd.shape[1:]) for value in
                           rows(context.kit, context.space, biased.pair_length, biased.pair_fingers,
                                biased.tail_fingers))
+    space = context.space
     found = []
     for index, point in enumerate(context.points):
         forms = context.forms[point.corner.name]
@@ -389,10 +418,25 @@ def stages(context: Context, biased: Biased, rs_length, cs_side, cs_units, rs_wi
                            *(biased.pair[name][index][:, None] * ratio[name] for name in ctle.QUANTITIES),
                            vgs=0.0, vds=biased.pair["vds"][index][:, None], vsb=biased.pair["vsb"][index][:, None])
         wiring = context.wiring if layout else Wiring()
+
+        # shared diffusions of the fingers as drawn, which the table's single finger does not have;
+        # the drawn split already holds the pair's in the layout view
+        corner = point.corner.device_corner
+        tail_extra = junction_excess(context, corner, space.tail_length, space.tail_finger, biased.tail_fingers,
+                                     biased.tail["vds"][index], "drain")[:, None]
+        drain_extra = source_extra = 0.0
+        if not layout:
+            finger = biased.pair_width / biased.pair_fingers
+            vout = biased.pair["vds"][index] + biased.pair["vsb"][index]
+            drain_extra = junction_excess(context, corner, biased.pair_length, finger, biased.pair_fingers, vout,
+                                          "drain")[:, None]
+            source_extra = junction_excess(context, corner, biased.pair_length, finger, biased.pair_fingers,
+                                           biased.pair["vsb"][index], "source")[:, None]
+            pair = dataclasses.replace(pair, cdd=pair.cdd + drain_extra)
         cout = (point.corner.params["cload"] + pair.cdd - pair.cgd + biased.c_load_resistor[index][:, None]
                 + wiring.output(pair_row)[:, None])
-        csource = (biased.tail["cdd"][index][:, None] + pair.cdd - pair.cgd
-                   + wiring.source(pair_row, tail_row)[:, None])
+        csource = (biased.tail["cdd"][index][:, None] + tail_extra + pair.cdd - drain_extra - pair.cgd
+                   + source_extra + wiring.source(pair_row, tail_row)[:, None])
         found.append(ctle.Stage(pair, biased.tail["gds"][index][:, None], biased.rd[index][:, None],
                                 forms.resistance(rs_width, rs_length)[None, :],
                                 (cs_units * forms.mim(cs_side, cs_side))[None, :], cout, csource))
@@ -647,11 +691,57 @@ def evaluate(context: Context, design: dict, layout: bool = True, grid=ctle.GRID
                   margins, offset, headroom, least, worst, found, biased)
 
 
+@dataclass
+class Judged:
+    """One design in both views; a row's margin is the smaller of the two."""
+    views: dict            # view: Result
+
+    @property
+    def layout(self) -> Result:
+        return self.views["layout"]
+
+    @property
+    def design(self) -> dict:
+        return self.layout.design
+
+    @property
+    def split(self) -> SplitChoice:
+        return self.layout.split
+
+    @property
+    def offset(self) -> dict:
+        return self.layout.offset
+
+    @property
+    def margins(self) -> dict:
+        return {name: min(result.margins[name] for result in self.views.values()) for name in self.layout.margins}
+
+    @property
+    def worst_view(self) -> str:
+        return min(self.views, key=lambda view: self.views[view].smallest)
+
+    @property
+    def worst_row(self) -> str:
+        return self.views[self.worst_view].worst_row
+
+    @property
+    def smallest(self) -> float:
+        return min(result.smallest for result in self.views.values())
+
+
+def judge(context: Context, design: dict, grid=ctle.GRID, split: SplitChoice | None = None,
+          strict: bool = True) -> Judged:
+    """One design in both views, with the split chosen from the drawn block."""
+    layout = evaluate(context, design, True, grid, split, strict)
+    schematic = evaluate(context, design, False, grid, layout.split, strict)
+    return Judged({"schematic": schematic, "layout": layout})
+
+
 # The search
 
 @dataclass
 class Search:
-    best: Result
+    best: Judged
     candidates: int
     coarse: int
     shortlisted: int
@@ -669,15 +759,18 @@ def coarse(context: Context, pair_length: float, load_width: float, progress) ->
     biased = bias(context, pair_length, *grid[:2], load_width, *grid[2:])
     passives = np.array(np.meshgrid(space.rs_lengths, space.cs_sides, space.cs_units, indexing="ij")).reshape(3, -1)
     rs_width = load_width
-    found = stages(context, biased, passives[0], passives[1], passives[2], rs_width, None, True)
-    figures = []
-    for index, stage in enumerate(found):
-        values = band_figures(stage)
-        values["idd_ma"] = np.broadcast_to(biased.supply[index][:, None] * 1e3, values["dc_gain_db"].shape)
-        figures.append(values)
+    views = {view: stages(context, biased, passives[0], passives[1], passives[2], rs_width, None, view == "layout")
+             for view in VIEWS}
+    figures = {}
+    for view, found in views.items():
+        figures[view] = []
+        for index, stage in enumerate(found):
+            values = band_figures(stage)
+            values["idd_ma"] = np.broadcast_to(biased.supply[index][:, None] * 1e3, values["dc_gain_db"].shape)
+            figures[view].append(values)
 
     # offset with the widest drawable finger, a bound the split choice can only raise
-    typical = found[0]
+    typical = views["layout"][0]
     offset = np.full(typical.dc_gain.shape, np.nan)
     for width in space.pair_widths:
         labels = split_labels(context, width)
@@ -689,7 +782,7 @@ def coarse(context: Context, pair_length: float, load_width: float, progress) ->
             context, pair_length, finger, width / finger, subset(typical, columns), grid[1][columns, None],
             biased.tail["current"][0][columns, None], load_width, grid[2][columns, None],
             grid[3][columns, None])["total_mv"]
-    margins = smallest(row_margins(context, figures, offset))
+    margins = np.minimum.reduce([smallest(row_margins(context, figures[view], offset)) for view in VIEWS])
     margins = np.where(np.min(biased.headroom, axis=0)[:, None] >= HEADROOM_V, margins, -np.inf)
     order = np.argsort(-margins, axis=None)[:SHORTLIST]
     chosen = []
@@ -719,25 +812,28 @@ def refine(context: Context, result: Result, progress) -> tuple[Result, int]:
                   design["load_width"], loads, design["load_units"], result.split.fingers)
     corrected = correction(context, design["pair_length"], result.split.finger, biased, design["pair_width"])
     passives = np.array(np.meshgrid(rs, sides, indexing="ij")).reshape(2, -1)
-    found = stages(context, biased, passives[0], passives[1], np.full(passives.shape[1], design["cs_units"]),
-                   design["rs_width"], corrected, True)
-    figures = []
-    for index, stage in enumerate(found):
-        values = ctle.response(stage, SEARCH_GRID)
-        values["idd_ma"] = np.broadcast_to(biased.supply[index][:, None] * 1e3, values["dc_gain_db"].shape)
-        figures.append(values)
-    typical = found[0]
+    views = {view: stages(context, biased, passives[0], passives[1], np.full(passives.shape[1], design["cs_units"]),
+                          design["rs_width"], corrected, view == "layout") for view in VIEWS}
+    figures = {}
+    for view, found in views.items():
+        figures[view] = []
+        for index, stage in enumerate(found):
+            values = ctle.response(stage, SEARCH_GRID)
+            values["idd_ma"] = np.broadcast_to(biased.supply[index][:, None] * 1e3, values["dc_gain_db"].shape)
+            figures[view].append(values)
+    typical = views["layout"][0]
     offset = offset_terms(context, design["pair_length"], result.split.finger, result.split.fingers, typical,
                           design["tail_fingers"], biased.tail["current"][0][:, None], design["load_width"],
                           loads[:, None], design["load_units"])["total_mv"]
-    margins = smallest(row_margins(context, figures, offset))
+    margins = np.minimum.reduce([smallest(row_margins(context, figures[view], offset)) for view in VIEWS])
     margins = np.where(np.min(biased.headroom, axis=0)[:, None] >= HEADROOM_V, margins, -np.inf)
     column, row = np.unravel_index(int(np.argmax(margins)), margins.shape)
     tuned = dict(design, load_length=float(loads[column]), rs_length=float(passives[0][row]),
                  cs_side=float(passives[1][row]))
-    best = evaluate(context, tuned, split=result.split)
+    best = judge(context, tuned, split=result.split)
     progress(f"  refined over {margins.size} steps: load {tuned['load_length']:g} um, RS {tuned['rs_length']:g} um, "
-             f"MIM side {tuned['cs_side']:g} um, smallest margin {best.smallest:+.3f} ({best.worst_row})")
+             f"MIM side {tuned['cs_side']:g} um, smallest margin {best.smallest:+.3f} ({best.worst_row}, "
+             f"{best.worst_view})")
     return best, int(margins.size)
 
 
@@ -760,7 +856,7 @@ def search(context: Context, progress=print) -> Search:
     rejected, results = {}, []
     for _, design in shortlist:
         try:
-            results.append(evaluate(context, design, grid=SEARCH_GRID))
+            results.append(judge(context, design, grid=SEARCH_GRID))
         except (SizerError, split_module.SplitError, gate.GateError) as error:
             reason = str(error).split(":")[0] if "sits at an end" not in str(error) else "split at an end"
             rejected[reason] = rejected.get(reason, 0) + 1
@@ -769,7 +865,7 @@ def search(context: Context, progress=print) -> Search:
     results.sort(key=lambda item: -item.smallest)
     best, refined = refine(context, results[0], progress)
     if best.smallest < results[0].smallest:
-        best = evaluate(context, results[0].design, split=results[0].split)
+        best = judge(context, results[0].design, split=results[0].split)
     return Search(best, total + refined, total, len(shortlist), refined, rejected, time.process_time() - start)
 
 
@@ -816,13 +912,15 @@ def sizes_text(context: Context, found: Search, command: str) -> str:
     lines += [f'{name} = "{value}"' for name, value in context.checksums.items()]
     lines += ["", "# the search", "[search]", f"candidates = {found.candidates}",
               f"smallest_margin = {number(result.smallest)}", f'worst_row = "{result.worst_row}"',
+              f'worst_view = "{result.worst_view}"',
               f'split = "{result.split.label}"', f'wiring = "{context.wiring.origin}"',
               f"wiring_output_f_per_um = {context.wiring.output_per_um:.4e}",
               f"wiring_source_f_per_um = {context.wiring.source_per_um:.4e}"]
     lines += [f"offset_{name} = {number(value)}" for name, value in result.offset.items()]
-    for key, values in result.figures.items():
-        lines += ["", f"[prediction.{key.replace(' vcm=', '_vcm_').replace('.', 'p')}]"]
-        lines += [f"{name} = {number(value)}" for name, value in values.items()]
+    for view, judged in result.views.items():
+        for key, values in judged.figures.items():
+            lines += ["", f"[prediction.{view}.{key.replace(' vcm=', '_vcm_').replace('.', 'p')}]"]
+            lines += [f"{name} = {number(value)}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -854,13 +952,16 @@ def table_label(table: tables.Table, finger: float) -> str:
     return next(label for label in table.axes["split"] if abs(float(table.header["finger_um"][label]) - finger) < 1e-9)
 
 
-def prediction_report(context: Context, result: Result) -> str:
+def prediction_report(context: Context, result: Judged) -> str:
     keys = ("dc_gain_db", "peaking_db", "peak_ghz", "bw_ghz", "idd_ma", "flat_db", "headroom_v")
-    lines = ["| Point | " + " | ".join(keys) + " |", "|---" * (len(keys) + 1) + "|"]
-    for key, values in result.figures.items():
-        lines.append(f"| {key} | " + " | ".join(f"{values[name]:.3f}" for name in keys) + " |")
-    lines += ["", "| Row | Smallest margin |", "|---|---|"]
-    lines += [f"| {name} | {value:+.3f} |" for name, value in result.margins.items()]
+    lines = ["| View | Point | " + " | ".join(keys) + " |", "|---" * (len(keys) + 2) + "|"]
+    for view, judged in result.views.items():
+        for key, values in judged.figures.items():
+            lines.append(f"| {view} | {key} | " + " | ".join(f"{values[name]:.3f}" for name in keys) + " |")
+    lines += ["", "| Row | " + " | ".join(f"Margin, {view}" for view in result.views) + " |",
+              "|---" * (len(result.views) + 1) + "|"]
+    lines += [f"| {name} | " + " | ".join(f"{judged.margins[name]:+.3f}" for judged in result.views.values()) + " |"
+              for name in result.margins]
     lines.append(f"| offset sigma | {result.offset['total_mv']:.3f} mV: pair {result.offset['pair_mv']:.3f}, "
                  f"tail {result.offset['tail_mv']:.3f}, load {result.offset['load_mv']:.3f} |")
     lines.append("")
@@ -923,34 +1024,49 @@ def predict(context: Context, sizes: sizes_file.Sizes, layout: bool = False) -> 
     return evaluate(context, design, layout=layout, split=chosen)
 
 
-# Predictions held against the schematic
+# Predictions held against both views
 
-def check(kit_name: str = "sky130", root=".", jobs: int = 4, progress=print) -> bool:
-    """Predict the committed sizes at every point and hold them against signoff sim on the schematic:
-    DC gain within 1.5 dB and peak frequency within 25 percent."""
+def simulate(kit: kits.Kit, view: str, root: Path, jobs: int, progress=print) -> dict:
+    """The ac bench's figures of one view from signoff sim: the schematic, or the extracted layout."""
     import subprocess
 
-    root = Path(root)
-    found_context = context(kit_name, root)
-    design = sizes_file.read(root / "design" / found_context.kit.design / "ctle.sizes.toml")
-    predicted = predict(found_context, design).figures
-    command = ["signoff", "sim", f"signoff/ctle_{found_context.kit.design}.toml", "ac", "--schematic", "--out",
-               "build/predict", "-j", str(jobs)]
+    command = ["signoff", "sim", f"signoff/ctle_{kit.design}.toml", "ac", "--out", f"build/predict/{view}",
+               "-j", str(jobs)]
+    if view == "schematic":
+        command.append("--schematic")
     progress(f"running {' '.join(command)}")
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if done.returncode != 0 and "Not a sign-off" not in done.stdout:
         raise SizerError(f"signoff sim failed: {done.stderr.strip() or done.stdout[-400:]}")
-    rows = ctle.compare(predicted, ctle.read_simulated(done.stdout))
-    progress(f"{'point':26} {'gain':>7} {'sim':>7} {'error':>7} {'peak':>7} {'sim':>7} {'error':>7}")
-    for row in rows:
-        progress(f"{row['corner']:26} {row['gain']:7.2f} {row['gain_sim']:7.2f} {row['gain_error']:+7.2f} "
-                 f"{row['peak']:7.3f} {row['peak_sim']:7.3f} {row['peak_error']:+7.1%}"
-                 f"{'' if row['passed'] else '  MISS'}")
-    worst_gain = max(rows, key=lambda row: abs(row["gain_error"]))
-    worst_peak = max(rows, key=lambda row: abs(row["peak_error"]))
-    progress(f"largest errors: DC gain {worst_gain['gain_error']:+.2f} dB at {worst_gain['corner']}, "
-             f"peak frequency {worst_peak['peak_error']:+.1%} at {worst_peak['corner']}")
-    return all(row["passed"] for row in rows)
+    return ctle.read_simulated(done.stdout)
+
+
+def check(kit_name: str = "sky130", root=".", jobs: int = 4, progress=print) -> bool:
+    """Predict the committed sizes at every point in both views and hold them against signoff sim on the
+    schematic and on the extracted layout: DC gain within 1.5 dB and peak frequency within 25 percent."""
+    root = Path(root)
+    found_context = context(kit_name, root)
+    design = sizes_file.read(root / "design" / found_context.kit.design / "ctle.sizes.toml")
+    passed = True
+    for view in VIEWS:
+        predicted = predict(found_context, design, layout=view == "layout").figures
+        rows = ctle.compare(predicted, simulate(found_context.kit, view, root, jobs, progress))
+        progress(f"{view}: {'point':26} {'gain':>7} {'sim':>7} {'error':>7} {'peak':>7} {'sim':>7} {'error':>7} "
+                 f"{'peaking':>7} {'sim':>7} {'error':>7}")
+        for row in rows:
+            progress(f"{view}: {row['corner']:26} {row['gain']:7.2f} {row['gain_sim']:7.2f} {row['gain_error']:+7.2f} "
+                     f"{row['peak']:7.3f} {row['peak_sim']:7.3f} {row['peak_error']:+7.1%} "
+                     f"{row['peaking']:7.2f} {row['peaking_sim']:7.2f} {row['peaking_error']:+7.2f}"
+                     f"{'' if row['passed'] else '  MISS'}")
+        worst_gain = max(rows, key=lambda row: abs(row["gain_error"]))
+        worst_peak = max(rows, key=lambda row: abs(row["peak_error"]))
+        low, high = (min(row["peak_error"] for row in rows), max(row["peak_error"] for row in rows))
+        progress(f"{view}: largest errors DC gain {worst_gain['gain_error']:+.2f} dB at {worst_gain['corner']}, "
+                 f"peak frequency {worst_peak['peak_error']:+.1%} at {worst_peak['corner']} "
+                 f"(from {low:+.1%} to {high:+.1%}); {sum(not row['passed'] for row in rows)} of {len(rows)} "
+                 f"points missed")
+        passed &= all(row["passed"] for row in rows)
+    return passed
 
 
 # The committed design's split, chosen again

@@ -27,6 +27,9 @@ LAYOUT = {
         "r": "ohm", "c_sub": "F", "r_head": "ohm", "r_body": "ohm/um", "r_fit": "1", "c_sub_fixed": "F",
         "c_sub_length": "F/um", "c_sub_fit": "1", "c_mim": "F", "c_area": "F/um2", "c_perimeter": "F/um",
         "c_fixed": "F", "c_mim_fit": "1"}),
+    "junctions": (("corner", "length_um", "finger_um", "bias_v"), {
+        "drain_fixed": "F", "drain_per_finger": "F", "source_fixed": "F", "source_per_finger": "F",
+        "drain_single": "F/um", "source_single": "F/um"}),
 }
 
 # quantities that span only some of their table's axes
@@ -38,6 +41,7 @@ PARTIAL = {
         "c_mim": ("corner", "side_um"),
         **{name: ("corner",) for name in ("c_area", "c_perimeter", "c_fixed", "c_mim_fit")},
     },
+    "junctions": {name: ("corner", "length_um", "bias_v") for name in ("drain_single", "source_single")},
 }
 
 # Fit residuals are held to their own limit when a table is built, and are only rounding
@@ -174,7 +178,9 @@ def compare(short: Table, full: Table, tolerance: float = 0.01) -> list[Deviatio
     gm3 is compared with an absolute floor of the larger fit noise of the two tables, because
     it passes through zero at the linearity sweet spot. VIP3 is compared where both tables
     resolve gm3. The MIM's fixed term is zero within rounding on IHP, so it is compared with a
-    floor of 0.1 percent of the smallest unit's capacitance.
+    floor of 0.1 percent of the smallest unit's capacitance. The fixed junction terms are zero
+    within rounding where the kit's drain area has no fixed part, so they are compared with a
+    floor of 0.1 percent of the two-finger instance's capacitance.
     """
     if short.name != full.name:
         raise TableError(f"cannot compare table {short.name} with table {full.name}")
@@ -199,6 +205,9 @@ def compare(short: Table, full: Table, tolerance: float = 0.01) -> list[Deviatio
         if quantity == "c_fixed":
             units = np.asarray(full["c_mim"], dtype=float)[np.ix_(picks["corner"], picks["side_um"])]
             floor = 1e-3 * units.min(axis=1)
+        if quantity in ("drain_fixed", "source_fixed"):
+            per_finger = np.asarray(full[quantity.replace("fixed", "per_finger")], dtype=float)[selector]
+            floor = 1e-3 * np.abs(theirs + 2 * per_finger)
         excess = np.abs(ours - theirs) - floor
         with np.errstate(divide="ignore", invalid="ignore"):
             relative = np.where(excess <= 0, 0.0, excess / np.abs(theirs))

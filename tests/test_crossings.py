@@ -100,3 +100,19 @@ def test_missing_specification_fails(tmp_path):
 def test_specification_without_extremes_fails():
     with pytest.raises(crossings.CrossingError, match="tt corner and ss or ff"):
         crossings.crossings({"corner": [{"name": "tt_27", "process": "tt", "temp": 27, "vdd": 1.8}]})
+
+
+@pytest.mark.parametrize("value, kept", [(6.29, True), (6.31, False), (5.9, True)])
+def test_a_crossing_near_a_limit_is_kept(value, kept):
+    row = crossings.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
+    figures = {"ss_0_1p71v_low vcm=1.1": {"peaking_db": value}, "ss_0_1p71v_low vcm=1.3": {"peaking_db": 8.0},
+               "ff_0_1p89v_high vcm=1.1": {"peaking_db": 9.0}}
+    found = crossings.flagged([row], figures)
+    print(f"  peaking {value} dB: kept {found}")
+    assert found == (["ss_0_1p71v_low"] if kept else [])
+
+
+def test_the_introduction_names_crossings_the_configuration_does_not_hold():
+    text = crossings.introduction(("ff_0_1p89v_high",), ["ff_0_1p71v_low", "ff_0_1p89v_high"])
+    assert "does not hold: ff_0_1p71v_low." in text
+    assert "does not hold: none." in crossings.introduction(("ff_0_1p71v_low",), ["ff_0_1p71v_low"])

@@ -137,14 +137,15 @@ def test_operating_point_outside_the_table_fails():
 # Predictions against the schematic
 
 SIMULATED = """\
-ac tt_27: idd_ma=2.67, dc_gain_db=2.28, peak_ghz=2.239, flat_db=1.17
-ac ss_85: idd_ma=2.68, dc_gain_db=2.42, peak_ghz=1.778, flat_db=1.85
+ac tt_27: idd_ma=2.67, dc_gain_db=2.28, peaking_db=7.1, peak_ghz=2.239, flat_db=1.17
+ac ss_85: idd_ma=2.68, dc_gain_db=2.42, peaking_db=8.3, peak_ghz=1.778, flat_db=1.85
 Not a sign-off. Schematic of ctle
 """
 
 
 def predicted(gain=2.28, peak=2.239):
-    return {"tt_27": {"dc_gain_db": gain, "peak_ghz": peak}, "ss_85": {"dc_gain_db": 2.42, "peak_ghz": 1.778}}
+    return {"tt_27": {"dc_gain_db": gain, "peak_ghz": peak, "peaking_db": 7.0},
+            "ss_85": {"dc_gain_db": 2.42, "peak_ghz": 1.778, "peaking_db": 8.4}}
 
 
 @pytest.mark.parametrize("gain, passed", [(2.28 + 1.49, True), (2.28 + 1.51, False), (2.28 - 1.49, True),
@@ -160,11 +161,19 @@ def test_peak_tolerance(ratio, passed):
     assert rows[0]["passed"] is passed
 
 
+def test_peaking_error_has_the_sense_of_prediction_less_simulation():
+    rows = ctle.compare(predicted(), ctle.read_simulated(SIMULATED))
+    assert [round(row["peaking_error"], 6) for row in rows] == [-0.1, 0.1]
+
+
 @pytest.mark.parametrize("text, says", [
     (SIMULATED.replace("dc_gain_db=2.28", "dc_gain_db=2.2x"), "unparsed figure"),
     ("Not a sign-off.\n", "printed no ac figures"),
     (SIMULATED.replace("ac ss_85:", "ac ss_0:"), "no simulated figures for corner ss_85"),
     (SIMULATED.replace("peak_ghz=2.239, ", ""), "printed no peak_ghz"),
+    (SIMULATED.replace("peaking_db=7.1, ", ""), "printed no peaking_db"),
+    (SIMULATED.replace("peak_ghz=2.239", "peak_ghz=nan"), "peak_ghz at tt_27 is not finite"),
+    (SIMULATED.replace("peak_ghz=2.239", "peak_ghz=0"), "simulated peak at tt_27"),
 ])
 def test_garbled_simulation_fails(text, says):
     with pytest.raises(ctle.PredictionError, match=says):

@@ -12,6 +12,7 @@ from tayfin import ctle, sizer, sizes, split
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130" / "ctle.sizes.toml"
 HAND = ROOT / "tests" / "cases" / "ctle_hand.sizes.toml"
+LAYOUT_ONLY = ROOT / "tests" / "cases" / "ctle_d3c5e4a.sizes.toml"
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +83,47 @@ def test_the_best_candidate_in_both_orders(order):
 def test_an_unsettled_candidate_ranks_last():
     found = sizer.smallest({"a": np.array([0.1, np.nan, -0.3])})
     assert found[1] == -math.inf and np.argmax(found) == 0
+
+
+# Both views (D5)
+
+def result(view_margins: dict) -> sizer.Result:
+    worst = min(view_margins, key=view_margins.get)
+    return sizer.Result({}, None, {}, view_margins, {}, 0.2, view_margins[worst], worst)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_row_takes_the_smaller_margin_of_the_two_views(order):
+    first, second = [result({"peaking": 0.04, "flatness": 0.2}), result({"peaking": 0.09, "flatness": -0.01})][::order]
+    judged = sizer.Judged(dict(zip(sizer.VIEWS, (first, second))))
+    assert judged.margins == {"peaking": 0.04, "flatness": -0.01}
+    assert judged.smallest == -0.01 and judged.worst_row == "flatness"
+    assert judged.worst_view == sizer.VIEWS[0 if order == -1 else 1]
+
+
+def test_a_block_met_only_with_its_wiring_is_rejected(context):
+    # the sizer's block of main at d3c5e4a: the source wiring carried its peaking after extraction,
+    # while its schematic missed 6 dB at ff_0
+    design, split_choice = sizer.design_of(sizes.read(LAYOUT_ONLY))
+    judged = sizer.judge(context, design, grid=sizer.SEARCH_GRID, split=split_choice)
+    layout, schematic = judged.views["layout"], judged.views["schematic"]
+    print(f"  peaking at ff_0: layout {layout.figures['ff_0']['peaking_db']:.2f} dB, "
+          f"schematic {schematic.figures['ff_0']['peaking_db']:.2f} dB; smallest margin {judged.smallest:+.3f} "
+          f"({judged.worst_row}, {judged.worst_view})")
+    assert layout.margins["peaking"] > 0
+    assert schematic.margins["peaking"] < 0
+    assert judged.smallest < 0 and judged.worst_view == "schematic" and judged.worst_row.startswith("peaking")
+
+
+def test_the_schematic_view_takes_the_shared_diffusions(context):
+    # 36 tail fingers of 8 um share their drains: the excess over the table's single finger is
+    # negative, about a quarter of the single finger's drain capacitance
+    excess = sizer.junction_excess(context, "tt_27", 0.5, 8.0, np.array([36.0, 12.0]), np.array([0.4, 0.4]),
+                                   "drain")
+    print(f"  drain excess of 36 and 12 fingers of 8 um at 0.4 V: {excess[0] * 1e15:.1f}, {excess[1] * 1e15:.1f} fF")
+    assert excess[0] < 0 and excess[1] < 0 and excess[0] == pytest.approx(3 * excess[1], rel=0.05)
+    with pytest.raises(sizer.SizerError, match="even finger counts"):
+        sizer.junction_excess(context, "tt_27", 0.5, 8.0, 35, 0.4, "drain")
 
 
 # Inputs that must fail

@@ -102,7 +102,8 @@ def test_deck_run_and_channel():
 
 def test_settling_covers_slowest_time_constant():
     # The longest time constant of the block is RS CS, from its lowest zero over the sizer's points
-    zeros = [point["zero_mhz"] * 1e6 for point in tomllib.loads(SIZES.read_text())["prediction"].values()]
+    zeros = [point["zero_mhz"] * 1e6 for view in tomllib.loads(SIZES.read_text())["prediction"].values()
+             for point in view.values()]
     block_tau = 1 / (2 * math.pi * min(zeros))
     slowest = max(block_tau, eye.channel_tau())
     print(f"settling {eye.settle_time() * 1e9:.1f} ns, block {block_tau * 1e9:.3f} ns, "

@@ -11,11 +11,13 @@ make ctle KIT=sky130
 make test
 ```
 
-`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make mc500` runs the offset bench over 500 samples of the extracted netlist (user guide "Benches"). `make crossings` runs the ac bench at every combination of the specification's ranges outside CI and writes `doc/crossings.rst`. `make test` is the test command. It builds the netlist and the layout, runs pytest and then the whole sign-off run, and prints the time of each of these three stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
+`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make mc500` runs the offset bench over 500 samples of the extracted netlist (user guide "Benches"). `make crossings` runs the ac bench at every combination of the specification's ranges outside CI, on the schematic and on the extracted netlist, and writes `doc/crossings.rst`. `make test` is the test command. It builds the netlist and the layout, runs pytest, the whole sign-off run and then the schematic-level runs (`make check-schematic`), and prints the time of each of these four stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`, and it fails when a schematic-level run exits non-zero. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
 
 ## Sign-off
 
 `signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+The specification's binding rows hold on the schematic as well as after extraction. Where a layout exists, `signoff run` judges the extracted netlist only, so the schematic level is checked by `make check-schematic`, which `make test` runs after the sign-off run: `signoff sim signoff/ctle_sky130.toml BENCH --schematic` for each bench that carries a binding or own row (`ac`, `offset` with the row's own 40 samples, and `cm`). The command's own row lines are the verdict, and the target fails when any of the three exits non-zero, on a missed row or a failed run. `signoff sim` reads neither `signoff/pending` nor a row's `out_of_reach`. The `noise` and `tran` benches carry stretch rows only (`noise` and `eye_height`), so they run on the extracted netlist only, in the sign-off run.
 
 ## Tools
 
@@ -34,7 +36,7 @@ Install the package with `pip install -e '.[test]'`. This also installs spicelib
 
 ## Characterisation
 
-The sizer reads the kit's own device data from `tables/<kit>/`, which `make char` rebuilds in full for both kits. `tayfin char --kit sky130 --short` runs a short form and holds it against the committed tables, and `make check-char` holds fT, VIP3 and the small-signal values against second simulations. `make plots` draws the tables into `build/plots/`. The user guide "Characterisation" (`doc/characterisation.rst`) describes each table.
+The sizer reads the kit's own device data from `tables/<kit>/`, which `make char` rebuilds in full for both kits. `tayfin char --kit sky130 --short` runs a short form and holds it against the committed tables, and `make check-char` holds fT, VIP3, the small-signal values and the junction capacitance of multi-finger devices (the `junctions` table) against second simulations. `make plots` draws the tables into `build/plots/`. The user guide "Characterisation" (`doc/characterisation.rst`) describes each table.
 
 ## Gate resistance and the split
 
@@ -42,13 +44,13 @@ The sizer reads the kit's own device data from `tables/<kit>/`, which `make char
 
 ## Sizer
 
-`python3 -m tayfin size --kit sky130` (or `--kit ihp`) searches the pair's length, width and split, the tails, the loads and the RC degeneration over every corner of the specification and the project, and writes `design/<kit>/ctle.sizes.toml` with its predictions. It takes the wiring of the drawn block from `design/<kit>/ctle.parasitics.toml`, which `python3 -m tayfin.parasitics` writes from the sign-off run's extracted netlist. `make sizes` writes the sizes into `build/sizer/`, and the sign-off run holds the committed file equal to them. `tayfin predict --kit sky130` holds the predictions against the schematic, `make check-split` holds the committed split, and `make check-offset` holds the offset terms against mismatch samples. The user guide "CTLE sizer" (`doc/sizer.rst`) gives the model, the search and the figures, beside the hand sizing it replaced ("CTLE hand sizing for SKY130", `doc/ctle_hand_sizing.rst`, now for `tests/cases/ctle_hand.sizes.toml`).
+`python3 -m tayfin size --kit sky130` (or `--kit ihp`) searches the pair's length, width and split, the tails, the loads and the RC degeneration over every corner of the specification and the project, and writes `design/<kit>/ctle.sizes.toml` with its predictions. Every candidate is judged in two views, as the schematic is simulated (no wiring, the model's own device capacitances for the fingers as drawn) and as the block is extracted (the drawn split and the drawn wiring), and must meet every row in both. It takes the wiring of the drawn block from `design/<kit>/ctle.parasitics.toml`, which `python3 -m tayfin.parasitics` writes from the sign-off run's extracted netlist. `make sizes` writes the sizes into `build/sizer/`, and the sign-off run holds the committed file equal to them. `tayfin predict --kit sky130` holds the predictions of both views against `signoff sim` on the schematic and on the extracted layout (DC gain within 1.5 dB, peak frequency within 25 %) and prints each miss, `make check-split` holds the committed split, and `make check-offset` holds the offset terms against mismatch samples. The user guide "CTLE sizer" (`doc/sizer.rst`) gives the model, the search and the figures, beside the hand sizing it replaced ("CTLE hand sizing for SKY130", `doc/ctle_hand_sizing.rst`, now for `tests/cases/ctle_hand.sizes.toml`).
 
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer (`sizer.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the noise bench's hand calculation (`noise.py`), the eye (`eye.py`), the 500-sample offset run (`mc500.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
+| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, the junction capacitance of multi-finger devices (`junctions.py`), second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer (`sizer.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the noise bench's hand calculation (`noise.py`), the eye (`eye.py`), the 500-sample offset run (`mc500.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
 | `tables/sky130/`, `tables/ihp/` | Characterisation tables as compressed NumPy files, written by `make char` |
 | `design/sky130/`, `design/ihp/` | The sizer's sizes files, and for SKY130 the xschem schematic generated from it, the drawn symbol and the wiring of the last extraction |
 | `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`, `cm.sp`, `noise.sp`, `tran.sp`) and the eye's post script (`eye.py`) |
