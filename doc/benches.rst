@@ -142,9 +142,11 @@ of the density's power (32 % in the hand calculation, 31 % in ngspice's own
 breakdown of the schematic at 31.6 MHz), so the hand calculation carries it
 as terms of its own.
 
-The small-signal values are the sizer's evaluation of the committed sizes
-at tt_27 for the schematic (drawn split's gm, gmb and gds, no wiring), as
-``tayfin.sizer.predict`` forms them.
+The small-signal values are the sizer's evaluation of the sizes at tt_27
+for the schematic (drawn split's gm, gmb and gds, no wiring), as
+``tayfin.sizer.predict`` forms them. The figures in this section are of the
+block before it was re-sized in both views. ``tests/test_noise_bench.py``
+repeats the calculation on the committed sizes in every test run.
 
 ====================  ==========  ====================  ==========
 Quantity              Value       Quantity              Value
