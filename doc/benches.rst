@@ -491,7 +491,10 @@ Time of the test command
 ========================
 
 On two cores (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean
-clone), ``make test`` took 1293 s: netlist and layout 0 s, pytest 159 s and
-the sign-off run 1134 s. Of the sign-off run, the spec rows took 978 s, most
-of it the transient bench at 14 corners, and the six faults 80 s. The whole
-``.ci/run`` took 1301 s.
+clone of the commit that re-sized the block in both views and added the
+corner ss_85_1p89v_high), ``make test`` took 1798 s: netlist and layout 1 s,
+pytest 347 s, the sign-off run 1432 s and the schematic rows 18 s. Of the
+sign-off run, the sizer's rebuilt sizes took 235 s of processor time, the
+spec rows 1124 s, most of it the transient bench at 15 corners, and the six
+faults 73 s. The whole ``.ci/run`` took 1805 s. Before, with 14 corners and
+the sizer judging one view, ``make test`` took 1293 s.

@@ -416,16 +416,17 @@ Each figure below names the run that made it.
        40 samples of the sign-off run give 2.302 mV extracted.
    * - R3
      - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
-     - 1293 s: netlist and layout 0 s, pytest 159 s (unit tests, the short
-       characterisation of both kits with its drawn splits, the second
-       simulations, the Magic gate extraction, the split stage, the hand
-       sizing runs, the offset check and the noise and eye second
-       calculations), sign-off run 1134 s (the sizer's rebuilt sizes, DRC,
-       LVS, PEX, 14 corners of five benches with the vcm points and 40 offset
-       samples in 978 s, most of it the transient bench, and six faults in
-       80 s). Measured inside ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
-       on a clean clone of the committed design, which took 1301 s with its
-       installs.
+     - 1798 s: netlist and layout 1 s, pytest 347 s (unit tests, the short
+       characterisation of both kits with its drawn splits and junctions,
+       the second simulations, the Magic gate extraction, the split stage,
+       the hand sizing runs, the offset check, the noise and eye second
+       calculations and ``tayfin predict`` in both views), sign-off run
+       1432 s (the sizer's rebuilt sizes in both views, DRC, LVS, PEX,
+       15 corners of five benches with the vcm points and 40 offset samples
+       in 1124 s, most of it the transient bench, and six faults in 73 s),
+       schematic rows 18 s. Measured inside ``HOME=$(mktemp -d) taskset -c
+       0,1 bash .ci/run`` on a clean clone of the block re-sized in both
+       views, which took 1805 s with its installs.
    * - C1
      - Largest flatness spread over the corners, extracted netlist, with its
        corner
