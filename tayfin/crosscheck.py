@@ -372,13 +372,9 @@ def run_junctions(here: Setting, jobs: int = 1) -> list[Result]:
                                   ("drain.txt", "source.txt"), {"name": name, "bias": value}))
 
     def reader(item):
-        for side in ("drain", "source"):
-            path = item.folder / f"{side}.txt"
-            data = spice.read_columns(path, 3)
-            if len(data) != 1 or abs(data[0, 0] / characterise.FREQUENCY - 1) > 1e-9:
-                raise CheckError(f"{path}: not one row at {characterise.FREQUENCY:g} Hz")
-            # ngspice gives a source's current from its + node inwards
-            item.data[side] = float(-data[0, 2] / (2 * np.pi * characterise.FREQUENCY))
+        # one instance at one bias, read as a junction run of the table
+        for side, value in characterise.read_junctions(item.folder, 1, 1).items():
+            item.data[side] = float(value[0, 0])
 
     spice.run_all(runs, kit, jobs, reader)
     simulated = {(run.data["name"], run.data["bias"], side): run.data[side] for run in runs

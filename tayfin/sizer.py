@@ -424,19 +424,19 @@ def stages(context: Context, biased: Biased, rs_length, cs_side, cs_units, rs_wi
         corner = point.corner.device_corner
         tail_extra = junction_excess(context, corner, space.tail_length, space.tail_finger, biased.tail_fingers,
                                      biased.tail["vds"][index], "drain")[:, None]
-        drain_extra = source_extra = 0.0
+        source_junction = pair.cdd - pair.cgd
         if not layout:
             finger = biased.pair_width / biased.pair_fingers
             vout = biased.pair["vds"][index] + biased.pair["vsb"][index]
-            drain_extra = junction_excess(context, corner, biased.pair_length, finger, biased.pair_fingers, vout,
-                                          "drain")[:, None]
-            source_extra = junction_excess(context, corner, biased.pair_length, finger, biased.pair_fingers,
-                                           biased.pair["vsb"][index], "source")[:, None]
-            pair = dataclasses.replace(pair, cdd=pair.cdd + drain_extra)
+            source_junction = source_junction + junction_excess(
+                context, corner, biased.pair_length, finger, biased.pair_fingers, biased.pair["vsb"][index],
+                "source")[:, None]
+            pair = dataclasses.replace(pair, cdd=pair.cdd + junction_excess(
+                context, corner, biased.pair_length, finger, biased.pair_fingers, vout, "drain")[:, None])
         cout = (point.corner.params["cload"] + pair.cdd - pair.cgd + biased.c_load_resistor[index][:, None]
                 + wiring.output(pair_row)[:, None])
-        csource = (biased.tail["cdd"][index][:, None] + tail_extra + pair.cdd - drain_extra - pair.cgd
-                   + source_extra + wiring.source(pair_row, tail_row)[:, None])
+        csource = (biased.tail["cdd"][index][:, None] + tail_extra + source_junction
+                   + wiring.source(pair_row, tail_row)[:, None])
         found.append(ctle.Stage(pair, biased.tail["gds"][index][:, None], biased.rd[index][:, None],
                                 forms.resistance(rs_width, rs_length)[None, :],
                                 (cs_units * forms.mim(cs_side, cs_side))[None, :], cout, csource))
@@ -649,8 +649,16 @@ class Result:
 
 def evaluate(context: Context, design: dict, layout: bool = True, grid=ctle.GRID,
              split: SplitChoice | None = None, strict: bool = True) -> Result:
-    """Every figure of one design at every point, with the split chosen here unless given. With
-    strict False a split at an end of the drawable range is kept, for the report."""
+    """Every figure of one design at every point in one view, with the split chosen here unless
+    given. With strict False a split at an end of the drawable range is kept, for the report."""
+    view = "layout" if layout else "schematic"
+    return evaluate_views(context, design, (view,), grid, split, strict)[view]
+
+
+def evaluate_views(context: Context, design: dict, views: tuple, grid=ctle.GRID, split: SplitChoice | None = None,
+                   strict: bool = True) -> dict:
+    """One design in each of the views, on one bias point and one split; a split not given is chosen
+    in the first view."""
     biased = bias(context, design["pair_length"], design["pair_width"], design["tail_fingers"],
                   design["load_width"], design["load_length"], design["load_units"],
                   None if split is None else split.fingers)
@@ -658,37 +666,41 @@ def evaluate(context: Context, design: dict, layout: bool = True, grid=ctle.GRID
         bad = next(point.key for index, point in enumerate(context.points) if not np.isfinite(biased.pair["gm"][index, 0]))
         raise SizerError(f"the bias point at {bad} lies outside the gmid table or did not settle")
     rs, side, units = (np.array([design[name]]) for name in ("rs_length", "cs_side", "cs_units"))
+    tail_current = float(biased.tail["current"][0, 0])
 
     # split at the typical point, from the uncorrected stage
-    plain = stages(context, biased, rs, side, units, design["rs_width"], None, layout)[0]
-    typical = {"current": float(biased.pair["current"][0, 0]), "rd": float(biased.rd[0, 0]),
-               "cout": float(plain.cout[0, 0] - (plain.pair.cdd - plain.pair.cgd)[0, 0]),
-               "stage": plain, "tail_current": float(biased.tail["current"][0, 0])}
     if split is None:
+        plain = stages(context, biased, rs, side, units, design["rs_width"], None, views[0] == "layout")[0]
+        typical = {"current": float(biased.pair["current"][0, 0]), "rd": float(biased.rd[0, 0]),
+                   "cout": float(plain.cout[0, 0] - (plain.pair.cdd - plain.pair.cgd)[0, 0]),
+                   "stage": plain, "tail_current": tail_current}
         split = choose_split(context, design, typical, strict)
         biased.pair_fingers = np.full(biased.rd.shape[1:], float(split.fingers))
     corrected = correction(context, design["pair_length"], split.finger, biased, design["pair_width"])
-    found = stages(context, biased, rs, side, units, design["rs_width"], corrected, layout)
-    figures = []
-    for index, stage in enumerate(found):
-        values = {name: float(value[0, 0]) for name, value in ctle.response(stage, grid).items()}
-        values["idd_ma"] = float(biased.supply[index, 0]) * 1e3
-        values["headroom_v"] = float(biased.headroom[index, 0])
-        values["degeneration"] = float(stage.degeneration[0, 0])
-        values["zero_mhz"] = float(stage.zero[0, 0]) / 1e6
-        figures.append(values)
-    typical_stage = found[0]
-    offset = {name: float(np.ravel(value)[0]) for name, value in offset_terms(
-        context, design["pair_length"], split.finger, split.fingers, typical_stage, design["tail_fingers"],
-        typical["tail_current"], design["load_width"], design["load_length"], design["load_units"]).items()}
-    margins = {name: float(value) for name, value in row_margins(context, figures, offset["total_mv"]).items()}
-    headroom = min(value["headroom_v"] for value in figures)
-    worst = min(margins, key=lambda name: (margins[name] if math.isfinite(margins[name]) else -math.inf))
-    least = margins[worst] if math.isfinite(margins[worst]) else -math.inf
-    if not headroom >= HEADROOM_V:
-        least = -math.inf
-    return Result(design, split, {point.key: figures[index] for index, point in enumerate(context.points)},
-                  margins, offset, headroom, least, worst, found, biased)
+
+    found = {}
+    for view in views:
+        staged = stages(context, biased, rs, side, units, design["rs_width"], corrected, view == "layout")
+        figures = []
+        for index, stage in enumerate(staged):
+            values = {name: float(value[0, 0]) for name, value in ctle.response(stage, grid).items()}
+            values["idd_ma"] = float(biased.supply[index, 0]) * 1e3
+            values["headroom_v"] = float(biased.headroom[index, 0])
+            values["degeneration"] = float(stage.degeneration[0, 0])
+            values["zero_mhz"] = float(stage.zero[0, 0]) / 1e6
+            figures.append(values)
+        offset = {name: float(np.ravel(value)[0]) for name, value in offset_terms(
+            context, design["pair_length"], split.finger, split.fingers, staged[0], design["tail_fingers"],
+            tail_current, design["load_width"], design["load_length"], design["load_units"]).items()}
+        margins = {name: float(value) for name, value in row_margins(context, figures, offset["total_mv"]).items()}
+        headroom = min(value["headroom_v"] for value in figures)
+        worst = min(margins, key=lambda name: (margins[name] if math.isfinite(margins[name]) else -math.inf))
+        least = margins[worst] if math.isfinite(margins[worst]) else -math.inf
+        if not headroom >= HEADROOM_V:
+            least = -math.inf
+        found[view] = Result(design, split, {point.key: figures[index] for index, point in enumerate(context.points)},
+                             margins, offset, headroom, least, worst, staged, biased)
+    return found
 
 
 @dataclass
@@ -732,9 +744,8 @@ class Judged:
 def judge(context: Context, design: dict, grid=ctle.GRID, split: SplitChoice | None = None,
           strict: bool = True) -> Judged:
     """One design in both views, with the split chosen from the drawn block."""
-    layout = evaluate(context, design, True, grid, split, strict)
-    schematic = evaluate(context, design, False, grid, layout.split, strict)
-    return Judged({"schematic": schematic, "layout": layout})
+    found = evaluate_views(context, design, ("layout", "schematic"), grid, split, strict)
+    return Judged({view: found[view] for view in VIEWS})
 
 
 # The search
@@ -750,6 +761,19 @@ class Search:
     seconds: float
 
 
+def view_figures(views: dict, biased: Biased, figures) -> dict:
+    """The figures of each view's stages at every point, with the supply current, for arrays of
+    candidates."""
+    found = {}
+    for view, staged in views.items():
+        found[view] = []
+        for index, stage in enumerate(staged):
+            values = figures(stage)
+            values["idd_ma"] = np.broadcast_to(biased.supply[index][:, None] * 1e3, values["dc_gain_db"].shape)
+            found[view].append(values)
+    return found
+
+
 def coarse(context: Context, pair_length: float, load_width: float, progress) -> tuple[list, int]:
     """Every combination of the coarse grid at one pair length and load width, by its smallest margin
     over the rows the band computes; returns (margin, design) for the best of them and the count."""
@@ -761,13 +785,7 @@ def coarse(context: Context, pair_length: float, load_width: float, progress) ->
     rs_width = load_width
     views = {view: stages(context, biased, passives[0], passives[1], passives[2], rs_width, None, view == "layout")
              for view in VIEWS}
-    figures = {}
-    for view, found in views.items():
-        figures[view] = []
-        for index, stage in enumerate(found):
-            values = band_figures(stage)
-            values["idd_ma"] = np.broadcast_to(biased.supply[index][:, None] * 1e3, values["dc_gain_db"].shape)
-            figures[view].append(values)
+    figures = view_figures(views, biased, band_figures)
 
     # offset with the widest drawable finger, a bound the split choice can only raise
     typical = views["layout"][0]
@@ -814,13 +832,7 @@ def refine(context: Context, result: Result, progress) -> tuple[Result, int]:
     passives = np.array(np.meshgrid(rs, sides, indexing="ij")).reshape(2, -1)
     views = {view: stages(context, biased, passives[0], passives[1], np.full(passives.shape[1], design["cs_units"]),
                           design["rs_width"], corrected, view == "layout") for view in VIEWS}
-    figures = {}
-    for view, found in views.items():
-        figures[view] = []
-        for index, stage in enumerate(found):
-            values = ctle.response(stage, SEARCH_GRID)
-            values["idd_ma"] = np.broadcast_to(biased.supply[index][:, None] * 1e3, values["dc_gain_db"].shape)
-            figures[view].append(values)
+    figures = view_figures(views, biased, lambda stage: ctle.response(stage, SEARCH_GRID))
     typical = views["layout"][0]
     offset = offset_terms(context, design["pair_length"], result.split.finger, result.split.fingers, typical,
                           design["tail_fingers"], biased.tail["current"][0][:, None], design["load_width"],

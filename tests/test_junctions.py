@@ -384,25 +384,14 @@ def committed(kit_name="sky130"):
     return kit, kits.corners(kit, ROOT)[0], table
 
 
-def test_junction_check_with_a_non_finite_simulation_fails():
+@pytest.mark.parametrize("fingers, bias, drain, says", [
+    (96, 0.4, np.nan, "simulation is nan"),
+    (96, 2.5, 1e-13, "table is nan"),
+    (95, 0.4, 1e-13, "even finger counts"),
+])
+def test_junction_check_of_a_bad_point_fails(fingers, bias, drain, says):
+    # a non-finite simulation, a bias past the table and an odd finger count
     kit, corner, table = committed()
-    devices = {"M1": (2.0, 0.15, 96)}
-    simulated = {("M1", 0.4, "drain"): np.nan, ("M1", 0.4, "source"): 1e-13}
-    with pytest.raises(crosscheck.CheckError, match="simulation is nan"):
-        crosscheck.junction_rows(kit, corner, table, devices, simulated, (0.4,))
-
-
-def test_junction_check_past_the_table_fails():
-    kit, corner, table = committed()
-    devices = {"M1": (2.0, 0.15, 96)}
-    simulated = {("M1", 2.5, side): 1e-13 for side in ("drain", "source")}
-    with pytest.raises(crosscheck.CheckError, match="table is nan"):
-        crosscheck.junction_rows(kit, corner, table, devices, simulated, (2.5,))
-
-
-def test_junction_check_of_an_odd_count_fails():
-    kit, corner, table = committed()
-    devices = {"M1": (2.0, 0.15, 95)}
-    simulated = {("M1", 0.4, side): 1e-13 for side in ("drain", "source")}
-    with pytest.raises(crosscheck.CheckError, match="even finger counts"):
-        crosscheck.junction_rows(kit, corner, table, devices, simulated, (0.4,))
+    simulated = {("M1", bias, "drain"): drain, ("M1", bias, "source"): 1e-13}
+    with pytest.raises(crosscheck.CheckError, match=says):
+        crosscheck.junction_rows(kit, corner, table, {"M1": (2.0, 0.15, fingers)}, simulated, (bias,))
