@@ -15,7 +15,7 @@ LAYOUT = build/layout/ctle.gds
 CONFIG = signoff/ctle_$(KIT).toml
 
 .PHONY: ctle sizes schematic netlist layout signoff check-schematic pytest test clean char char-short plots check-char \
-	check-vip3 check-gate-magic check-split check-offset char-splits crossings mc500
+	check-vip3 check-gate-magic check-split check-offset char-splits crossings mc500 gradient
 
 # main job: build the block and sign it off
 ctle: netlist layout signoff
@@ -143,3 +143,7 @@ test:
 
 clean:
 	rm -rf build
+
+# input offset of threshold gradients across the pair row, the old arrangement against the layout's
+gradient: layout
+	$(PYTHON) -m tayfin.gradient table --old tests/cases/pair_fingers_d3c5e4a.csv --gds $(LAYOUT) --sizes $(SIZES)

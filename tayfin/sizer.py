@@ -37,6 +37,21 @@ SHORTLIST = 40
 # every row in both
 VIEWS = ("schematic", "layout")
 
+# fingers of one island of the pair row, largest first. One unit for every candidate keeps
+# the wiring of the drawn block, scaled along the row, true for the others.
+PAIR_UNITS = (4,)
+
+
+def pair_units(fingers):
+    """Fingers of one pair unit for each count a side, NaN where no unit draws whole groups of
+    eight (ABBABAAB) units."""
+    fingers = np.asarray(fingers, dtype=float)
+    found = np.full(fingers.shape, np.nan)
+    for unit in reversed(PAIR_UNITS):
+        drawable = (fingers % unit == 0) & ((2 * fingers / unit) % 8 == 0)
+        found = np.where(drawable, unit, found)
+    return found
+
 # frequency grids: the flatness band with 1 GHz for the coarse pass, the whole response after it
 BAND = np.logspace(8, 9, 26)
 SEARCH_GRID = np.logspace(7, 11.5, 451)
@@ -127,7 +142,7 @@ class Space:
     resistor: str
     capacitor: str
     pair_widths: tuple         # total width of each pair device, um
-    fingers_step: int          # a pair device's fingers come in ABBA units of an even count
+    fingers_step: int          # a pair device's fingers, a multiple of this
     tail_finger: float         # tail, diode and their dummies: finger width and length, um
     tail_length: float
     tail_fingers: tuple        # fingers of each tail, in whole tail units of two a side
@@ -142,6 +157,7 @@ class Space:
     side_step: float = 0.25
     bin_edges: tuple = ()      # finger widths the model bins change at, kept off by bin_clearance
     bin_clearance: float = 0.05
+    island_gap: float = 0.5    # between the pair row's islands, as the layout draws them
 
 
 def span(start: float, stop: float, step: float) -> tuple:
@@ -152,7 +168,8 @@ SPACES = {
     "sky130": Space(
         nfet="sky130_fd_pr__nfet_01v8", resistor="sky130_fd_pr__res_high_po_5p73",
         capacitor="sky130_fd_pr__cap_mim_m3_1",
-        pair_widths=(48.0, 72.0, 96.0, 120.0, 144.0, 192.0), fingers_step=4,
+        # the layout draws each side in units of four fingers, both sides in groups of eight units
+        pair_widths=(48.0, 72.0, 96.0, 120.0, 144.0, 192.0), fingers_step=16,
         tail_finger=8.0, tail_length=0.5, tail_fingers=span(12, 40, 4), diode_fingers=2,
         # the block's load row draws the 5.73 um resistor only
         load_widths=(5.73,), load_units=(2, 4), load_lengths=span(6, 30, 2),
@@ -186,10 +203,13 @@ class Wiring:
 
 
 def rows(kit: kits.Kit, space: "Space", pair_length, pair_fingers, tail_fingers) -> tuple:
-    """Lengths of the pair row (both devices) and of the tail row (both tails, the diode and two
-    dummies), at the kit's gate pitch."""
+    """Lengths of the pair row as drawn (both devices and three dummy units, each unit on its own
+    island) and of the tail row (both tails, the diode and two dummies, on one island), at the
+    kit's gate pitch."""
     pitch = gate.drawing(kit.name).source_drain
-    pair = 2 * np.asarray(pair_fingers, dtype=float) * (pair_length + pitch)
+    unit = pair_units(pair_fingers)
+    islands = 2 * np.asarray(pair_fingers, dtype=float) / unit + 3
+    pair = islands * (unit * (pair_length + pitch) + pitch) + (islands - 1) * space.island_gap
     tail = (2 * np.asarray(tail_fingers, dtype=float) + space.diode_fingers + 2) * (space.tail_length + pitch)
     return pair, tail
 
@@ -883,6 +903,16 @@ def search(context: Context, progress=print) -> Search:
 
 # Sizes file
 
+def pair_unit(fingers: int) -> int:
+    """Fingers of one pair unit: the layout interleaves both sides' units in groups of eight
+    (ABBABAAB), each unit on its own island."""
+    unit = float(pair_units(fingers))
+    if not np.isfinite(unit):
+        raise SizerError(f"{fingers} fingers a side cannot be drawn in groups of eight units of "
+                         f"{' or '.join(map(str, PAIR_UNITS))} fingers")
+    return int(unit)
+
+
 def devices(context: Context, result: Result) -> dict:
     space, design, chosen = context.space, result.design, result.split
     pair = {"model": space.nfet, "w": chosen.finger, "l": design["pair_length"]}
@@ -891,7 +921,7 @@ def devices(context: Context, result: Result) -> dict:
     side = design["cs_side"]
     return {
         "M1": dict(pair, fingers=chosen.fingers), "M2": dict(pair, fingers=chosen.fingers),
-        "MD1": dict(pair, fingers=2),
+        "MD1": dict(pair, fingers=3 * pair_unit(chosen.fingers)),
         "M3": dict(tail, fingers=design["tail_fingers"]), "M4": dict(tail, fingers=design["tail_fingers"]),
         "M5": dict(tail, fingers=space.diode_fingers), "MD2": dict(tail, fingers=2),
         "RD1": dict(load, units=design["load_units"]), "RD2": dict(load, units=design["load_units"]),
@@ -918,8 +948,8 @@ def sizes_text(context: Context, found: Search, command: str) -> str:
         lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {number(value)}"
                   for key, value in values.items()]
         lines.append("")
-    lines += ["# drawing of the rows: two ABBA units a side, tail units of two fingers", "[layout]",
-              f"pair_unit_fingers = {result.split.fingers // 2}", "tail_unit_fingers = 2", "",
+    lines += ["# drawing of the rows: pair units interleaved in groups of eight, tail units of two fingers",
+              "[layout]", f"pair_unit_fingers = {pair_unit(result.split.fingers)}", "tail_unit_fingers = 2", "",
               "# checksums of the tables the search read", "[tables]"]
     lines += [f'{name} = "{value}"' for name, value in context.checksums.items()]
     lines += ["", "# the search", "[search]", f"candidates = {found.candidates}",

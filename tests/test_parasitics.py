@@ -86,12 +86,26 @@ def test_garbled_wiring_fails(tmp_path):
         sizer.read_wiring(path)
 
 
-def test_rows_by_hand():
-    # 96 fingers a device at L = 0.15 um and 0.29 um strips: 2 x 96 x 0.44 um; 36 tail fingers a side,
-    # the diode's two and two dummies at L = 0.5 um: 76 x 0.79 um
+@pytest.mark.parametrize("fingers, pair_row", [
+    # 96 fingers a device at L = 0.15 um with 0.29 um strips: 48 units of four and three dummy units,
+    # each island 4 x 0.44 + 0.29 um, with 50 gaps of 0.5 um
+    (96, 51 * 2.05 + 50 * 0.5),
+    # 128 fingers: 64 units of four and three dummy units, 66 gaps
+    (128, 67 * 2.05 + 66 * 0.5),
+])
+def test_rows_by_hand(fingers, pair_row):
+    # 36 tail fingers a side, the diode's two and two dummies at L = 0.5 um: 76 x 0.79 um
     from tayfin import kits
 
-    pair, tail = sizer.rows(kits.kit("sky130"), sizer.SPACES["sky130"], 0.15, 96, 36)
-    assert float(pair) == pytest.approx(84.48)
+    pair, tail = sizer.rows(kits.kit("sky130"), sizer.SPACES["sky130"], 0.15, fingers, 36)
+    assert float(pair) == pytest.approx(pair_row)
     assert float(tail) == pytest.approx(60.04)
     assert math.isfinite(float(pair + tail))
+
+
+def test_a_count_no_unit_draws_fails():
+    # 72 fingers are 18 units of four a side, not whole groups of eight units in both
+    for fingers in (36, 72):
+        assert math.isnan(float(sizer.pair_units(fingers)))
+        with pytest.raises(sizer.SizerError, match=f"{fingers} fingers a side cannot be drawn"):
+            sizer.pair_unit(fingers)

@@ -86,11 +86,11 @@ if {[size device.M2 w] != $pair_w || [size device.MD1 w] != $pair_w} {
 if {[size device.M1 fingers] != [size device.M2 fingers]} {
     error "M1 and M2 differ in fingers"
 }
-if {[size device.M1 fingers] % (2 * $pair_unit) != 0} {
-    error "M1 fingers must be a multiple of twice the unit's $pair_unit"
+if {[size device.M1 fingers] % (4 * $pair_unit) != 0} {
+    error "M1 fingers must be a multiple of four units of $pair_unit"
 }
-if {[size device.MD1 fingers] != 2} {
-    error "MD1 must have two fingers, one at each row end"
+if {[size device.MD1 fingers] != 3 * $pair_unit} {
+    error "MD1 must have [expr {3 * $pair_unit}] fingers, one unit at each row end and one in the middle"
 }
 set pair_units [expr {[size device.M1 fingers] / $pair_unit}]  ;# units of each side
 
@@ -118,8 +118,7 @@ set tail_units [expr {[size device.M3 fingers] / $tail_unit}]
 
 # Row widths, so both rows centre on x = 0
 set pair_island [expr {$pair_unit * $pair_l + ($pair_unit + 1) * $sd_width}]
-set pair_dummy [expr {$pair_l + 2 * $sd_width}]
-set pair_width [expr {2 * $pair_dummy + 2 * $pair_units * $pair_island + (2 * $pair_units + 1) * $island_gap}]
+set pair_width [expr {(2 * $pair_units + 3) * $pair_island + (2 * $pair_units + 2) * $island_gap}]
 set tail_fingers [expr {2 * $tail_units * $tail_unit + $tail_unit + 2}]
 set tail_width [expr {$tail_fingers * $tail_l + ($tail_fingers + 1) * $sd_width}]
 set pair_left [grid [expr {-$pair_width / 2.0}]]
@@ -127,29 +126,77 @@ set tail_left [grid [expr {-$tail_width / 2.0}]]
 set pair_right [expr {$pair_left + $pair_width}]
 set tail_right [expr {$tail_left + $tail_width}]
 
-# Vertical plan (um). A vss shield (metal2) closes each stack of source, output
-# and tail buses, so s1 and s2, outn and outp, and the two tail buses each see one
-# shield and each other.
+# Vertical plan (um). A vss shield (metal2) lies on either side of each pair of
+# buses (sources, outputs and inputs), so both buses of a pair see the same shield
+# and each other.
 # The tail buses stack in the order of the source buses at the same pitch, so the
 # tail current runs down equal lengths of source line on both sides.
-set source_bus 1.0      ;# height of the source buses
-set tail_bus 2.0        ;# height of the tail buses, which carry the tail current out to the source lines
+set source_bus 0.9      ;# height of the source buses
+set source_gap 0.6      ;# between s1 and s2 and from each to its shield
+set tail_bus $source_bus
 set vss_bus 1.0         ;# height of the tail vss bus
 set y_pair 0.0
 set y_shield_pair [expr {$y_pair + $pair_w + 0.6}]
-set y_s1 [expr {$y_shield_pair + 0.55 + $source_bus / 2.0}]
-set y_s2 [expr {$y_s1 + $source_bus + 0.3}]
-set y_shield_source [expr {$y_s2 + $source_bus / 2.0 + 0.55}]
+set y_s1 [expr {$y_shield_pair + 0.25 + $source_gap + $source_bus / 2.0}]
+set y_s2 [expr {$y_s1 + $source_bus + $source_gap}]
+set y_shield_source [expr {$y_s2 + $source_bus / 2.0 + $source_gap + 0.25}]
 set y_outn [expr {$y_shield_source + 0.8}]
 set y_outp [expr {$y_outn + 0.8}]
 set y_shield_out [expr {$y_outp + 0.8}]
-set y_inp [expr {$y_pair - 1.35}]
+set y_shield_in [expr {$y_pair - 1.35}]
+set y_inp [expr {$y_shield_in - 0.8}]
 set y_inn [expr {$y_inp - 0.8}]
 set y_shield_gate [expr {$y_inn - 0.8}]
 set y_tail_s2 [expr {$y_shield_gate - 0.55 - $tail_bus / 2.0}]
-set y_tail_s1 [expr {$y_tail_s2 - $tail_bus - 0.3}]
+set y_tail_s1 [expr {$y_tail_s2 - $tail_bus - $source_gap}]
 set y_tail_vss [expr {$y_tail_s1 - $tail_bus / 2.0 - 0.55 - $vss_bus / 2.0}]
 set y_tail [expr {$y_tail_vss - $vss_bus / 2.0 - 0.35 - $tail_w}]
+# Each pair of buses crosses over in the middle of the row, so that each device's
+# units sit on the lower track in one half and on the upper track in the other,
+# and the stripes and stubs of both devices have the same lengths on average.
+# track DEVICE X gives the bus height of A's or B's net at x.
+set tracks [dict create \
+    source [dict create A [list $y_s1 $y_s1] B [list $y_s2 $y_s2]] \
+    output [dict create A [list $y_outn $y_outp] B [list $y_outp $y_outn]] \
+    input [dict create A [list $y_inp $y_inn] B [list $y_inn $y_inp]] \
+    tail [dict create A [list $y_tail_s1 $y_tail_s2] B [list $y_tail_s2 $y_tail_s1]]]
+proc track {kind side x} {
+    global tracks
+    return [lindex [dict get $tracks $kind $side] [expr {$x < 0 ? 0 : 1}]]
+}
+
+# Crossover of two buses at x = 0: the net on the lower track left of the middle
+# steps up in the bus's own layers, the other steps down in the jog layer above,
+# through a row of cuts at each end so that the jog adds little resistance.
+# layers: the bus's layers, lowest first; jog: the layer over them; cut: the via
+# proc between the bus's top layer and the jog layer.
+proc crossover {y_low y_high height layers jog cut} {
+    set half [expr {$height / 2.0}]
+    foreach layer $layers {
+        rect $layer -0.5 [expr {$y_low - $half}] 0.5 [expr {$y_high + $half}]
+    }
+    set cut_half [expr {min(0.2, $half - 0.11)}]
+    foreach x1 [list -2.6 1.4] x2 [list -1.4 2.6] y [list $y_high $y_low] {
+        $cut $x1 [expr {$y - $cut_half}] $x2 [expr {$y + $cut_half}]
+    }
+    rect $jog -2.6 [expr {$y_high - $half}] -1.2 [expr {$y_high + $half}]
+    rect $jog -1.8 [expr {$y_low - $half}] -1.2 [expr {$y_high + $half}]
+    rect $jog -1.8 [expr {$y_low - $half}] 2.6 [expr {$y_low + $half}]
+}
+
+# Bus pair of one kind: the net on the lower track left of the middle continues on
+# the upper track right of it, and the other net the other way round. Each track
+# half has its own outer end.
+proc bus_pair {y_low y_high height layers low_left high_left high_right low_right} {
+    set half [expr {$height / 2.0}]
+    foreach layer $layers {
+        rect $layer $low_left [expr {$y_low - $half}] 0.5 [expr {$y_low + $half}]
+        rect $layer $high_left [expr {$y_high - $half}] -1.2 [expr {$y_high + $half}]
+        rect $layer -0.5 [expr {$y_high - $half}] $high_right [expr {$y_high + $half}]
+        rect $layer 1.2 [expr {$y_low - $half}] $low_right [expr {$y_low + $half}]
+    }
+}
+
 set source_line 1.5     ;# width of the metal3 source lines
 set half_line [expr {$source_line / 2.0}]
 set x_s1 [expr {$pair_left - 1.6}]
@@ -165,67 +212,94 @@ proc stripe_to {x y_from y_bus y_end} {
     via1_at $x $y_bus
 }
 
-# Pair row: dummy, ABBA units, dummy
+# Order of 2n units of two devices A and B: ABBABAAB repeated, or ABBA for four.
+# Each group of eight puts both devices' centroids and second moments of x on its
+# centre, and the row's mirror image swaps A and B, so wiring drawn as a mirror
+# image gives both devices the same paths.
+proc interleave {count} {
+    if {$count % 8 == 0} {
+        set group {A B B A B A A B}
+    } elseif {$count == 4} {
+        set group {A B B A}
+    } else {
+        error "$count units cannot be interleaved in groups of eight"
+    }
+    set order {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend order [lindex $group [expr {$i % [llength $group]}]]
+    }
+    return $order
+}
+
+# Dummy unit on vss: its gates strapped below and tied to its strips
+proc dummy_unit {x y w l fingers} {
+    global stripe
+    set unit [island $x $y $w $l [lrepeat [expr {$fingers + 1}] vss] [lrepeat $fingers strap]]
+    set strap [gate_strap $y [dict get $unit gate_x] $l]
+    set half [expr {$stripe / 2.0}]
+    foreach strip_x [dict get $unit sd_x] {
+        rect m1 [expr {$strip_x - $half}] [expr {$y - 0.665}] [expr {$strip_x + $half}] [expr {$y + 0.04}]
+    }
+    dict set unit strap $strap
+    return $unit
+}
+
+# Pair row: a dummy unit, units of A and B, a dummy unit, each unit on its own island
+# at one pitch, so every unit has the same neighbours
 set x $pair_left
-set left_dummy [island $x $y_pair $pair_w $pair_l {vss vss} {dummy}]
+set left_dummy [dummy_unit $x $y_pair $pair_w $pair_l $pair_unit]
 set x [expr {[dict get $left_dummy right] + $island_gap}]
-set pattern {}
-for {set i 0} {$i < 2 * $pair_units} {incr i} {
-    lappend pattern [lindex {A B B A} [expr {$i % 4}]]
-}
-set count_a [llength [lsearch -all $pattern A]]
-if {$count_a != $pair_units} {
-    error "pair pattern $pattern is not balanced"
-}
+set pattern [interleave [expr {2 * $pair_units}]]
 set unit_centres {}
+set count 0
 foreach side $pattern {
+    if {$count == $pair_units} {
+        set middle_dummy [dummy_unit $x $y_pair $pair_w $pair_l $pair_unit]
+        set x [expr {[dict get $middle_dummy right] + $island_gap}]
+    }
+    incr count
     set strips {}
     for {set i 0} {$i <= $pair_unit} {incr i} {
         lappend strips [expr {$i % 2 == 0 ? "source" : "drain"}]
     }
-    set unit_w $pair_w
-    set unit [island $x $y_pair $unit_w $pair_l $strips [lrepeat $pair_unit strap]]
+    set unit [island $x $y_pair $pair_w $pair_l $strips [lrepeat $pair_unit strap]]
     set strap [gate_strap $y_pair [dict get $unit gate_x] $pair_l]
 
-    # sources and drains up to their buses
+    # sources and drains up to their buses, every stripe to the farthest
     foreach strip_x [dict get $unit sd_x] kind $strips {
-        set y_from [expr {$y_pair + $unit_w - 0.04}]
+        set y_from [expr {$y_pair + $pair_w - 0.04}]
         if {$kind eq "source"} {
-            set y_bus [expr {$side eq "A" ? $y_s1 : $y_s2}]
-            stripe_to $strip_x $y_from [expr {$y_bus - 0.2}] [expr {$y_s2 - 0.2}]
+            stripe_to $strip_x $y_from [track source $side $strip_x] [expr {$y_s2 + $source_bus / 2.0 - 0.2}]
         } else {
-            set y_bus [expr {$side eq "A" ? $y_outn : $y_outp}]
-            stripe_to $strip_x $y_from $y_bus $y_outp
+            stripe_to $strip_x $y_from [track output $side $strip_x] $y_outp
         }
     }
 
     # gate strap down to its input bus, every stub to the farther bus
     set centre [grid [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]]
-    set y_bus [expr {$side eq "A" ? $y_inp : $y_inn}]
+    set y_bus [track input $side $centre]
     rect m1 [expr {$centre - 0.15}] [expr {$y_inn - 0.16}] [expr {$centre + 0.15}] [expr {$y_pair - 0.5}]
     via1_at $centre $y_bus
     lappend unit_centres [expr {($x + [dict get $unit right]) / 2.0}]
     set x [expr {[dict get $unit right] + $island_gap}]
 }
-set right_dummy [island $x $y_pair $pair_w $pair_l {vss vss} {dummy}]
+set right_dummy [dummy_unit $x $y_pair $pair_w $pair_l $pair_unit]
 
 # Output buses
-bus $pair_left $pair_right $y_outn
-bus $pair_left $pair_right $y_outp
+bus_pair $y_outn $y_outp 0.5 m2 $pair_left $pair_left $pair_right $pair_right
+crossover $y_outn $y_outp 0.5 m2 m3 via2_box
 
-# Source buses: metal2 to metal4, joined by a via2 row along their upper half and
-# a via3 row along their lower half. The source node carries the degeneration
-# current at high frequency, so its wiring must stay well below the MIM's own
-# impedance. The tail current also runs along these buses to the lines, and A and B
-# units sit at different distances from them, so the drop must stay small.
-# Each bus reaches out to its own line, s1 on the left and s2 on the right.
+# Source buses in metal2 and metal3, joined by a via2 row along their length. The
+# source node carries the degeneration current at high frequency, so the wiring
+# must stay well below the MIM's own impedance. Each bus reaches out to its own
+# line, s1 on the left and s2 on the right. They do not cross over: the tail
+# current runs along them, and a crossover would give one net's half of it a
+# path through the jog's cuts.
 set half_bus [expr {$source_bus / 2.0}]
-foreach y [list $y_s1 $y_s2] x1 [list $x_s1 $pair_left] x2 [list $pair_right $x_s2] {
+foreach y [list $y_s1 $y_s2] x1 [list [expr {$x_s1 - $half_line}] $pair_left] x2 [list $pair_right [expr {$x_s2 + $half_line}]] {
     rect m2 $x1 [expr {$y - $half_bus}] $x2 [expr {$y + $half_bus}]
     rect m3 $x1 [expr {$y - $half_bus}] $x2 [expr {$y + $half_bus}]
-    rect m4 $x1 [expr {$y - $half_bus}] $x2 [expr {$y + $half_bus}]
-    via2_box [expr {$pair_left + 0.2}] [expr {$y + 0.02}] [expr {$pair_right - 0.2}] [expr {$y + $half_bus - 0.1}]
-    rect via3 [expr {$x1 + 0.2}] [expr {$y - 0.36}] [expr {$x2 - 0.2}] [expr {$y - 0.04}]
+    via2_box [expr {$pair_left + 0.2}] [expr {$y - $half_bus + 0.1}] [expr {$pair_right - 0.2}] [expr {$y + $half_bus - 0.1}]
 }
 
 # Tail row: dummy, units of M3 and M4 around M5, dummy. The right half mirrors
@@ -256,8 +330,8 @@ foreach strip_x [dict get $tail sd_x] net $strips {
     set y_top [expr {$y_tail + $tail_w - 0.04}]
     switch $net {
         vss { stripe_up $strip_x $y_top $y_tail_vss }
-        M3 { stripe_to $strip_x $y_top $y_tail_s1 $y_tail_s2 }
-        M4 { stripe_to $strip_x $y_top $y_tail_s2 $y_tail_s2 }
+        M3 { stripe_to $strip_x $y_top [track tail A $strip_x] $y_tail_s2 }
+        M4 { stripe_to $strip_x $y_top [track tail B $strip_x] $y_tail_s2 }
         M5 {
             # the bias diode's drain joins the gate strap below
             set half_stripe [expr {$stripe / 2.0}]
@@ -266,12 +340,11 @@ foreach strip_x [dict get $tail sd_x] net $strips {
     }
 }
 
-# Tail buses, out to the source lines where the pair row is the wider
-set tail_bus_left [expr {min($tail_left, $x_s1 - $half_line)}]
-set tail_bus_right [expr {max($tail_right, $x_s2 + $half_line)}]
-foreach y [list $y_tail_s1 $y_tail_s2] {
-    rect m2 $tail_bus_left [expr {$y - $tail_bus / 2.0}] $tail_bus_right [expr {$y + $tail_bus / 2.0}]
-}
+# Tail buses, each from its own source line across the tail row on its lower
+# track, crossing over above the bias diode as the source buses do
+bus_pair $y_tail_s1 $y_tail_s2 $tail_bus m2 [expr {min($tail_left, $x_s1 - $half_line)}] $tail_left \
+    $tail_right [expr {max($tail_right, $x_s2 + $half_line)}]
+crossover $y_tail_s1 $y_tail_s2 $tail_bus m2 m3 via2_box
 
 # Guard ring: p-tap on vss around every NMOS, contacted along its length
 set ring_left [expr {min($tail_left, $x_s1 - $half_line) - 1.5}]
@@ -300,27 +373,25 @@ foreach x1 [list $vss_left [expr {$x_s1 + $clearance}] [expr {$x_s2 + $clearance
     via3_box [expr {$x1 + 0.2}] [expr {$y_tail_vss + 0.05}] [expr {$x2 - 0.2}] [expr {$y_tail_vss + $half_vss - 0.1}]
     rect m3 $x1 [expr {$y_tail_vss - $half_vss}] $x2 [expr {$y_tail_vss + $half_vss}]
 }
-foreach y [list $y_shield_pair $y_shield_source $y_shield_out $y_shield_gate] {
+foreach y [list $y_shield_pair $y_shield_source $y_shield_out $y_shield_in $y_shield_gate] {
     bus $vss_left $vss_right $y
 }
-foreach y [list $y_tail_vss $y_shield_pair $y_shield_source $y_shield_out $y_shield_gate] {
+foreach y [list $y_tail_vss $y_shield_pair $y_shield_source $y_shield_out $y_shield_in $y_shield_gate] {
     via1_at $ring_x_left $y
     via1_at $ring_x_right $y
 }
 
-# Pair dummies to the ring in metal1, below the pair row
+# Pair dummies to the ring in metal1, along their gate straps
 foreach dummy [list $left_dummy $right_dummy] edge [list [expr {$ring_left - 0.1}] [expr {$ring_right + 0.1}]] {
-    set strip_x [lindex [dict get $dummy sd_x] [expr {$edge < 0 ? 0 : 1}]]
-    set half_stripe [expr {$stripe / 2.0}]
-    rect m1 [expr {$strip_x - $half_stripe}] [expr {$y_pair - 0.665}] [expr {$strip_x + $half_stripe}] [expr {$y_pair + 0.04}]
-    rect m1 [expr {min($strip_x, $edge)}] [expr {$y_pair - 0.665}] [expr {max($strip_x, $edge)}] [expr {$y_pair - 0.335}]
+    lassign [dict get $dummy strap] x1 x2
+    rect m1 [expr {min($x1, $edge)}] [expr {$y_pair - 0.665}] [expr {max($x2, $edge)}] [expr {$y_pair - 0.335}]
 }
 
 # Input buses across the whole block, inp entering on the left and inn on the right
 set x_port_left [expr {$ring_left - $ring_width - 1.0}]
 set x_port_right [expr {$ring_right + $ring_width + 1.0}]
-bus $x_port_left $x_port_right $y_inp
-bus $x_port_left $x_port_right $y_inn
+bus_pair $y_inn $y_inp 0.5 m2 $x_port_left $x_port_left $x_port_right $x_port_right
+crossover $y_inn $y_inp 0.5 m2 m3 via2_box
 
 # Bias: metal2 under the gate strap from the left of the ring, dropping onto the
 # strap at M5 in the middle, so the reference current runs along no tail gate.
@@ -332,7 +403,7 @@ rect m2 $x_port_left [expr {$y_bias - 0.165}] $vss_right [expr {$y_bias + 0.165}
 # Poly resistor from the kit's generator. The generator always draws at the
 # origin, so each length gets its own subcell, placed with its origin on (x, y).
 # Returns the centres of its top and bottom metal1 pads.
-proc resistor {x y l} {
+proc resistor {x y l {orientation 0}} {
     set name [string map {. p} "ctle_res_$l"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name -force
@@ -344,8 +415,11 @@ proc resistor {x y l} {
         load ctle
     }
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $name child 0 0 parent [um $x] [um $y]
+    getcell $name $orientation child 0 0 parent [um $x] [um $y]
     set offset [expr {$l / 2.0 + 1.0}]
+    if {$orientation == 90} {
+        return [list [expr {$x - $offset}] [expr {$x + $offset}]]
+    }
     return [list [expr {$y + $offset}] [expr {$y - $offset}]]
 }
 set resistor_extra 2.28  ;# generator's outline beyond the body, each end
@@ -368,32 +442,18 @@ if {[size device.RDD units] != 2} {
     error "RDD must have two units, one at each end of the load row"
 }
 
-# Loads: RD1 above the pair's A units and RD2 above its B units, so that each load's
-# current runs the same length of output bus to its own fingers, with a dummy at each
-# end. Where the pair's units sit closer than a group of loads, the loads go in ABBA
-# order at the resistor pitch instead.
+# Loads: RD1 and RD2 interleaved as the pair is, at one pitch, with a dummy at each
+# end, so that every unit has the same neighbours. Each load drops onto its output
+# bus where it stands; the mirror image swaps RD1 and RD2, as it swaps the pair's
+# devices, so both outputs see the same bus between loads and drains.
 set load_l [size device.RD1 l]
 set load_units [size device.RD1 units]
 set load_pitch 7.0
-if {$load_units % $pair_units != 0} {
-    error "RD1 has $load_units units, not a whole number for each of the $pair_units A units of the pair"
-}
-set group [expr {$load_units / $pair_units}]
-set unit_pitch [expr {[lindex $unit_centres 1] - [lindex $unit_centres 0]}]
+set x_load [expr {-($load_pitch * (2 * $load_units - 1)) / 2.0}]
 set placed {}
-if {$unit_pitch >= $group * $load_pitch} {
-    foreach side $pattern centre $unit_centres {
-        for {set j 0} {$j < $group} {incr j} {
-            set x_unit [expr {$centre + ($j - ($group - 1) / 2.0) * $load_pitch}]
-            lappend placed [list [expr {$side eq "A" ? "RD1" : "RD2"}] $x_unit]
-        }
-    }
-} else {
-    set x_load [expr {-($load_pitch * (2 * $load_units - 1)) / 2.0}]
-    for {set i 0} {$i < 2 * $load_units} {incr i} {
-        lappend placed [list [lindex {RD1 RD2 RD2 RD1} [expr {$i % 4}]] $x_load]
-        set x_load [expr {$x_load + $load_pitch}]
-    }
+foreach side [interleave [expr {2 * $load_units}]] {
+    lappend placed [list [expr {$side eq "A" ? "RD1" : "RD2"}] $x_load]
+    set x_load [expr {$x_load + $load_pitch}]
 }
 set placed [concat [list [list RDD [expr {[lindex $placed 0 1] - $load_pitch}]]] $placed \
     [list [list RDD [expr {[lindex $placed end 1] + $load_pitch}]]]]
@@ -429,7 +489,7 @@ foreach load $loads {
             if {$x < $pair_left + 0.2 || $x > $pair_right - 0.2} {
                 error "load at x = $x lies beyond the output buses"
             }
-            set y_bus [expr {$device eq "RD1" ? $y_outn : $y_outp}]
+            set y_bus [track output [expr {$device eq "RD1" ? "A" : "B"}] $x]
             set half_drop [expr {$drop_line / 2.0}]
             stack_m1_m3 $x $y_bottom
             rect m3 [expr {$x - $half_drop}] [expr {$y_outn - $half_drop}] [expr {$x + $half_drop}] [expr {$y_bottom + 0.165}]
@@ -470,10 +530,12 @@ foreach x [list [expr {-$x_feed}] $x_feed] {
     via3_box [expr {$x - 0.5}] [expr {$y_vdd - 0.5}] [expr {$x + 0.5}] [expr {$y_vdd + 0.5}]
 }
 
-# Degeneration resistor below the ring
+# Degeneration resistor across the block below the ring, its pads to the left and
+# right, so each source line reaches its own pad along the mirror image of the other
 set rs_l [size device.RS l]
-set y_rs [expr {$ring_bottom - $ring_width - 1.0 - $rs_l / 2.0 - $resistor_extra}]
-set pads_rs [resistor 0.0 $y_rs $rs_l]
+set rs_half_width [expr {[size device.RS w] / 2.0 + 1.0}]
+set y_rs [expr {$ring_bottom - $ring_width - 1.0 - $rs_half_width}]
+set pads_rs [resistor 0.0 $y_rs $rs_l 90]
 
 # Degeneration capacitor: MIM units in two columns below RS, every unit with s1 on
 # its top plate as the schematic has it. The bottom plate (s2, metal3) would carry
@@ -488,69 +550,77 @@ if {$cs_units % 2 != 0} {
 }
 set cs_rows [expr {$cs_units / 2}]
 set cs_gap 1.2
-set y_feed [expr {$y_rs - $rs_l / 2.0 - $resistor_extra - 1.5}]
+set y_feed [expr {$y_rs - $rs_half_width - 1.5}]
 set y_cs_top [expr {$y_feed - 2.3}]
 set y_cs_bottom [expr {$y_cs_top - $cs_rows * $cs_l - ($cs_rows - 1) * $cs_gap}]
 set x_cs [expr {$cs_w + $cs_gap / 2.0}]
+set x_land [expr {$x_cs - 1.0}]
 rect m3 [expr {-$x_cs - 0.3}] [expr {$y_cs_bottom - 0.3}] [expr {$x_cs + 0.3}] [expr {$y_cs_top + 0.3}]
+
+# Top plates contacted by a metal4 strip along their upper and lower edges. Magic
+# counts metal4 over the bottom plate as coupling even where the top plate lies
+# between them (26 fF for a 17.25 um unit covered whole), so the strips cover as
+# little of the plate as the contacts need.
+set plate_strip 1.0
 for {set row 0} {$row < $cs_rows} {incr row} {
     set top [expr {$y_cs_top - $row * ($cs_l + $cs_gap)}]
+    set bottom [expr {$top - $cs_l}]
     foreach left [list [expr {-$x_cs}] [expr {$cs_gap / 2.0}]] {
-        rect mimcap $left [expr {$top - $cs_l}] [expr {$left + $cs_w}] $top
-        rect mimcc [expr {$left + 0.2}] [expr {$top - $cs_l + 0.2}] [expr {$left + $cs_w - 0.2}] [expr {$top - 0.2}]
+        rect mimcap $left $bottom [expr {$left + $cs_w}] $top
+        foreach y [list [expr {$bottom + 0.2}] [expr {$top - 0.2 - $plate_strip}]] {
+            rect mimcc [expr {$left + 0.2}] $y [expr {$left + $cs_w - 0.2}] [expr {$y + $plate_strip}]
+        }
+    }
+    foreach y [list [expr {$bottom + 0.2}] [expr {$top - 0.2 - $plate_strip}]] {
+        rect m4 [expr {-$x_cs + 0.195}] [expr {$y - 0.005}] [expr {$x_cs - 0.195}] [expr {$y + $plate_strip + 0.005}]
     }
 }
-rect m4 [expr {-$x_cs + 0.195}] [expr {$y_cs_bottom + 0.195}] [expr {$x_cs - 0.195}] [expr {$y_cs_top - 0.195}]
 
-# Split shield, reaching past the bottom plate so that its fringe lands on the shield too
-set shield_edge [expr {max($x_cs + 1.3, $x_s2 + $half_line + 0.5)}]
-set y_shield_via [expr {$y_feed + 0.8}]
-rect m1 [expr {-$shield_edge}] [expr {$y_cs_bottom - 1.3}] -0.15 [expr {$y_shield_via + 0.3}]
-rect m1 0.15 [expr {$y_cs_bottom - 1.3}] $shield_edge [expr {$y_shield_via + 0.3}]
+# Both lines move in along y_feed in metal3, s2 down onto the bottom plate and s1 up
+# to a metal4 spine that joins the top-plate strips of every row
+rect m3 [expr {$x_land - $half_line}] [expr {$y_feed - 0.5}] [expr {$x_s2 + $half_line}] [expr {$y_feed + 0.5}]
+rect m3 [expr {$x_land - $half_line}] $y_cs_top [expr {$x_land + $half_line}] $y_feed
+rect m3 [expr {$x_s1 - $half_line}] [expr {$y_feed - 0.5}] [expr {-$x_land + $half_line}] [expr {$y_feed + 0.5}]
+via3_box [expr {-$x_land - $half_line + 0.1}] [expr {$y_feed - 0.4}] [expr {-$x_land + $half_line - 0.1}] [expr {$y_feed + 0.4}]
+rect m4 [expr {-$x_land - $half_line}] [expr {$y_cs_bottom + 0.195}] [expr {-$x_land + $half_line}] [expr {$y_feed + 0.5}]
+
+# Split shield over the array's footprint only, each half tied to its node at the feed
+set shield_edge [expr {$x_cs + 1.3}]
+set y_shield_top [expr {$y_feed + 0.8}]
+rect m1 [expr {-$shield_edge}] [expr {$y_cs_bottom - 1.3}] -0.15 $y_shield_top
+rect m1 0.15 [expr {$y_cs_bottom - 1.3}] $shield_edge $y_shield_top
+foreach x [list [expr {-$x_land}] $x_land] {
+    via1_at $x $y_feed
+    rect m2 [expr {$x - 0.3}] [expr {$y_feed - 0.3}] [expr {$x + 0.3}] [expr {$y_feed + 0.3}]
+    via2_box [expr {$x - 0.2}] [expr {$y_feed - 0.14}] [expr {$x + 0.2}] [expr {$y_feed + 0.14}]
+}
 
 # Source lines in metal3 down the sides of the pair, s1 on the left and s2 on the
 # right, both from the upper source bus so that they match in length
 set y_line_top [expr {$y_s2 + $half_bus}]
-foreach x [list $x_s1 $x_s2] y [list $y_tail_s1 $y_tail_s2] {
+foreach x [list $x_s1 $x_s2] y [list [track tail A $x_s1] [track tail B $x_s2]] {
     rect m3 [expr {$x - $half_line}] [expr {$y_feed - 0.5}] [expr {$x + $half_line}] $y_line_top
     via2_box [expr {$x - $half_line + 0.1}] [expr {$y - 0.14}] [expr {$x + $half_line - 0.1}] [expr {$y + 0.14}]
 }
 
-# Each line down to its half of the shield
-foreach x [list $x_s1 $x_s2] {
-    via1_at $x $y_shield_via
-    rect m2 [expr {$x - 0.3}] [expr {$y_shield_via - 0.3}] [expr {$x + 0.3}] [expr {$y_shield_via + 0.3}]
-    via2_box [expr {$x - 0.2}] [expr {$y_shield_via - 0.14}] [expr {$x + 0.2}] [expr {$y_shield_via + 0.14}]
-}
-
-# s2 onto the bottom plate in metal3 and s1 onto the top plates in metal4, each
-# moving in along y_feed where its line misses the array
-set x_land [expr {min($x_s2, $x_cs - 1.0)}]
-rect m3 [expr {$x_land - $half_line}] [expr {$y_feed - 0.5}] [expr {$x_s2 + $half_line}] [expr {$y_feed + 0.5}]
-rect m3 [expr {$x_land - $half_line}] $y_cs_top [expr {$x_land + $half_line}] $y_feed
-via3_box [expr {$x_s1 - $half_line + 0.1}] [expr {$y_feed - 0.4}] [expr {$x_s1 + $half_line - 0.1}] [expr {$y_feed + 0.4}]
-rect m4 [expr {$x_s1 - $half_line}] [expr {$y_feed - 0.5}] [expr {-$x_land + $half_line}] [expr {$y_feed + 0.5}]
-rect m4 [expr {-$x_land - $half_line}] [expr {$y_cs_top - 1.0}] [expr {-$x_land + $half_line}] $y_feed
-
 # RS between the source lines. Each pad takes a row of via1 and via2 along its
 # width, because a single cut would add several ohms to the degeneration.
-set y_rs_top [lindex $pads_rs 0]
-set y_rs_bottom [lindex $pads_rs 1]
+lassign $pads_rs x_rs_left x_rs_right
 set pad_half 2.4
-foreach y [list $y_rs_top $y_rs_bottom] {
-    rect m2 [expr {-$pad_half - 0.1}] [expr {$y - 0.6}] [expr {$pad_half + 0.1}] [expr {$y + 0.6}]
-    rect via1 -$pad_half [expr {$y - 0.5}] $pad_half [expr {$y + 0.5}]
-    via2_box -$pad_half [expr {$y - 0.5}] $pad_half [expr {$y + 0.5}]
+foreach x [list $x_rs_left $x_rs_right] {
+    rect m2 [expr {$x - 0.6}] [expr {$y_rs - $pad_half - 0.1}] [expr {$x + 0.6}] [expr {$y_rs + $pad_half + 0.1}]
+    rect via1 [expr {$x - 0.5}] [expr {$y_rs - $pad_half}] [expr {$x + 0.5}] [expr {$y_rs + $pad_half}]
+    via2_box [expr {$x - 0.5}] [expr {$y_rs - $pad_half}] [expr {$x + 0.5}] [expr {$y_rs + $pad_half}]
 }
-rect m3 [expr {$x_s1 - $half_line}] [expr {$y_rs_top - 0.6}] [expr {$pad_half + 0.1}] [expr {$y_rs_top + 0.6}]
-rect m3 [expr {-$pad_half - 0.1}] [expr {$y_rs_bottom - 0.6}] [expr {$x_s2 + $half_line}] [expr {$y_rs_bottom + 0.6}]
+rect m3 [expr {$x_s1 - $half_line}] [expr {$y_rs - 0.6}] [expr {$x_rs_left + 0.6}] [expr {$y_rs + 0.6}]
+rect m3 [expr {$x_rs_right - 0.6}] [expr {$y_rs - 0.6}] [expr {$x_s2 + $half_line}] [expr {$y_rs + 0.6}]
 
 # Ports, labelled on metal in the top cell. Each half's ports mirror the other's,
 # and vdd and vss sit on the middle, where the supply currents split evenly.
-port_label inp metal2 [expr {$x_port_left + 0.3}] $y_inp 1
-port_label inn metal2 [expr {$x_port_right - 0.3}] $y_inn 2
-port_label outp metal2 [expr {$pair_right - 0.3}] $y_outp 3
-port_label outn metal2 [expr {$pair_left + 0.3}] $y_outn 4
+port_label inp metal2 [expr {$x_port_left + 0.3}] [track input A $x_port_left] 1
+port_label inn metal2 [expr {$x_port_right - 0.3}] [track input B $x_port_right] 2
+port_label outp metal2 [expr {$pair_right - 0.3}] [track output B $pair_right] 3
+port_label outn metal2 [expr {$pair_left + 0.3}] [track output A $pair_left] 4
 port_label ibias metal2 [expr {$x_port_left + 0.3}] $y_bias 5
 port_label vdd metal4 0.0 $y_vdd 6
 port_label vss metal2 0.0 $y_tail_vss 7
@@ -558,7 +628,7 @@ port_label vss metal2 0.0 $y_tail_vss 7
 # Name the source nodes for probes
 box [um [expr {$pair_left + 0.3}]] [um $y_s1] [um [expr {$pair_left + 0.3}]] [um $y_s1]
 label s1 c metal2
-box [um [expr {$pair_right - 0.3}]] [um $y_s2] [um [expr {$pair_right - 0.3}]] [um $y_s2]
+box [um [expr {$pair_right - 0.3}]] [um [track source B $pair_right]] [um [expr {$pair_right - 0.3}]] [um [track source B $pair_right]]
 label s2 c metal2
 
 # Write the views
