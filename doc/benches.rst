@@ -467,25 +467,27 @@ seeds 1 to 40, which are the sign-off run's own samples. It reads every
 sample's ``vos_mv`` from its run folder, fails on a missing or garbled one,
 and holds its own sigma to the one signoff reports.
 
-``make mc500 SEED=4242 JOBS=8`` on the committed design, and ``make mc500
-JOBS=3`` on the block before it was re-sized in both views, gave:
+``make mc500 SEED=4242 JOBS=6`` on the committed design, the same run on
+the block of e69b661 (before the pair and loads were interleaved), and
+``make mc500 JOBS=3`` on the block before it was re-sized in both views,
+gave:
 
-==========================  =================================  ===========================
-Figure                      Committed design                   Block before re-sizing
-==========================  =================================  ===========================
-Samples, seed               500, 4242                          500, 20261225
-Sigma                       2.502 mV                           3.493 mV
-Mean                        +0.132 mV                          +0.539 mV
-3sigma span                 -7.376 to +7.639 mV                -9.941 to +11.019 mV
-Worst sample                +8.240 mV (tt_27_sample_42420287)  +10.487 mV (seed 612250034)
-Sizer's prediction          2.362 mV                           3.585 mV
-40 samples of the sign-off  2.722 mV                           3.478 mV
-==========================  =================================  ===========================
+==========================  =================================  =================================  ===========================
+Figure                      Committed design                   Block of e69b661                   Block before re-sizing
+==========================  =================================  =================================  ===========================
+Samples, seed               500, 4242                          500, 4242                          500, 20261225
+Sigma                       2.431 mV                           2.502 mV                           3.493 mV
+Mean                        +0.071 mV                          +0.132 mV                          +0.539 mV
+3sigma span                 -7.223 to +7.365 mV                -7.376 to +7.639 mV                -9.941 to +11.019 mV
+Worst sample                +7.445 mV (tt_27_sample_42420374)  +8.240 mV (tt_27_sample_42420287)  +10.487 mV (seed 612250034)
+Sizer's prediction          2.591 mV                           2.362 mV                           3.585 mV
+40 samples of the sign-off  2.753 mV                           2.722 mV                           3.478 mV
+==========================  =================================  =================================  ===========================
 
-The mean is close to the systematic offset of the extracted netlist (0.209
-to 0.234 mV over the corners now, 0.455 to 0.482 mV before). The earlier
-run took 6 min 53 s with three ngspice jobs on a machine shared with other
-work.
+The mean is close to the systematic offset of the extracted netlist (0.077
+to 0.097 mV over the corners now, 0.209 to 0.234 mV on e69b661 and 0.455 to
+0.482 mV before re-sizing). The run before re-sizing took 6 min 53 s with
+three ngspice jobs on a machine shared with other work.
 
 Time of the test command
 ========================

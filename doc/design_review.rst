@@ -204,9 +204,10 @@ finding open.
        with high passives for the hand sizes. The sizer holds the row at every
        point it judges, and ``tests/test_sizer.py`` rejects the hand sizing
        with 20 um MIM units, whose spread passes 3 dB. On the sizer's block
-       judged in both views the row's worst is 2.732 dB at ff_0_1p89v_high
-       at vcm 1.2 and 1.3 V in its sign-off run ("CTLE sizer", section
-       "Against the block").
+       of e69b661, judged in both views, the row's worst was 2.732 dB at
+       ff_0_1p89v_high at vcm 1.2 and 1.3 V in its sign-off run. On the
+       interleaved block it is 2.574 dB at ss_85_1p89v_high, 2.631 dB there
+       at vcm 1.3 V ("CTLE sizer", section "Against the block").
    * - C2
      - The output polarity was undefined, and every row passes with the
        outputs swapped.
@@ -353,11 +354,14 @@ Review of the sized block
        re-sized (20 tail fingers, RS 6.5 um, MIM units of 17.25 um), laid out
        and signed off. ``tests/cases/ctle_d3c5e4a.sizes.toml`` keeps the old
        block as a case the sizer must reject.
-     - ``make check-schematic`` in ``make test``: least schematic peaking
-       6.689 dB at ff_85 and 6.655 dB there at vcm 1.1 V, every row met.
+     - ``make check-schematic`` in ``make test``: on the block of e69b661
+       the least schematic peaking was 6.689 dB at ff_85 and 6.655 dB there
+       at vcm 1.1 V, every row met; on the interleaved block it is 6.898 dB
+       at ff_85 and 6.841 dB at ss_85_1p71v_low at vcm 1.1 V.
        ``tayfin predict`` in ``tests/test_sizer.py``: both views against
-       ``signoff sim``, peak frequency -1.7 to +1.7 % on the schematic and
-       -5.0 to -1.1 % after extraction. ``tests/test_sizer.py`` rejects the
+       ``signoff sim``, on e69b661 peak frequency -1.7 to +1.7 % on the
+       schematic and -5.0 to -1.1 % after extraction, now -1.7 to +2.3 %
+       and +1.2 to +5.3 %. ``tests/test_sizer.py`` rejects the
        old block in the schematic view. ``python3 -m tayfin check --check
        junctions`` holds the table within 2 %.
    * - P1
@@ -389,6 +393,43 @@ Review of the sized block
      - ``make crossings`` and "Crossings"; the eight crossings held as
        ``[[corner]]`` entries of ``signoff/ctle_sky130.toml``, so every
        ``signoff run`` and ``make check-schematic`` hold them.
+   * - D6
+     - The systematic offset after extraction was 0.482 mV at
+       ss_85_1p71v_low against its 0.5 mV limit, and -0.024 mV with the s1
+       and s2 wiring shorted. The pair row was A, B, A in units of 48, 96 and
+       48 fingers, with each source bus tapped at one end, so A's and B's
+       sources lay 1.917 and 2.123 ohm from the RS tap.
+     - medium
+     - The pair and the loads are interleaved so that the row's mirror image
+       swaps the two devices, with s1 tapped on the left and s2 on the right,
+       so both sources have the same paths along the buses. The source buses
+       are not crossed over, because a crossover gave 0.70 to 0.76 mV. The
+       tail buses stack at the source buses' pitch. The design target is
+       0.15 mV at every corner; the row stays at 0.5 mV.
+     - ``offset_systematic`` in the sign-off run, at every corner (figures in
+       "CTLE layout, SKY130").
+   * - D7
+     - The pair was A48-B96-A48. Its centroids agreed, but its second moments
+       of x were 1117 and 157 um2, so a quadratic gradient of 1 mV at the row
+       ends gave 0.514 mV of offset. The loads were grouped above their
+       pair units, so every RD2 unit faced a 15 um gap on one side. Half the
+       source-node wiring of a half circuit (417 fF) was Magic's count of
+       metal4 over the MIM bottom plate, the split shield across the whole
+       block and the three-layer source buses.
+     - medium
+     - Units of four fingers in ABBABAAB order with a dummy unit at each end
+       and one in the middle; the loads in the same order at one pitch with a
+       dummy at each end; the MIM top plates contacted by metal4 strips; the
+       shield over the array only; two-layer source buses. Interleaving gave
+       each device's units the lower bus track, so the extracted block's
+       common-mode figure fell to -38 dB at ff_0_1p89v_high. The output,
+       input and tail buses now cross over in the middle of the row. The block
+       was re-sized through the sizer against the new wiring, whose pair row
+       is now drawn as islands, and whose pair counts are multiples of 16.
+     - ``make gradient`` and ``tests/test_gradient.py`` (the built pair within
+       one finger pitch in centroid and a tenth of the old quadratic offset;
+       the old quadratic case held against a simulation with a threshold
+       shift on every finger); ``common_mode`` in the sign-off run.
 
 Recorded figures
 ----------------
@@ -432,15 +473,19 @@ Each figure below names the run that made it.
        corner
      - 2.355 dB at ff_0_1p89v_high (limit 3 dB), 2.438 dB there at vcm 1.3 V,
        from the sign-off run ``signoff run signoff/ctle_sky130.toml`` of the
-       hand-sized design (SIGNOFF PASS). The sizer's block judged in both
-       views: 2.732 dB at ff_0_1p89v_high, 2.732 dB there at vcm 1.3 V, and
-       2.265 dB at ss_85_1p89v_high on its schematic (``make
+       hand-sized design (SIGNOFF PASS). The sizer's block of e69b661
+       judged in both views: 2.732 dB at ff_0_1p89v_high, 2.732 dB there at
+       vcm 1.3 V, and 2.265 dB at ss_85_1p89v_high on its schematic. The
+       interleaved block: 2.574 dB at ss_85_1p89v_high, 2.631 dB there at
+       vcm 1.3 V, and 2.289 dB there on its schematic (``make
        check-schematic``), from the runs named in "CTLE sizer".
    * - C1
      - Smallest peaking at 1 GHz over the corners, extracted netlist, with its
        corner
      - 6.764 dB at ss_85_1p71v_low (limit 6 dB), 6.449 dB there at vcm 1.1 V,
        from the same sign-off run. The schematic gives 6.28 dB at
-       ss_85_1p71v_low. The sizer's block judged in both views: 7.193 dB at
-       ss_85_1p71v_low, 7.113 dB there at vcm 1.1 V, and 6.689 dB at ff_85 on
+       ss_85_1p71v_low. The sizer's block of e69b661 judged in both views:
+       7.193 dB at ss_85_1p71v_low, 7.113 dB there at vcm 1.1 V, and
+       6.689 dB at ff_85 on its schematic. The interleaved block: 7.216 dB at
+       ss_85_1p71v_low, 7.062 dB there at vcm 1.1 V, and 6.898 dB at ff_85 on
        its schematic, from the runs named in "CTLE sizer".

@@ -44,7 +44,10 @@ The layout's share is taken from drawn data, not from factors:
   of the block (``design/<kit>/ctle.parasitics.toml``, written by
   ``python3 -m tayfin.parasitics`` from the sign-off run's extracted netlist),
   per um of the rows the nets run along: the output buses along the pair row,
-  the source nets along the pair and the tail rows.
+  the source nets along the pair and the tail rows. The pair row is counted
+  as the layout draws it, each unit of four fingers on its own island with
+  three dummy units and the gaps between the islands, so that the wiring of
+  one drawn block scales truly to candidates of another finger count.
 
 The ``gmid`` table characterises one finger with a drain and a source of its
 own, while the schematic and the layout draw the pair and the tails in many
@@ -142,7 +145,8 @@ the load length and RS in 0.1 um steps (21 each) and the MIM side in 0.25 um
 steps (9), with its split held.
 
 The split is chosen among the splits of the pair's width that the
-common-centroid row can draw: a whole number of fingers in units of four,
+common-centroid row can draw: a number of fingers that fills groups of eight
+units of four fingers in both devices (a multiple of 16),
 inside the mismatch table's finger widths (1.5 to 12 um on SKY130) and at
 least 0.05 um off the model's bin edges (0.42, 0.55, 1, 3, 5 and 7 um).
 Those that keep the offset target are ranked by the pair's stage bandwidth
@@ -156,63 +160,71 @@ committed design's split is held by ``make check-split``.
 
 ``python3 -m tayfin size --kit sky130`` judges 868 833 candidates at 45
 points (15 corners, each at the specification's vcm and at 1.1 and 1.3 V) in
-both views in 224 s of processor time: 864 864 in the coarse pass, 40
+both views in 227 s of processor time: 864 864 in the coarse pass, 40
 shortlisted and 3969 refinement steps. The IHP search judges 1 866 753
-candidates at 21 points in 180 s. Both figures are from runs on a machine
+candidates at 21 points in 211 s. Both figures are from runs on a machine
 with other simulations running.
 
 The SKY130 design
 -----------------
 
 The run above wrote these sizes (``design/sky130/ctle.sizes.toml``). The
-previous columns are the sizer's block when it judged the layout view only,
-kept as ``tests/cases/ctle_d3c5e4a.sizes.toml``:
+middle column is the block before the pair and loads were interleaved
+(e69b661), and the last the sizer's block when it judged the layout view
+only, kept as ``tests/cases/ctle_d3c5e4a.sizes.toml``:
 
-=========  =============================================  ==================================
-Device     Size                                           Layout view only
-=========  =============================================  ==================================
-M1, M2     96 fingers of 2 um, L = 0.15 um (192 um)       as now
-M3, M4     20 fingers of 8 um, L = 0.5 um                 36 fingers
-M5         2 fingers of 8 um                              as now
-RD1, RD2   4 units of 5.73 by 16.7 um                     4 units of 5.73 by 16.8 um
-RS         5.73 by 6.5 um                                 5.73 by 9.8 um
-CS         2 MIM units of 17.25 by 17.25 um               2 units of 12.25 by 12.25 um
-=========  =============================================  ==================================
+=========  ===========================================  ======================  ===========================
+Device     Size                                         e69b661                 Layout view only
+=========  ===========================================  ======================  ===========================
+M1, M2     96 fingers of 2 um, L = 0.15 um (192 um)     as now                  as now
+M3, M4     28 fingers of 8 um, L = 0.5 um               20 fingers              36 fingers
+M5         2 fingers of 8 um                            as now                  as now
+RD1, RD2   4 units of 5.73 by 16.4 um                   5.73 by 16.7 um         5.73 by 16.8 um
+RS         5.73 by 6.4 um                               5.73 by 6.5 um          5.73 by 9.8 um
+CS         2 MIM units of 17 by 17 um                   17.25 by 17.25 um       12.25 by 12.25 um
+=========  ===========================================  ======================  ===========================
 
-The schematic view moves the design to a larger MIM and a shorter RS, so the
-zero is set by the MIM and the degeneration stays heavy at about half the
-tail current (2.0 mA of supply current against 3.5 mA). Its candidate
-splits at 192 um, at the pair's bias at tt 27 C:
+The schematic view moved the design to a larger MIM and a shorter RS, so the
+zero is set by the MIM. The interleaved block draws 2.8 mA of supply
+current, against 2.0 mA on e69b661 and 3.5 mA on the layout-only block. Its candidate
+splits at 192 um, at the pair's bias at tt 27 C (``python3 -m tayfin size
+--kit sky130 --check-split``):
 
 ================  ====  ======  ======  ======  ========  ========  ======  =========  ==========
 Split             N_F   W_F um  Rg ohm  fT GHz  fmax GHz  NFmin dB  VIP3 V  stage GHz  offset mV
 ================  ====  ======  ======  ======  ========  ========  ======  =========  ==========
-12x16             16    12      96.08   10.25   8.32      3.467     0.488   1.870      2.000
-8x24              24    8       46.39   10.19   11.92     2.721     0.488   2.349      1.973
-6x32              32    6       28.29   10.54   15.58     2.320     0.509   2.643      1.974
-4x48              48    4       14.77   10.52   21.53     1.952     0.467   2.845      2.212
-2x96 (chosen)     96    2       6.15    10.02   32.15     1.587     0.496   2.904      2.282
-1.5x128           128   1.5     4.97    9.70    34.91     1.497     0.508   2.849      2.541
+12x16             16    12      96.08   13.12   9.38      3.195     0.586   1.761      2.336
+6x32              32    6       28.29   13.41   17.50     2.177     0.629   2.548      2.314
+4x48              48    4       14.77   13.55   24.37     1.840     0.572   2.759      2.520
+2x96 (chosen)     96    2       6.15    12.82   36.24     1.522     0.616   2.840      2.583
+1.5x128           128   1.5     4.97    12.38   39.28     1.444     0.628   2.792      2.816
 ================  ====  ======  ======  ======  ========  ========  ======  =========  ==========
 
-The predicted offset sigma is 2.362 mV (pair 1.589, tail 1.652 and load
-0.569 mV). The smallest margin of the search is 5.4 % on peaking at
-vcm - 100 mV in the schematic view. The layout view's least margin is 5.5 %
-on flatness.
+The predicted offset sigma is 2.591 mV (pair 1.590, tail 1.902 and load
+0.753 mV). The smallest margin of the search is 6.9 % on peaking at
+vcm - 100 mV in the schematic view.
 
 The design comes from repeating four steps: size, lay out, extract
 (``signoff extract signoff/ctle_sky130.toml``), and write the wiring from the
 extraction (``python3 -m tayfin.parasitics --netlist build/extracted/ctle.spice``).
-From the wiring of the layout-only block the first run chose 72 pair fingers
-and 16 tail fingers. Its layout carried 319 fF of source wiring on a shorter
-tail row, 3.5 fF per um of rows against the 2.6 fF per um it was sized with,
-because the shields and the MIM's substrate shield do not shrink with the
-rows. The next run went back to 96 pair fingers with 20 tail fingers, and the
-three runs after it moved the loads by 0.4 and 0.1 um, RS by 0.2 um and the
-MIM side by 0.25 um, and then wrote the same devices again. The block's
-source wiring is 417 fF per half circuit, against 374 fF before. The
-crossing ss_85_1p89v_high was then added as a project corner (see
-"Crossings"), and the run with it wrote the same devices.
+The interleaved layout (user guide "CTLE layout, SKY130") took three rounds:
+
+- With the row counted as 2 N fingers at the gate pitch, the runs
+  alternated between 96 pair fingers in units of four (24 tail fingers) and
+  72 fingers in units of two (16 tail fingers). The wiring per um of one
+  drawing did not hold for the other, because units of two need more
+  islands, gaps and source strips per finger.
+- With the row counted as drawn, the 72-finger block's wiring, 306 fF of
+  source wiring a half circuit, was within 1 % of what the 96-finger
+  drawing predicted for it, but the output wiring per um still differed by
+  12 %, and the runs still alternated, now at margins of 6.1 and 6.6 %.
+- With the pair counts held to multiples of 16, every candidate is drawn in
+  units of four. From the 96-finger block the next run moved the loads from
+  16.8 to 16.4 um, and the run after it wrote the same devices.
+
+The block's source wiring is 348 fF per half circuit and its output wiring
+156 fF, against 417 and 129 fF on the previous block (e69b661), whose pair
+row was shorter.
 
 Against the block
 -----------------
@@ -221,13 +233,14 @@ Against the block
 signoff/ctle_sky130.toml ac``, on the schematic (``--schematic``) and on the
 extracted netlist, at all 45 points, with the request's tolerances of 1.5 dB
 of DC gain and 25 % of peak frequency. It prints every point and marks each
-miss. On the committed design no point misses:
+miss. On the committed design (``python3 -m tayfin predict --kit sky130``)
+no point misses:
 
 ==========  ==================  ==================  ==================
 View        DC gain             Peak frequency      Peaking
 ==========  ==================  ==================  ==================
-schematic   -0.09 to +0.16 dB   -1.7 to +1.7 %      -0.27 to -0.01 dB
-layout      -0.10 to +0.13 dB   -5.0 to -1.1 %      -0.69 to -0.41 dB
+schematic   -0.09 to +0.15 dB   -1.7 to +2.3 %      -0.26 to 0.00 dB
+layout      0.00 to +0.28 dB    +1.2 to +5.3 %      -0.50 to -0.31 dB
 ==========  ==================  ==================  ==================
 
 The errors are prediction less simulation. The ac bench finds its peak on a
@@ -263,67 +276,72 @@ check-schematic``), the vcm rows at 1.1 and 1.3 V:
 ====================  ==========  ==========================  ====================  ==========================  ====================
 Row                   Limit       Extracted                   Corner                Schematic                   Corner
 ====================  ==========  ==========================  ====================  ==========================  ====================
-dc_gain               -6 dB       -2.58 dB (3.42)             ss_85_1p71v_low       -2.60 dB (3.40)             ss_85_1p71v_low
-peaking               6 dB        7.19 dB (1.19)              ss_85_1p71v_low       6.69 dB (0.69)              ff_85
-bandwidth             2 GHz       3.11 GHz (1.11)             ss_85_1p89v_high      5.33 GHz (3.33)             ss_85
-supply_current        4 mA        2.03 mA (1.97)              ff_85                 2.03 mA (1.97)              ff_85
-flatness              3 dB        2.73 dB (0.27)              ff_0_1p89v_high       2.27 dB (0.73)              ss_85_1p89v_high
-dc_gain_vcm           -6 dB       -2.59 dB (3.41)             ss_85_1p71v_low 1.3   -2.61 dB (3.39)             ss_85_1p71v_low 1.3
-peaking_vcm           6 dB        7.11 dB (1.11)              ss_85_1p71v_low 1.1   6.65 dB (0.65)              ff_85 1.1
-bandwidth_vcm         2 GHz       3.09 GHz (1.09)             ss_85_1p89v_high 1.1  5.27 GHz (3.27)             ss_85 1.1
-supply_current_vcm    4 mA        2.05 mA (1.95)              ff_85 1.3             2.05 mA (1.95)              ff_85 1.3
-flatness_vcm          3 dB        2.73 dB (0.27)              ff_0_1p89v_high 1.3   2.29 dB (0.71)              ss_85_1p89v_high 1.3
-offset_sigma          5 mV        2.72 mV (2.28)              tt_27                 2.25 mV (2.75)              tt_27
-offset_3sigma         15 mV       8.60 mV (6.40)              tt_27                 -6.79 mV (8.21)             tt_27
-offset_systematic     0.5 mV      0.234 mV (0.266)            ss_85_1p71v_low       0.000 mV (0.5)              every corner
-common_mode           -40 dB      -44.7 dB (4.7)              ff_0_1p89v_high       -260 dB (220)               ff_0_1p71v_high
+dc_gain               -6 dB       -2.21 dB (3.79)             ss_85_1p71v_low       -2.10 dB (3.90)             ss_85_1p71v_low
+peaking               6 dB        7.22 dB (1.22)              ss_85_1p71v_low       6.90 dB (0.90)              ff_85
+bandwidth             2 GHz       3.16 GHz (1.16)             ss_85_1p89v_high      5.88 GHz (3.88)             ss_85
+supply_current        4 mA        2.77 mA (1.23)              ff_85                 2.79 mA (1.21)              ff_85
+flatness              3 dB        2.57 dB (0.43)              ss_85_1p89v_high      2.29 dB (0.71)              ss_85_1p89v_high
+dc_gain_vcm           -6 dB       -2.27 dB (3.73)             ss_85_1p71v_low 1.3   -2.14 dB (3.86)             ss_85_1p71v_low 1.3
+peaking_vcm           6 dB        7.06 dB (1.06)              ss_85_1p71v_low 1.1   6.84 dB (0.84)              ss_85_1p71v_low 1.1
+bandwidth_vcm         2 GHz       3.14 GHz (1.14)             ss_85_1p89v_high 1.1  5.80 GHz (3.80)             ss_85 1.1
+supply_current_vcm    4 mA        2.81 mA (1.19)              ff_85 1.3             2.83 mA (1.17)              ff_85 1.3
+flatness_vcm          3 dB        2.63 dB (0.37)              ss_85_1p89v_high 1.3  2.33 dB (0.67)              ss_85_1p89v_high 1.3
+offset_sigma          5 mV        2.75 mV (2.25)              tt_27                 2.53 mV (2.47)              tt_27
+offset_3sigma         15 mV       -8.74 mV (6.26)             tt_27                 -7.61 mV (7.39)             tt_27
+offset_systematic     0.5 mV      0.097 mV (0.403)            ss_85                 0.000 mV (0.5)              every corner
+common_mode           -40 dB      -47.6 dB (7.6)              ff_0_1p89v_high       -265 dB (225)               ss_0
 polarity              0.5         1 (0.5)                     every corner          1 (0.5)                     every corner
-area                  20000 um2   8792 um2                                          
+area                  20000 um2   11693 um2                                         
 ====================  ==========  ==========================  ====================  ==========================  ====================
 
-Extraction adds -0.06 to +0.65 dB of peaking, the most at ff with low
-passives, against about 1.4 dB on the layout-only block:
+Extraction adds -0.36 to +0.44 dB of peaking (-0.43 to +0.44 dB with the vcm
+points), against -0.06 to +0.65 dB on e69b661 and about 1.4 dB on the
+layout-only block. It adds the most at ff and ss with low passives, and
+takes the most away at ss with high passives:
 
 ====================  =========  =========  =======
 Corner                Schematic  Extracted  Gap
 ====================  =========  =========  =======
-tt_27                 8.233      8.550      +0.317
-tt_0                  8.284      8.640      +0.356
-tt_85                 8.124      8.352      +0.229
-ss_0                  9.427      9.482      +0.055
-ss_85                 9.269      9.205      -0.063
-ff_0                  6.828      7.476      +0.648
-ff_85                 6.689      7.203      +0.514
-ff_0_1p89v_high       9.580      9.715      +0.135
-ff_0_1p71v_high       9.463      9.580      +0.118
-ff_85_1p71v_high      9.148      9.132      -0.016
-ff_85_1p89v_high      9.248      9.242      -0.006
-ss_0_1p89v_high       9.522      9.591      +0.069
-ss_85_1p89v_high      9.346      9.291      -0.055
-tt_27_1p8v_high       9.439      9.497      +0.058
-ss_85_1p71v_low       6.727      7.193      +0.466
+tt_27                 8.428      8.498      +0.070
+tt_0                  8.446      8.549      +0.103
+tt_85                 8.396      8.389      -0.007
+ss_0                  9.655      9.406      -0.248
+ss_85                 9.600      9.245      -0.355
+ff_0                  6.938      7.374      +0.437
+ff_85                 6.898      7.223      +0.325
+ff_0_1p89v_high       9.778      9.611      -0.167
+ff_0_1p71v_high       9.648      9.464      -0.184
+ff_85_1p71v_high      9.468      9.171      -0.297
+ff_85_1p89v_high      9.581      9.294      -0.288
+ss_0_1p89v_high       9.752      9.517      -0.234
+ss_85_1p89v_high      9.685      9.339      -0.346
+tt_27_1p8v_high       9.684      9.447      -0.237
+ss_85_1p71v_low       6.941      7.216      +0.274
 ====================  =========  =========  =======
 
-Peaking is in dB at 1 GHz, at each corner's own vcm. The flatness after
-extraction is the row with the least margin (0.27 dB at ff_0_1p89v_high,
-held there as a project corner). The layout view predicts it 0.2 dB low at
-high passives, which is why the crossing rule and not the sizer's 5.5 %
-margin holds it.
+Peaking is in dB at 1 GHz, at each corner's own vcm, from the sign-off run
+above and ``signoff sim signoff/ctle_sky130.toml ac --schematic``. The
+flatness after extraction is the row with the least margin (0.43 dB at
+ss_85_1p89v_high, 0.37 dB there at vcm 1.3 V, a project corner).
 
 Over 500 samples of the extracted netlist with a seed other than CI's
-(``make mc500 SEED=4242``) the block gives 2.502 mV of offset sigma and a
-mean of +0.132 mV (3sigma span -7.376 to +7.639 mV), against the 2.362 mV
-the sizer predicts.
+(``make mc500 SEED=4242``) the block gives 2.431 mV of offset sigma and a
+mean of +0.071 mV (3sigma span -7.223 to +7.365 mV), against the 2.591 mV
+the sizer predicts. The block of e69b661 gave 2.502 mV with the same seed,
+against 2.362 mV predicted.
 
 IHP SG13G2
 ----------
 
 ``python3 -m tayfin size --kit ihp`` writes ``design/ihp/ctle.sizes.toml``:
-16 fingers of 4.5 um at L = 0.18 um, 28 tail fingers, loads of four units of
-4 by 17 um, RS of 4 by 11.4 um and four MIM units of 11.75 um, with a
-predicted offset sigma of 3.38 mV and a smallest margin of 15.1 % (peaking
-at vcm - 100 mV, schematic view). The split 4.5x16 is interior (stage
-bandwidth 4.607 GHz against 4.575 and 4.536 GHz beside it). The rows come
+32 fingers of 4.5 um at L = 0.18 um, 28 tail fingers, loads of two units of
+4 by 7.9 um, RS of 4 by 11 um and four MIM units of 12 um, with a predicted
+offset sigma of 3.42 mV and a smallest margin of 14.2 % (peaking at
+vcm - 100 mV, schematic view). Its pair counts are held to multiples of 16
+as on SKY130, since the IHP pair row is to be drawn the same way; with
+counts in steps of 4 the run before chose 16 fingers. The split 4.5x32 is
+interior (stage bandwidth 3.643 GHz against 3.552 and 3.378 GHz beside
+it). The rows come
 from ``signoff/ctle_ihp.toml``, which holds the project's own rows for IHP
 with vcm at 0.8 and 1.0 V. IHP has no layout yet, so its layout view carries
 the drawn split without wiring, and the IHP schematic, benches and

@@ -177,7 +177,8 @@ SPACES = {
         bin_edges=(0.42, 0.55, 1.0, 3.0, 5.0, 7.0)),
     "ihp": Space(
         nfet="sg13_lv_nmos", resistor="rppd", capacitor="cap_cmim",
-        pair_widths=(48.0, 72.0, 96.0, 120.0, 144.0, 192.0), fingers_step=4,
+        # the pair row is to be drawn as on SKY130
+        pair_widths=(48.0, 72.0, 96.0, 120.0, 144.0, 192.0), fingers_step=16,
         tail_finger=8.0, tail_length=0.5, tail_fingers=span(12, 40, 4), diode_fingers=2,
         load_widths=(2.0, 4.0), load_units=(2, 4), load_lengths=span(4, 30, 2),
         rs_lengths=span(2, 12, 1), cs_units=(2, 4, 6), cs_sides=span(8, 20, 2)),

@@ -258,8 +258,10 @@ def test_split_data_at_another_length_is_refused(context):
 
 
 def test_drawable_splits(context):
-    # 96 um: whole fingers in units of four, inside the mismatch table's 1.5 to 12 um, off the bin edges
-    assert sizer.split_labels(context, 96.0) == ["12x6", "8x9", "6x12", "4x18", "2x36", "1.5x48"]
+    # 96 um: finger counts that fill groups of eight units of four fingers in both devices (a multiple
+    # of 16), inside the mismatch table's 1.5 to 12 um, off the bin edges; 12, 8 and 4 um give 8, 12
+    # and 24 fingers
+    assert sizer.split_labels(context, 96.0) == ["6x12", "2x36", "1.5x48"]
     assert "4.5x16" not in sizer.split_labels(context, 96.0)
 
 

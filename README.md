@@ -11,7 +11,7 @@ make ctle KIT=sky130
 make test
 ```
 
-`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make mc500` runs the offset bench over 500 samples of the extracted netlist (user guide "Benches"). `make crossings` runs the ac bench at every combination of the specification's ranges outside CI, on the schematic and on the extracted netlist, and writes `doc/crossings.rst`. `make test` is the test command. It builds the netlist and the layout, runs pytest, the whole sign-off run and then the schematic-level runs (`make check-schematic`), and prints the time of each of these four stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`, and it fails when a schematic-level run exits non-zero. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
+`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make mc500` runs the offset bench over 500 samples of the extracted netlist (user guide "Benches"). `make crossings` runs the ac bench at every combination of the specification's ranges outside CI, on the schematic and on the extracted netlist, and writes `doc/crossings.rst`. `make gradient` gives the input offset of a linear and a quadratic threshold gradient across the pair row as drawn, for the old and the new arrangement. The user guide "CTLE layout, SKY130" (`doc/layout.rst`) describes the floorplan, the interleaved pair and loads, the bus crossovers and the source wiring, with the gradient study and the figures of the drawn block. `make test` is the test command. It builds the netlist and the layout, runs pytest, the whole sign-off run and then the schematic-level runs (`make check-schematic`), and prints the time of each of these four stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`, and it fails when a schematic-level run exits non-zero. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
 
 ## Sign-off
 
@@ -57,7 +57,7 @@ The sizer reads the kit's own device data from `tables/<kit>/`, which `make char
 | `layout/sky130/` | Magic Tcl that draws the CTLE from the sizes file, with the device drawing of its rows in `devices.tcl` |
 | `layout/test/` | Magic Tcl test structures: the segmented gate and the finger splits |
 | `signoff/` | The sign-off configurations (for IHP, its own rows only), the copied specification (`*.limits.toml`) and `pending` |
-| `doc/` | User guide in reStructuredText: characterisation, gate resistance and the RF figures, the sizer, the benches, the hand sizing, the crossings and the design review table |
+| `doc/` | User guide in reStructuredText: characterisation, gate resistance and the RF figures, the sizer, the layout, the benches, the hand sizing, the crossings and the design review table |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` (the study's tables, with the script that extracts them) |
 | `tests/faults/` | Deliberate test bugs as patches, which `signoff` plants in a copy of the project to show that its checks catch them |
 | `.ci/run` | CI entry point, which installs the Debian packages and the Python package, checks the EDA tools and the PDK, runs `make test` and prints `signoff/pending` |
