@@ -259,14 +259,18 @@ table the schematic view of the same block lies within -1.1 to +1.7 % of
 its schematic at its 42 points.
 
 The remaining peaking error is low in both views, so the sizer's peaking
-margin is a floor. Two known parts of it are left in the model. The table's
-Cgs is Cgg less Cgd, which also holds the gate-to-bulk capacitance (about
-42 fF of the 180 fF on the pair), and the half circuit places all of it
-between gate and source. The drawn split's gm is 4 % above the schematic's
-at tt 27 C (24.8 against 23.8 mS) and its gds 10 % below, because the
-bias point is solved on the table's 4 um finger. Set to the schematic's
-values at tt 27 C, the two together move the predicted peaking by less than
-0.1 dB, so most of the remaining error is not yet explained.
+margin is a floor. Three known parts of it are left in the model. The
+table's Cgs is Cgg less Cgd, which also holds the gate-to-bulk capacitance
+(about 42 fF of the 180 fF on the pair of e69b661), and the half circuit
+places all of it between gate and source. On that block the drawn split's
+gm was 4 % above the schematic's at tt 27 C (24.8 against 23.8 mS) and its
+gds 10 % below, because the bias point is solved on the table's 4 um
+finger; set to the schematic's values, the two together moved the predicted
+peaking by less than 0.1 dB. The drawn split of the ``splits`` table is one
+island of N_F fingers, while the block draws islands of four, each with a
+source strip of its own at both ends: 72 source strips a device against
+49, whose junction the layout view does not count. Most of the remaining
+error is not yet explained.
 
 Every row's worst figure over the corners, with its margin in the row's unit,
 on the extracted netlist (``signoff run signoff/ctle_sky130.toml``, SIGNOFF

@@ -1,10 +1,13 @@
 """xschem schematic writer."""
 
+import os
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits
+from . import kits, netlist
 from .netlist import implied_width
 from .sizes import CELL, NETS, PORTS, Sizes, expected_instances, load
 
@@ -32,6 +35,11 @@ PITCH_X = 220
 PITCH_Y = 240
 PORT_X = -360
 ROTATION = {"mos": 0, "res": 2, "cap": 0}
+
+
+# drawn symbol of the block, which sets its subcircuit's port order
+SYMBOL = "design/{design}/{cell}.sym"
+XSCHEM_TIMEOUT = 60
 
 
 class SchematicError(ValueError):
@@ -277,3 +285,56 @@ def write(kit_name: str, root: Path | str = ".", out: Path | str | None = None) 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+# Schematic and netlist of a case, outside the design flow
+
+def write_case(sizes: Sizes, path: Path, generator: str) -> Path:
+    """The block's schematic of some sizes, its header naming the command that wrote it."""
+    kit = kits.kit(sizes.kit)
+    text = render(sizes)
+    stock = GENERATED.format(kit=kit.name, design=kit.design, cell=CELL)
+    if text.count(stock) != 2:
+        raise SchematicError("the schematic writer's header has changed; its generator line was not found")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(stock, generator))
+    return path
+
+
+def netlist_case(kit: kits.Kit, sizes: Sizes, drawing: Path, folder: Path, root: Path) -> Path:
+    """Netlist a schematic with xschem into folder as make netlist does, and hold it against the sizes."""
+    if shutil.which("xschem") is None:
+        raise SchematicError("xschem is not on PATH")
+
+    # Copy the symbol beside the schematic; without it xschem orders the ports by the port pins
+    symbol = root / SYMBOL.format(design=kit.design, cell=CELL)
+    if not symbol.is_file():
+        raise SchematicError(f"{symbol} is missing")
+    shutil.copyfile(symbol, drawing.parent / symbol.name)
+    (Path(os.environ.get("HOME", str(Path.home()))) / ".xschem").mkdir(parents=True, exist_ok=True)
+
+    # Run xschem
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{CELL}.spice"
+    output.unlink(missing_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschem_rc), "--tcl",
+               "set undo_type memory; set top_is_subckt 1", "-o", str(folder.resolve()), "-N", output.name,
+               str(drawing.resolve())]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SchematicError(f"xschem did not finish netlisting {drawing} in {XSCHEM_TIMEOUT} s") from None
+    if done.returncode != 0 or not output.is_file() or output.stat().st_size == 0:
+        raise SchematicError(f"xschem wrote no netlist of {drawing}: {(done.stderr or done.stdout).strip()[-300:]}")
+
+    # Check the ports and every instance against the sizes file
+    try:
+        found = netlist.read(output)
+    except netlist.NetlistError as error:
+        raise SchematicError(str(error)) from None
+    if found.ports != PORTS:
+        raise SchematicError(f"{output}: ports {' '.join(found.ports)}, expected {' '.join(PORTS)}")
+    problems = netlist.compare(found.elements, sizes)
+    if problems:
+        raise SchematicError(f"{output} differs from {sizes.path}: {'; '.join(problems[:3])}")
+    return output

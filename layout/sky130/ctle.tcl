@@ -151,10 +151,12 @@ set y_tail_s2 [expr {$y_shield_gate - 0.55 - $tail_bus / 2.0}]
 set y_tail_s1 [expr {$y_tail_s2 - $tail_bus - $source_gap}]
 set y_tail_vss [expr {$y_tail_s1 - $tail_bus / 2.0 - 0.55 - $vss_bus / 2.0}]
 set y_tail [expr {$y_tail_vss - $vss_bus / 2.0 - 0.35 - $tail_w}]
-# Each pair of buses crosses over in the middle of the row, so that each device's
-# units sit on the lower track in one half and on the upper track in the other,
-# and the stripes and stubs of both devices have the same lengths on average.
-# track DEVICE X gives the bus height of A's or B's net at x.
+
+# The output, input and tail buses cross over in the middle of the row, so that
+# each device's units sit on the lower track in one half and on the upper track in
+# the other, and the stripes and stubs of both devices have the same lengths on
+# average. The source buses keep their tracks (see below).
+# track KIND DEVICE X gives the bus height of A's or B's net at x.
 set tracks [dict create \
     source [dict create A [list $y_s1 $y_s1] B [list $y_s2 $y_s2]] \
     output [dict create A [list $y_outn $y_outp] B [list $y_outp $y_outn]] \
@@ -484,7 +486,7 @@ foreach load $loads {
             rect m2 [expr {$x - 0.2}] [expr {$y_ring_top - 0.2}] [expr {$x + 0.2}] [expr {$y_top + 0.2}]
         }
         default {
-            # top to the supply, bottom to its output bus in metal3; every drop reaches outn
+            # top to the supply, bottom to its output bus in metal3; every drop reaches the lower track
             via1_at $x $y_top
             if {$x < $pair_left + 0.2 || $x > $pair_right - 0.2} {
                 error "load at x = $x lies beyond the output buses"
@@ -596,7 +598,7 @@ foreach x [list [expr {-$x_land}] $x_land] {
 }
 
 # Source lines in metal3 down the sides of the pair, s1 on the left and s2 on the
-# right, both from the upper source bus so that they match in length
+# right, both from the top of the upper source bus so that they match in length
 set y_line_top [expr {$y_s2 + $half_bus}]
 foreach x [list $x_s1 $x_s2] y [list [track tail A $x_s1] [track tail B $x_s2]] {
     rect m3 [expr {$x - $half_line}] [expr {$y_feed - 0.5}] [expr {$x + $half_line}] $y_line_top
