@@ -493,10 +493,12 @@ Time of the test command
 ========================
 
 On two cores (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean
-clone of the commit that re-sized the block in both views and added the
-corner ss_85_1p89v_high), ``make test`` took 1798 s: netlist and layout 1 s,
-pytest 347 s, the sign-off run 1432 s and the schematic rows 18 s. Of the
-sign-off run, the sizer's rebuilt sizes took 235 s of processor time, the
-spec rows 1124 s, most of it the transient bench at 15 corners, and the six
-faults 73 s. The whole ``.ci/run`` took 1805 s. Before, with 14 corners and
-the sizer judging one view, ``make test`` took 1293 s.
+clone of 981fbf0, the interleaved block with its guides), ``make test`` took
+1541 s: netlist and layout 1 s, pytest 426 s, the sign-off run 1097 s and the
+schematic rows 17 s. Of the sign-off run, the sizer's rebuilt sizes took
+250 s of processor time, the spec rows 775 s, most of it the transient bench
+at 15 corners, and the six faults 70 s. The whole ``.ci/run`` took 1553 s.
+The extracted netlist of the interleaved block holds 3339 resistors. The
+block of e69b661, with 4955, took 1798 s (sign-off run 1432 s, spec rows
+1124 s), and before that, with 14 corners and the sizer judging one view,
+``make test`` took 1293 s.

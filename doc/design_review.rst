@@ -406,8 +406,9 @@ Review of the sized block
        are not crossed over, because a crossover gave 0.70 to 0.76 mV. The
        tail buses stack at the source buses' pitch. The design target is
        0.15 mV at every corner; the row stays at 0.5 mV.
-     - ``offset_systematic`` in the sign-off run, at every corner (figures in
-       "CTLE layout, SKY130").
+     - ``offset_systematic`` in the sign-off run, 0.077 to 0.097 mV at every
+       corner, and a ``[[goal]]`` of ``signoff/ctle_sky130.toml`` that holds
+       it within 0.15 mV (figures in "CTLE layout, SKY130").
    * - D7
      - The pair was A48-B96-A48. Its centroids agreed, but its second moments
        of x were 1117 and 157 um2, so a quadratic gradient of 1 mV at the row
@@ -457,17 +458,21 @@ Each figure below names the run that made it.
        40 samples of the sign-off run give 2.302 mV extracted.
    * - R3
      - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
-     - 1798 s: netlist and layout 1 s, pytest 347 s (unit tests, the short
+     - 1541 s: netlist and layout 1 s, pytest 426 s (unit tests, the short
        characterisation of both kits with its drawn splits and junctions,
        the second simulations, the Magic gate extraction, the split stage,
        the hand sizing runs, the offset check, the noise and eye second
-       calculations and ``tayfin predict`` in both views), sign-off run
-       1432 s (the sizer's rebuilt sizes in both views, DRC, LVS, PEX,
-       15 corners of five benches with the vcm points and 40 offset samples
-       in 1124 s, most of it the transient bench, and six faults in 73 s),
-       schematic rows 18 s. Measured inside ``HOME=$(mktemp -d) taskset -c
-       0,1 bash .ci/run`` on a clean clone of the block re-sized in both
-       views, which took 1805 s with its installs.
+       calculations, the gradient study with its per-finger simulation and
+       ``tayfin predict`` in both views), sign-off run 1097 s (the sizer's
+       rebuilt sizes in both views in 250 s of processor time, DRC, LVS,
+       PEX, 15 corners of five benches with the vcm points and 40 offset
+       samples in 775 s, most of it the transient bench, the goal and six
+       faults in 70 s), schematic rows 17 s. Measured inside
+       ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
+       the interleaved block (4d26465 with its guides, 981fbf0), which took
+       1553 s with its installs. The extracted netlist holds 3339 resistors,
+       against 4955 on e69b661, whose run took 1798 s (sign-off run 1432 s,
+       spec rows 1124 s).
    * - C1
      - Largest flatness spread over the corners, extracted netlist, with its
        corner
