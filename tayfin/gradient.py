@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, kits, netlist, schematic, sizes as sizes_file, spice
+from . import drawn, kits, netlist, offset_check, schematic, sizes as sizes_file, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "gradient"
@@ -21,7 +21,6 @@ KIT = "sky130"
 CELL = "ctle"
 SIZES = Path("design") / "sky130" / "ctle.sizes.toml"
 LAYOUT_SCRIPTS = (Path("layout") / "sky130" / "ctle.tcl", Path("layout") / "sky130" / "devices.tcl")
-MAGIC_RC = "libs.tech/magic/sky130A.magicrc"
 OLD_COMMIT = "d3c5e4a"
 OLD_SIZES = Path("tests") / "cases" / "ctle_d3c5e4a.sizes.toml"
 OLD_FINGERS = Path("tests") / "cases" / "pair_fingers_d3c5e4a.csv"
@@ -198,18 +197,15 @@ quit -noprompt
 """
 
 
-def magic_rc() -> Path:
-    path = kits.kit(KIT).root / MAGIC_RC
-    if not path.is_file():
-        raise GradientError(f"Magic start-up file {path} is missing")
-    return path
-
-
 def run_magic(script: Path, folder: Path, environment: dict, what: str) -> str:
     program = shutil.which("magic")
     if program is None:
         raise GradientError("magic is not on PATH")
-    command = [program, "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(script)]
+    try:
+        rc = drawn.magicrc(kits.kit(KIT))
+    except drawn.DrawnError as error:
+        raise GradientError(str(error)) from None
+    command = [program, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
     try:
         done = subprocess.run(command, cwd=folder, env=dict(os.environ, **environment), stdin=subprocess.DEVNULL,
                               capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
@@ -733,14 +729,12 @@ def simulate(positions_path: Path | str = ROOT / OLD_FINGERS, sizes_path: Path |
     if sizes.devices["M2"].w != finger_width:
         raise GradientError(f"{sizes_path}: M1 and M2 differ in w")
 
-    # Take the offset bench's corner
+    # Take the offset bench's corner and the model lines signoff writes there
     try:
-        corner = characterise.spec_corner(kit, ROOT, CORNER)
-    except characterise.CharacterisationError as error:
+        corner = offset_check.corner(kit, ROOT, CORNER)
+        models = offset_check.model_lines(kit, corner, mismatch=False)
+    except offset_check.OffsetCheckError as error:
         raise GradientError(str(error)) from None
-    missing = [key for key in ("vcm", "cload", "ibias") if key not in corner.params]
-    if missing or not corner.vdd > 0:
-        raise GradientError(f"corner {CORNER} has no {', '.join(missing or ['vdd'])}")
     bench_path = ROOT / BENCH
     try:
         circuit = bench_circuit(bench_path.read_text(), str(bench_path))
@@ -757,7 +751,6 @@ def simulate(positions_path: Path | str = ROOT / OLD_FINGERS, sizes_path: Path |
 
     # Run the cases
     text = cell.read_text()
-    models = kit.model_lines(corner.process)
     runs = []
     for case in CASES:
         split = split_pair(text, positions, shifts(positions, case), finger_width, str(cell))

@@ -37,20 +37,9 @@ SHORTLIST = 40
 # every row in both
 VIEWS = ("schematic", "layout")
 
-# fingers of one island of the pair row, largest first. One unit for every candidate keeps
-# the wiring of the drawn block, scaled along the row, true for the others.
-PAIR_UNITS = (4,)
-
-
-def pair_units(fingers):
-    """Fingers of one pair unit for each count a side, NaN where no unit draws whole groups of
-    eight (ABBABAAB) units."""
-    fingers = np.asarray(fingers, dtype=float)
-    found = np.full(fingers.shape, np.nan)
-    for unit in reversed(PAIR_UNITS):
-        drawable = (fingers % unit == 0) & ((2 * fingers / unit) % 8 == 0)
-        found = np.where(drawable, unit, found)
-    return found
+# fingers of one island of the pair row; one unit for every candidate keeps the wiring of
+# the drawn block, scaled along the row, true for the others
+PAIR_UNIT = 4
 
 # frequency grids: the flatness band with 1 GHz for the coarse pass, the whole response after it
 BAND = np.logspace(8, 9, 26)
@@ -208,9 +197,8 @@ def rows(kit: kits.Kit, space: "Space", pair_length, pair_fingers, tail_fingers)
     island) and of the tail row (both tails, the diode and two dummies, on one island), at the
     kit's gate pitch."""
     pitch = gate.drawing(kit.name).source_drain
-    unit = pair_units(pair_fingers)
-    islands = 2 * np.asarray(pair_fingers, dtype=float) / unit + 3
-    pair = islands * (unit * (pair_length + pitch) + pitch) + (islands - 1) * space.island_gap
+    islands = 2 * np.asarray(pair_fingers, dtype=float) / PAIR_UNIT + 3
+    pair = islands * (PAIR_UNIT * (pair_length + pitch) + pitch) + (islands - 1) * space.island_gap
     tail = (2 * np.asarray(tail_fingers, dtype=float) + space.diode_fingers + 2) * (space.tail_length + pitch)
     return pair, tail
 
@@ -906,12 +894,11 @@ def search(context: Context, progress=print) -> Search:
 
 def pair_unit(fingers: int) -> int:
     """Fingers of one pair unit: the layout interleaves both sides' units in groups of eight
-    (ABBABAAB), each unit on its own island."""
-    unit = float(pair_units(fingers))
-    if not np.isfinite(unit):
+    (ABBABAAB), each unit on its own island, so a side must fill whole groups."""
+    if fingers % (4 * PAIR_UNIT):
         raise SizerError(f"{fingers} fingers a side cannot be drawn in groups of eight units of "
-                         f"{' or '.join(map(str, PAIR_UNITS))} fingers")
-    return int(unit)
+                         f"{PAIR_UNIT} fingers")
+    return PAIR_UNIT
 
 
 def devices(context: Context, result: Result) -> dict:

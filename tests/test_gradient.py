@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tayfin import gradient, kits
+from tayfin import drawn, gradient, kits
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -185,7 +185,7 @@ def draw(folder, cell):
     """A GDS of one metal1 box in the named cell."""
     folder.mkdir(parents=True)
     (folder / "draw.tcl").write_text(f"load {cell}\nbox 0 0 1um 1um\npaint m1\ngds write {cell}\nquit -noprompt\n")
-    rcfile = kits.kit(gradient.KIT).root / gradient.MAGIC_RC
+    rcfile = drawn.magicrc(kits.kit(gradient.KIT))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "draw.tcl"], cwd=folder,
                    stdin=subprocess.DEVNULL, capture_output=True, timeout=60, check=True)
     return folder / f"{cell}.gds"

@@ -106,6 +106,5 @@ def test_rows_by_hand(fingers, pair_row):
 def test_a_count_no_unit_draws_fails():
     # 72 fingers are 18 units of four a side, not whole groups of eight units in both
     for fingers in (36, 72):
-        assert math.isnan(float(sizer.pair_units(fingers)))
         with pytest.raises(sizer.SizerError, match=f"{fingers} fingers a side cannot be drawn"):
             sizer.pair_unit(fingers)
