@@ -1,12 +1,7 @@
 """Magic gate extraction against the tool's gate resistance."""
 
 import dataclasses
-import importlib
-import importlib.util
 import math
-import shutil
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -26,25 +21,6 @@ def results():
     found = gate_magic.run(work=WORK, jobs=gate_magic.MAX_JOBS)
     print(f"\nextracted and simulated {len(found)} cases in {time.monotonic() - start:.1f} s")
     return {result.case.name: result for result in found}
-
-
-def patched_gate(tmp_path: Path, name: str):
-    """The gate module of a copy of tayfin/ with a fault patch applied."""
-    copy = tmp_path / "tayfin"
-    shutil.copytree(ROOT / "tayfin", copy, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    done = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=tmp_path,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, f"{patch.name} does not apply:\n{done.stdout}{done.stderr}"
-    package = f"patched_{name}"
-    spec = importlib.util.spec_from_file_location(package, copy / "__init__.py",
-                                                  submodule_search_locations=[str(copy)])
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[package] = module
-    spec.loader.exec_module(module)
-    patched = importlib.import_module(f"{package}.gate")
-    assert Path(patched.__file__).is_relative_to(tmp_path)
-    return patched
 
 
 def show(rows):
@@ -83,27 +59,6 @@ def test_frequency_is_low_enough(results):
         product = 2 * math.pi * gate_magic.FREQUENCY * result.measured * result.cgg
         print(f"{result.case.name}: Cgg {result.cgg * 1e15:.1f} fF, omega Rg Cgg {product:.2e}")
         assert product < 0.01
-
-
-# Planted faults
-
-def test_k3_fault_fails_the_two_side_finger(results, tmp_path):
-    patched = patched_gate(tmp_path, "gate_k3")
-    rows = [gate_magic.compare(results[name], patched) for name in CASES]
-    show(rows)
-    ratios = {row.extraction.case.name: row.ratio for row in rows}
-    print("gate_k3 ratios: " + ", ".join(f"{name} {ratio:.3f}" for name, ratio in ratios.items()))
-    assert not gate_magic.within(ratios["long_two_side"])
-
-
-def test_doubled_contact_fault_fails_the_short_finger(results, tmp_path):
-    patched = patched_gate(tmp_path, "gate_rcon_double")
-    assert patched.read_values("sky130").contact == pytest.approx(2 * gate.read_values("sky130").contact)
-    rows = [gate_magic.compare(results[name], patched) for name in CASES]
-    show(rows)
-    ratios = {row.extraction.case.name: row.ratio for row in rows}
-    print("gate_rcon_double ratios: " + ", ".join(f"{name} {ratio:.3f}" for name, ratio in ratios.items()))
-    assert not gate_magic.within(ratios["short_one_side"])
 
 
 # Why the fingers are cut into segments

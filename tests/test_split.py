@@ -1,8 +1,5 @@
 """Split choice of the input pair."""
 
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +9,6 @@ from tayfin import split
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "split_sky130.toml"
-PATCH = ROOT / "tests" / "faults" / "drop_nf_term.patch"
 
 
 def candidate(label, fingers, input_time, output_time=1e-12, fmax=1e11):
@@ -117,31 +113,46 @@ def test_committed_case_chooses_an_interior_split():
     assert chosen.label == case.expected
 
 
-def copy_with_patch(tmp_path, patch):
-    copy = tmp_path / "copy"
-    for name in ("tayfin", "tables", "signoff", "tests/cases"):
-        shutil.copytree(ROOT / name, copy / name)
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return copy
+# Hold against the case's expected split
+
+def held(monkeypatch, tmp_path, expected, found):
+    """split.main on the committed case with another expected split and made-up candidates."""
+    text = CASE.read_text()
+    assert 'expected = "2x36"' in text
+    path = tmp_path / "case.toml"
+    path.write_text(text.replace('expected = "2x36"', f'expected = "{expected}"'))
+    monkeypatch.setattr(split, "candidates", lambda case: found)
+    lines = []
+    passed = split.main(path, ROOT, lines.append)
+    print("  " + lines[-1])
+    return passed, lines[-1]
 
 
-def choose(root):
-    return subprocess.run([sys.executable, "-m", "tayfin", "split", "--case", "tests/cases/split_sky130.toml"],
-                          cwd=root, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin", "PDK_ROOT": str(split.kits.pdk_root()),
-                               "PYTHONPATH": str(root)})
+def close_splits():
+    # 4x18 leads the other two by 1 fs
+    return [candidate("9x8", 8, 2e-12), candidate("4x18", 18, 1.999e-12), candidate("2x36", 36, 2e-12)]
 
 
-def test_dropped_finger_term_changes_the_chosen_split(tmp_path):
-    clean = choose(ROOT)
-    print(clean.stdout)
-    assert clean.returncode == 0, clean.stderr
+@pytest.mark.parametrize("order", [1, -1])
+def test_expected_split_is_held(monkeypatch, tmp_path, order):
+    passed, line = held(monkeypatch, tmp_path, "4x18", close_splits()[::order])
+    assert passed
+    assert line.startswith("chosen split 4x18")
 
-    patched = choose(copy_with_patch(tmp_path, PATCH))
-    print(patched.stdout + patched.stderr)
-    assert patched.returncode != 0
-    assert "MISS, chosen split changed" in patched.stdout
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("expected", ["9x8", "2x36"])
+def test_changed_split_is_a_miss(monkeypatch, tmp_path, order, expected):
+    passed, line = held(monkeypatch, tmp_path, expected, close_splits()[::order])
+    assert not passed
+    assert line == f"MISS, chosen split changed: 4x18 where the case expects {expected}"
+
+
+def test_expected_split_at_an_end_is_a_miss(monkeypatch, tmp_path):
+    found = [candidate("9x8", 8, 1e-12), candidate("4x18", 18, 2e-12), candidate("2x36", 36, 3e-12)]
+    passed, line = held(monkeypatch, tmp_path, "9x8", found)
+    assert not passed
+    assert "end of the candidate range" in line
 
 
 def test_split_table_without_drawn_parasitics_is_refused(tmp_path):
