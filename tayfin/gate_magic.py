@@ -22,9 +22,10 @@ KIT = "sky130"
 CELL = "gate"
 PORT = "g"
 DONE = "gate extraction done"
-MAGIC_TIMEOUT = 120
-NGSPICE_TIMEOUT = 120
 MAX_JOBS = 3
+
+# Stops a Magic process that never returns; a normal extraction takes seconds.
+MAGIC_HANG_GUARD = 3600
 
 # break in the diffusion between segments, as the script draws it (um)
 SEGMENT_GAP = 0.01
@@ -168,9 +169,9 @@ def extract(case: Case, folder: Path) -> Path:
     environment = dict(os.environ, **case.environment())
     try:
         done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
+                              capture_output=True, text=True, timeout=MAGIC_HANG_GUARD)
     except subprocess.TimeoutExpired:
-        raise GateMagicError(f"magic did not finish {case.name} in {MAGIC_TIMEOUT} s") from None
+        raise GateMagicError(f"magic did not finish {case.name} and was stopped after {MAGIC_HANG_GUARD} s") from None
     log = done.stdout + done.stderr
     (folder / "magic.log").write_text(log)
     output = folder / f"{CELL}.spice"
@@ -372,7 +373,7 @@ def simulate(ladders: list, work: Path | str = WORK, jobs: int | None = None, pr
         found[item.name] = read_impedances(item.folder / OUTPUT)
 
     try:
-        spice.run_all(runs, kits.kit(KIT), jobs, reader, progress, timeout=NGSPICE_TIMEOUT)
+        spice.run_all(runs, kits.kit(KIT), jobs, reader, progress)
     except spice.SimulationError as error:
         raise GateMagicError(str(error)) from None
 

@@ -122,12 +122,19 @@ def test_missing_output_fails_the_run(tmp_path):
         spice.run_all([run], kit, 1)
 
 
-def test_time_out_fails_the_run(tmp_path):
+def test_time_out_fails_the_run(monkeypatch, tmp_path):
+    def hang(command, **options):
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+
+    # Stand in for an ngspice process that stops at the hang guard
+    monkeypatch.setattr(spice.subprocess, "run", hang)
     kit = kits.kit("ihp-sg13g2")
-    deck = "* long run\nR1 a b 1k\nC1 b 0 1n\nV1 a 0 sin(0 1 1k)\n.control\ntran 1n 1 0 1n\nwrite run.raw\n.endc\n.end\n"
-    run = spice.Run("long run", tmp_path / "long", deck, ())
-    with pytest.raises(spice.SimulationError, match="did not finish"):
-        spice.run_all([run], kit, 1, timeout=2)
+    deck = "* hung run\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nwrite run.raw\n.endc\n.end\n"
+    run = spice.Run("hung run", tmp_path / "hung", deck, ())
+    with pytest.raises(spice.SimulationError, match="did not finish") as caught:
+        spice.run_all([run], kit, 1)
+    print(f"  {caught.value}")
+    assert str(tmp_path / "hung") in str(caught.value)
 
 
 def test_no_parallel_runs_fails():

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import subprocess
 import time
 from pathlib import Path
 
@@ -145,6 +146,16 @@ def test_missing_magic_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(gate_magic.GateMagicError, match="magic is not on PATH"):
         gate_magic.extract(CASES["short_one_side"], tmp_path / "magic")
+
+
+def test_hung_magic_fails(monkeypatch, tmp_path):
+    def hang(command, **options):
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+
+    monkeypatch.setattr(gate_magic.subprocess, "run", hang)
+    with pytest.raises(gate_magic.GateMagicError, match="did not finish short_one_side") as caught:
+        gate_magic.extract(CASES["short_one_side"], tmp_path / "magic")
+    print(f"  {caught.value}")
 
 
 @pytest.mark.parametrize("field, value, words", [

@@ -187,7 +187,7 @@ def draw(folder, cell):
     (folder / "draw.tcl").write_text(f"load {cell}\nbox 0 0 1um 1um\npaint m1\ngds write {cell}\nquit -noprompt\n")
     rcfile = drawn.magicrc(kits.kit(gradient.KIT))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "draw.tcl"], cwd=folder,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=60, check=True)
+                   stdin=subprocess.DEVNULL, capture_output=True, check=True)
     return folder / f"{cell}.gds"
 
 
@@ -196,6 +196,16 @@ def test_fingers_of_a_gds_without_the_pair_fail(tmp_path, cell, says):
     gds = draw(tmp_path / "draw", cell)
     with pytest.raises(gradient.GradientError, match=says):
         gradient.extract(gds, tmp_path / "extract", 0.15, "drawn")
+
+
+def test_hung_magic_fails(monkeypatch, tmp_path):
+    def hang(command, **options):
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+
+    monkeypatch.setattr(gradient.subprocess, "run", hang)
+    with pytest.raises(gradient.GradientError, match="did not finish drawing") as caught:
+        gradient.run_magic(tmp_path / "draw.tcl", tmp_path, {}, "drawing")
+    print(f"  {caught.value}")
 
 
 def test_old_arrangement_is_drawn_and_read_again(tmp_path):
