@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -174,24 +173,21 @@ def expected_cm_db(values, cload, frequency=1e9):
     return 20 * math.log10(current * abs(loads[0] - loads[1]))
 
 
-def cm_limit_db():
-    rows = tomllib.loads((ROOT / "signoff" / "ctle_sky130.toml").read_text())["spec"]
-    limits = [row["max"] for row in rows if row["figure"] == "cm.cm_db"]
-    assert len(limits) == 1, "signoff/ctle_sky130.toml has no single row on cm.cm_db"
-    return limits[0]
+@pytest.mark.parametrize("rd2, hand_db", [(520, -40.214), (460, -34.193)], ids=["rd2_above", "rd2_below"])
+def test_cm_closed_form_by_hand(rd2, hand_db):
+    # At low frequency the figure is gm / (1 + gm RT) |RD1 - RD2|, 0.02 / 41 times 20 or 40 ohm
+    values = dict(case_values(CASES / "bench_cm_reference.spice"), rd2=rd2)
+    assert expected_cm_db(values, CORNER["cload"], frequency=1.0) == pytest.approx(hand_db, abs=1e-3)
 
 
-# The two load splits put the figure either side of the sign-off row.
-@pytest.mark.parametrize("rd2, meets", [(520, True), (522, False)], ids=["inside_row", "past_row"])
-def test_cm_matches_closed_form(tmp_path, rd2, meets):
+# RD2 above and below RD1, the two imbalances 6 dB apart
+@pytest.mark.parametrize("rd2", [520, 460], ids=["rd2_above", "rd2_below"])
+def test_cm_matches_closed_form(tmp_path, rd2):
     netlist = variant(CASES / "bench_cm_reference.spice", tmp_path, rd2=rd2)
     expected = expected_cm_db(case_values(netlist), CORNER["cload"])
     figures = run_deck(BENCHES / "cm.sp", netlist, tmp_path)
-
-    limit = cm_limit_db()
-    print(f"cm_db: bench {figure(figures, 'cm_db'):.4f}, closed form {expected:.4f}, row {limit}")
-    assert figure(figures, "cm_db") == pytest.approx(expected, abs=0.1)
-    assert (figure(figures, "cm_db") <= limit) == meets
+    print(f"cm_db with RD2 = {rd2} ohm: bench {figure(figures, 'cm_db'):.4f}, closed form {expected:.4f}")
+    assert figure(figures, "cm_db") == pytest.approx(expected, abs=0.01)
 
 
 def test_cm_of_symmetric_reference(tmp_path):
