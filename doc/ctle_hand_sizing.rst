@@ -9,8 +9,8 @@ zero and the amount of peaking. M5 takes the reference current at ``ibias``
 and the tails M3 and M4 mirror it. M1 (gate ``inp``) drives ``outn`` and M2
 (gate ``inn``) drives ``outp``, so ``outp`` is in phase with ``inp``.
 
-This guide works the equations of "Tayfin architecture", section "The CTLE",
-for the hand-sized block, whose sizes are kept in
+This guide works the small-signal equations of the stage by hand for the
+hand-sized block, whose sizes are kept in
 ``tests/cases/ctle_hand.sizes.toml``. It shows why those sizes met the
 specification and where the calculation is weakest. The block in
 ``design/sky130/ctle.sizes.toml`` is now the sizer's (user guide "CTLE
@@ -226,7 +226,7 @@ At ff with low passives the body sheet falls by 15 percent, the head by
 335.5 ohm and CS is 1.122 pF. The zero rises by 33 percent to 449.2 MHz and D
 falls from 4.08 to 3.67. The peaking at 1 GHz falls from 7.83 dB to 6.23 dB,
 which leaves 0.23 dB above the 6 dB row in this calculation. This is the case
-of finding R2 in "Design review of the plan", worked for these sizes. The
+of row R2 of "Design review", worked for these sizes. The
 simulated figures below keep more, because the devices are faster at ff than
 the tt values used here.
 
@@ -325,8 +325,8 @@ spread of RS times CS over the passive corners.
 Offset
 ------
 
-Finding R1 of "Design review of the plan" asks for the offset in three
-terms, referred to the input::
+The offset is predicted in three terms, referred to the input ("Design
+review", row R1)::
 
     pair  sigma(dVT)
     load  sigma(dR/R) (ID/gm) D

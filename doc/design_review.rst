@@ -1,17 +1,15 @@
 Design review
 =============
 
-The findings R1 to R10 against the plan ("Tayfin architecture") are those
-of "Design review of the plan". C1 to C3 are the cases of a second reading
-of the plan and the specification, which gave them without a severity. D1 to
-D5 are the design cases and K1 to K5 the code and test cases of the first
-review of the landed block, which ran it outside its seven corners. The
-second table holds the cases of "Design review of the plan", section "Review
-of the sized block and of the plan's changes", under that record's own
-numbers, so its D5 is not the D5 of the first table. Each row
-names the fix and the test or run that covers it. Where that test is not
-built yet, the row names the key in ``signoff/pending`` that holds the
-finding open.
+Each row below is a failing case of the sizing tool, its tests or the
+block, with its severity, the fix and the test or run that covers it. Where
+that test is not built yet, the row names the key in ``signoff/pending``
+that holds the case open. R1 to R10 are cases of the sizing method and its
+tests. C1 to C3 are cases that the specification left open, and they carry
+no severity. D1 to D5 are design cases and K1 to K5 code and test cases of
+the landed block, found by running it outside its seven corners. The second
+table holds the cases of the sized block under numbers of its own, so its
+D5 is not the D5 of the first table.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +259,14 @@ finding open.
        vdd feed at the centre of the load bus, the vss drops along the tail
        row and the source wiring.
      - medium
-     - Each RD1 and RD2 pair shares one supply tap, the tail row is mirrored
-       with vss labelled at its middle, and the source buses are stacked in
-       metal2 to metal4.
+     - The load row is RDD, eight units of RD1 (A) and RD2 (B) in ABBABAAB
+       order, and RDD. Each of its four supply taps sits midway between two
+       neighbouring units, one RD1 and one RD2, and the taps hang from a
+       metal3 strap that a metal4 trunk from the ``vdd`` port feeds at the
+       mean position of each half's taps. The right half of the tail row
+       mirrors the left with M3 and M4 exchanged, and ``vss`` is labelled at
+       its middle. The source buses are drawn in metal2 and metal3, joined by
+       a via2 row along their length.
      - The row ``offset_systematic`` (offset bench without samples, within
        0.5 mV at every corner): 0.151 to 0.169 mV.
    * - D4

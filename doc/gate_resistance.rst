@@ -29,8 +29,8 @@ Here s is the number of contacted heads (1 or 2), k is 3 for one head and 12
 for two, p is the finger pitch (L plus the source/drain strip), w_s the strap
 width, and f is 3 for a strap fed at its end and 12 for one fed at its centre.
 
-The head term is not in the architecture's form. On the block's drawing the
-head is 0.3 um long at the gate length, which is 96 ohm per finger at
+The head term cannot be left out on the block's drawing. There the head is
+0.3 um long at the gate length, which is 96 ohm per finger at
 L = 0.15 um, more than half the contact's 152 ohm, so leaving it out would put
 a short-finger split outside the 30 percent agreement with Magic below.
 
@@ -132,8 +132,8 @@ short, one head     1     8     0.25   1          41.58    36.48      34.40     
 
 Resistances are in ohm and lengths in um. The long cases hold the sheet term
 (81 and 68 percent of Rg), the short case the contact term (55 percent).
-Two planted variants must fail, and ``tests/test_gate_magic.py`` and the
-sign-off faults ``gate_k3`` and ``gate_rcon_double`` hold that they do:
+Two planted variants must fail, and the sign-off faults ``gate_k3`` and
+``gate_rcon_double`` hold that they do:
 
 ====================================  ================  ================  ================
 Variant                               Long, one head    Long, two heads   Short, one head
@@ -216,7 +216,7 @@ On SKY130 fmax rises with N_F over the whole candidate range, because the
 block's one-head, one-contact gate makes Rg fall almost as 1/N_F while the
 drawn capacitance grows by only a few percent. fmax alone would therefore
 always pick the most fingers, on the clean model and on one without the 1/N_F
-term alike ("Design review of the plan", finding R6). The split objective is
+term alike ("Design review", row R6). The split objective is
 therefore the bandwidth of the pair as a common-source stage into the block's
 own output node, from the open-circuit time constants:
 
@@ -281,8 +281,7 @@ The sign-off fault ``drop_nf_term`` plants a gate resistance without its 1/N_F
 term (``tests/faults/drop_nf_term.patch``). Rg then runs from 4104 ohm at
 36x2 to 410 ohm at 1.5x48, the input time constant dominates everywhere, and
 the choice moves to 1.5x48, which ``make check-split`` reports as
-"MISS, chosen split changed". ``tests/test_split.py`` runs the same case on
-a patched copy and prints both rankings.
+"MISS, chosen split changed".
 
 On IHP the gate is contacted at both heads with a contact of 15 ohm, so Rg
 stays between 2.1 and 86 ohm and fmax of the drawn splits peaks inside the

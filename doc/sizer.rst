@@ -231,8 +231,8 @@ Against the block
 
 ``tayfin predict`` holds the predictions of both views against ``signoff sim
 signoff/ctle_sky130.toml ac``, on the schematic (``--schematic``) and on the
-extracted netlist, at all 45 points, with the request's tolerances of 1.5 dB
-of DC gain and 25 % of peak frequency. It prints every point and marks each
+extracted netlist, at all 45 points, within 1.5 dB of DC gain and 25 % of
+peak frequency. It prints every point and marks each
 miss. On the committed design (``python3 -m tayfin predict --kit sky130``)
 no point misses:
 
