@@ -518,8 +518,8 @@ for {set i 1} {$i < [llength $order] - 1} {incr i 2} {
 rect m3 [expr {[lindex $taps 0] - 1.0}] [expr {$y_vdd - 0.75}] [expr {[lindex $taps end] + 1.0}] [expr {$y_vdd + 0.75}]
 
 # The supply enters the strap at the mean of each half's taps, through a metal4 trunk
-# from the port in the middle, so that a tap serving only RD1 and one serving only RD2
-# sit at the same distance from it.
+# from the port in the middle, so that both taps of a half, each between one RD1 and one
+# RD2 unit, sit at the same distance from it.
 set left_taps {}
 foreach x_tap $taps {
     if {$x_tap < 0} {

@@ -12,7 +12,7 @@ RT2 s2 vss {rt}
 RS s1 s2 {rs}
 CS s1 s2 {cs}
 
-* loads, RD2 the larger, so a common-mode input leaves a differential output
+* loads, RD2 set apart from RD1 by the test, so a common-mode input leaves a differential output
 RD1 vdd outn {rd1}
 RD2 vdd outp {rd2}
 CP1 outn vss {cpar}
