@@ -15,7 +15,7 @@ LAYOUT = build/layout/ctle.gds
 CONFIG = signoff/ctle_$(KIT).toml
 
 .PHONY: ctle sizes schematic netlist layout signoff check-schematic pytest test clean char char-short plots check-char \
-	check-vip3 check-gate-magic check-split check-offset char-splits crossings mc500 gradient
+	check-vip3 check-gate-magic check-split check-offset char-splits crossings mc500 gradient parasitics
 
 # main job: build the block and sign it off
 ctle: netlist layout signoff
@@ -58,8 +58,18 @@ $(SIZED): tayfin/sizer.py tayfin/ctle.py tayfin/split.py tayfin/gate.py tayfin/t
 	    $(CONFIG)
 	$(PYTHON) -m tayfin size --kit $(KIT) --out $(SIZED)
 
+# Wiring of the drawn block from its extraction, into build/. The sign-off run holds the
+# committed design/$(KIT)/ctle.parasitics.toml equal to it. Extraction logs go to their own
+# folder because signoff extract empties its --out folder, by default the sign-off run's.
+EXTRACTED = build/extracted/ctle.spice
+PARASITICS = build/parasitics/ctle.parasitics.toml
+parasitics: $(PARASITICS)
+$(PARASITICS): $(LAYOUT) $(NETLIST) $(SIZES) tayfin/parasitics.py $(CONFIG)
+	signoff extract $(CONFIG) -j $(JOBS) --out build/parasitics/extract
+	$(PYTHON) -m tayfin.parasitics --kit $(KIT) --netlist $(EXTRACTED) --out $(PARASITICS)
+
 # whole sign-off run; only a last line of SIGNOFF PASS is signed off
-signoff: netlist layout sizes
+signoff: netlist layout sizes parasitics
 	signoff run $(CONFIG) | tee build/signoff_$(KIT).log
 	@tail -n 1 build/signoff_$(KIT).log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

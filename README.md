@@ -44,7 +44,7 @@ The sizer reads the kit's own device data from `tables/<kit>/`, which `make char
 
 ## Sizer
 
-`python3 -m tayfin size --kit sky130` (or `--kit ihp`) searches the pair's length, width and split, the tails, the loads and the RC degeneration over every corner of the specification and the project, and writes `design/<kit>/ctle.sizes.toml` with its predictions. Every candidate is judged in two views, as the schematic is simulated (no wiring, the model's own device capacitances for the fingers as drawn) and as the block is extracted (the drawn split and the drawn wiring), and must meet every row in both. It takes the wiring of the drawn block from `design/<kit>/ctle.parasitics.toml`, which `python3 -m tayfin.parasitics` writes from the sign-off run's extracted netlist. `make sizes` writes the sizes into `build/sizer/`, and the sign-off run holds the committed file equal to them. `tayfin predict --kit sky130` holds the predictions of both views against `signoff sim` on the schematic and on the extracted layout (DC gain within 1.5 dB, peak frequency within 25 %) and prints each miss, `make check-split` holds the committed split, and `make check-offset` holds the offset terms against mismatch samples. The user guide "CTLE sizer" (`doc/sizer.rst`) gives the model, the search and the figures, beside the hand sizing it replaced ("CTLE hand sizing for SKY130", `doc/ctle_hand_sizing.rst`, now for `tests/cases/ctle_hand.sizes.toml`).
+`python3 -m tayfin size --kit sky130` (or `--kit ihp`) searches the pair's length, width and split, the tails, the loads and the RC degeneration over every corner of the specification and the project, and writes `design/<kit>/ctle.sizes.toml` with its predictions. Every candidate is judged in two views, as the schematic is simulated (no wiring, the model's own device capacitances for the fingers as drawn) and as the block is extracted (the drawn split and the drawn wiring), and must meet every row in both. It takes the wiring of the drawn block from `design/<kit>/ctle.parasitics.toml`. `make parasitics` extracts the layout with `signoff extract` and writes the wiring into `build/parasitics/` with `python3 -m tayfin.parasitics`. `make signoff` runs it first, and the sign-off run holds the committed file equal to it, so after a change of layout you renew the committed file with `python3 -m tayfin.parasitics --out design/sky130/ctle.parasitics.toml`. `make sizes` writes the sizes into `build/sizer/`, and the sign-off run holds the committed file equal to them. `tayfin predict --kit sky130` holds the predictions of both views against `signoff sim` on the schematic and on the extracted layout (DC gain within 1.5 dB, peak frequency within 25 %) and prints each miss, `make check-split` holds the committed split, and `make check-offset` holds the offset terms against mismatch samples. The user guide "CTLE sizer" (`doc/sizer.rst`) gives the model, the search and the figures, beside the hand sizing it replaced ("CTLE hand sizing for SKY130", `doc/ctle_hand_sizing.rst`, now for `tests/cases/ctle_hand.sizes.toml`).
 
 ## Repository layout
 
