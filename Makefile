@@ -64,7 +64,7 @@ $(SIZED): tayfin/sizer.py tayfin/ctle.py tayfin/split.py tayfin/gate.py tayfin/t
 EXTRACTED = build/extracted/ctle.spice
 PARASITICS = build/parasitics/ctle.parasitics.toml
 parasitics: $(PARASITICS)
-$(PARASITICS): $(LAYOUT) $(NETLIST) $(SIZES) tayfin/parasitics.py $(CONFIG)
+$(PARASITICS): $(LAYOUT) $(NETLIST) $(SIZES) tayfin/parasitics.py tayfin/sizer.py $(CONFIG)
 	signoff extract $(CONFIG) -j $(JOBS) --out build/parasitics/extract
 	$(PYTHON) -m tayfin.parasitics --kit $(KIT) --netlist $(EXTRACTED) --out $(PARASITICS)
 
