@@ -363,11 +363,24 @@ It runs ``python3 -m tayfin.offset_check`` on two test cases in
 fingers, RS 10.8 um) with only the RS length changed, so that the predicted D is 2.49 (``ctle_offset_d2p5``, RS 1.5 um) and 3.98
 (``ctle_offset_d4``, RS 4.4 um). For each case the schematic is written by
 ``tayfin.schematic``, netlisted with xschem as ``make netlist`` does, and
-simulated with the offset bench in 40 mismatch samples (seeds 3001 to 3040).
-The samples use the model lines of a sign-off mismatch sample and the corner
-tt_27 of ``signoff/ctle_sky130.limits.toml``. Every sample also saves the
-drain currents of M1 to M4 and the load resistances at Vdiff = 0. The
-per-sample values are written to ``build/offset_check/<case>/samples.csv``.
+simulated with the offset bench in mismatch samples from seed 3001: 200 for
+the D 4 case and 40 for the D 2.5 case. The samples use the model lines of
+a sign-off mismatch sample and the corner tt_27 of
+``signoff/ctle_sky130.limits.toml``. Every sample also saves the drain
+currents of M1 to M4 and the load resistances at Vdiff = 0. The per-sample
+values are written to ``build/offset_check/<case>/samples.csv``.
+
+The prediction is that of the schematic view. The schematic draws each pair
+device and each tail as one instance of all its fingers, and both kits set
+the mismatch of an instance from its whole width and length. SKY130 scales
+the threshold spread by factors in the instance's own w and w l, which are
+1.33 times larger for one 2 um finger than for the 192 um instance. IHP
+draws one length and width spread for the whole instance, which the fingers
+of an extracted device average. The sizer therefore reads the pair and tail
+terms of the schematic view from the instances table (pairs of single
+instances of 8 to 128 fingers, 200 pairs a point, ``tables/<kit>/instances.npz``)
+and those of the layout view from the mismatch table of single fingers, and
+each view's offset row takes its own figure.
 
 The offset of the samples is fitted by least squares on dI/I and dR/R with an
 intercept. The tail and load terms are the measured sigma times the predicted
@@ -377,67 +390,61 @@ constants. As a second simulation, the weights are also solved from two runs
 on the nominal models, with 10 uA drawn from the M1 source node and from the
 M1 output node.
 
-The limits are given in the table below, as the distance of the measured
-figure from the prediction. Each figure outside its limit is printed as a
-``MISS`` line, and the check then returns non-zero.
-
-=============================  =========
-Figure                         Limit
-=============================  =========
-tail and load weights          25 %
-tail and load terms            25 %
-total sigma                    25 %
-pair residual                  40 %
-sigma of dI/I and of dR/R      reported
-=============================  =========
-
-The pair residual is held to 40 % only. The schematic draws each pair device
-as one instance with nf fingers, and the model sets its threshold mismatch
-from the total width, while the prediction is made per finger (finding R5 of
-the design review). The residual is therefore expected below the prediction.
+Every figure is held within 25 % of its prediction, and sigma(dI/I) and
+sigma(dR/R) are reported. Each figure outside its limit is printed as a
+``MISS`` line, and the check then returns non-zero. At 200 samples the
+standard error of the pair residual is 5 % of it, so a pair prediction off
+by a factor of 2 lands at -50 % or +100 %, and ``tests/test_offset_check.py``
+holds that both miss the limit by three standard errors or more.
 
 Figures of the offset check
 ---------------------------
 
-The table holds the figures of a ``make check-offset`` run. The standard
-errors of the measured sigma are about 11 % of it. Those of the fitted
-weights are 23 mV for the tail in both cases, and 95 mV and 93 mV for the
-load.
+The table holds the figures of a ``make check-offset`` run.
 
-=======================  ====  =========  ========  ======  =========  ========  ======
-Figure                   Unit  D 2.5      Measured  Error   D 4        Measured  Error
-=======================  ====  =========  ========  ======  =========  ========  ======
-sigma(dI/I), M3 to M4    %     0.5857     0.7036    +20.1%  0.5857     0.7020    +19.9%
-sigma(dR/R), RD1 to RD2  %     0.1828     0.1724    -5.7%   0.1828     0.1724    -5.7%
-tail weight              mV    121.7      117.6     -3.3%   243.5      239.0     -1.9%
-load weight              mV    203.3      129.8     -36.2%  325.2      249.8     -23.2%
-tail term                mV    0.7126     0.8560    +20.1%  1.426      1.709     +19.9%
-load term                mV    0.3717     0.3505    -5.7%   0.5944     0.5605    -5.7%
-pair residual            mV    1.590      1.025     -35.5%  1.590      1.001     -37.0%
-total sigma              mV    1.782      1.326     -25.6%  2.217      2.012     -9.2%
-injected tail weight     mV    121.7      121.0     -0.6%   243.5      242.1     -0.6%
-injected load weight     mV    203.3      186.0     -8.5%   325.2      305.9     -5.9%
-=======================  ====  =========  ========  ======  =========  ========  ======
+=======================  ====  =========  ==========  ======  =========  ===========  ======
+Figure                   Unit  D 2.5      40 samples  Error   D 4        200 samples  Error
+=======================  ====  =========  ==========  ======  =========  ===========  ======
+sigma(dI/I), M3 to M4    %     0.548      0.7036      +28.4%  0.548      0.6261       +14.2%
+sigma(dR/R), RD1 to RD2  %     0.1828     0.1724      -5.7%   0.1828     0.1716       -6.2%
+tail weight              mV    121.7      117.6       -3.3%   243.5      242.7        -0.3%
+load weight              mV    203.3      129.8       -36.2%  325.2      305.6        -6.0%
+tail term                mV    0.6667     0.856       +28.4%  1.334      1.524        +14.2%
+load term                mV    0.3717     0.3505      -5.7%   0.5944     0.5578       -6.2%
+pair residual            mV    1.119      1.025       -8.3%   1.119      1.199        +7.2%
+total sigma              mV    1.354      1.326       -2.1%   1.840      2.001        +8.8%
+injected tail weight     mV    121.7      121.0       -0.6%   243.5      242.1        -0.6%
+injected load weight     mV    203.3      186.0       -8.5%   325.2      305.9        -5.9%
+=======================  ====  =========  ==========  ======  =========  ===========  ======
 
-The D 4 case keeps every limit. The D 2.5 case misses the load weight and the
-total sigma, so the check returns non-zero. At D 2.5 the load term is
-0.37 mV of the 1.78 mV predicted, so the 40 samples fix its weight only to
-95 mV. The injected currents give a load weight 8.5 % below the prediction. The total
-sigma is low because the pair residual is, as finding R5 expects.
+The D 4 case keeps every limit. The D 2.5 case misses the load weight and
+the tail term at 40 samples, so the check returns non-zero, and it stays a
+listed miss (``tayfin:offset_check_d2p5``). At D 2.5 the load term is
+0.37 mV of the 1.35 mV predicted, so 40 samples fix its weight only to
+95 mV, and the injected currents give a load weight 8.5 % below the
+prediction. The measured sigma(dI/I) lies 14 % above the prediction at
+200 samples in both cases. The prediction takes the tails alone, at the
+table's VDS of 0.3 V.
 
-With 200 samples (``python3 -m tayfin.offset_check --samples 200 --work
-build/offset_check_200``, seeds 3001 to 3200) both cases keep every limit.
+With 200 samples in both cases (``python3 -m tayfin.offset_check --samples
+200 --work build/offset_check_200``) both keep every limit.
 
 =================  =========  =========
 Figure             D 2.5      D 4
 =================  =========  =========
-sigma(dI/I)        +7.1%      +6.9%
+sigma(dI/I)        +14.5%     +14.2%
 sigma(dR/R)        -6.2%      -6.2%
 tail weight        -0.7%      -0.3%
 load weight        -8.7%      -6.0%
-pair residual      -23.0%     -24.6%
-total sigma        -17.5%     -9.7%
+tail term          +14.5%     +14.2%
+pair residual      +9.5%      +7.2%
+total sigma        +8.5%      +8.8%
 =================  =========  =========
+
+Before the instances table, the pair was predicted finger by finger in both
+views, 1.590 mV against 1.001 mV measured at D 4 with 40 samples (-37 %),
+and the pair limit was 40 %, which a prediction halved would still have
+kept (+26 %).
 
 Note that RS is 1.5 um long in the D 2.5 case, below the 2 um shortest
 length of the passives table and of the sizer's RS range. Its resistance in

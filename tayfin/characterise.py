@@ -24,6 +24,12 @@ FINE_STEP = 0.002
 MISMATCH_STEP = 0.005
 SAMPLES = 40
 MISMATCH_SEED = 1000
+
+# pairs of single instances of many fingers, as a schematic draws a device; the kits scale
+# mismatch with the instance's whole width, so the count is an axis of its own
+INSTANCE_SAMPLES = 200
+INSTANCE_SEED = 5000
+INSTANCE_COUNTS = (8, 16, 32, 64, 128)
 RESISTOR_SEED = 2000
 RESISTOR_CURRENT = 10e-6
 NOISE_FREQUENCY = 1e9
@@ -55,6 +61,7 @@ SHORT_LENGTHS = (0, 4)
 SHORT_CORNERS = (0, -1)
 SHORT_SPLITS = (("2x36", 0), ("8x9", -1))   # (split, index in the kit's split lengths)
 SHORT_FINGERS = (0, -1)
+SHORT_COUNTS = (0, -1)
 SHORT_RESISTORS = (-1,)
 SHORT_PASSIVES = (0, -1)
 
@@ -182,14 +189,28 @@ def intercept(gm, gm3, noise):
 
 def mismatch_deck(kit: kits.Kit, corner: kits.Corner, length: float, finger: float, seed: int, grid: Grid,
                   title: str) -> str:
+    """Pairs whose sides are rows of single-finger instances, as Magic extracts a device."""
+    side = [kit.mos(f"f{index}", "{drain} g 0 b", finger, length) for index in range(kit.fingers_per_side)]
+    return pair_deck(kit, corner, side, SAMPLES, seed, grid, title)
+
+
+def instance_deck(kit: kits.Kit, corner: kits.Corner, length: float, finger: float, count: int, seed: int,
+                  grid: Grid, title: str) -> str:
+    """Pairs whose sides are one instance of count fingers each, as a schematic draws a device."""
+    return pair_deck(kit, corner, [kit.mos("w", "{drain} g 0 b", finger * count, length, count)], INSTANCE_SAMPLES,
+                     seed, grid, title)
+
+
+def pair_deck(kit: kits.Kit, corner: kits.Corner, side: list[str], samples: int, seed: int, grid: Grid,
+              title: str) -> str:
     devices, saves = [], []
-    for sample in range(SAMPLES):
-        for side in "ab":
-            node = f"d{sample}{side}"
+    for sample in range(samples):
+        for letter in "ab":
+            node = f"d{sample}{letter}"
             devices.append(f"V{node} d {node} 0")
             saves.append(f".save i(v{node})")
-            for index in range(kit.fingers_per_side):
-                devices.append(kit.mos(f"{node}f{index}", f"{node} g 0 b", finger, length))
+            for line in side:
+                devices.append(f"X{node}" + line[1:].replace("{drain}", node))
     return template("mismatch.sp").substitute(
         title=title, models="\n".join(kit.model_lines(corner.process, mismatch=True)), temp=f"{corner.temp:g}",
         seed=seed,
@@ -211,16 +232,17 @@ def read_raw(path: Path, names: list[str]):
     return axis, data
 
 
-def read_mismatch(run: spice.Run, kit: kits.Kit, finger: float, vgs):
-    names = [f"i(vd{sample}{side})" for sample in range(SAMPLES) for side in "ab"]
+def read_mismatch(run: spice.Run, width: float, samples: int, vgs):
+    """Statistics of the pairs of one run, each side width um wide in all."""
+    names = [f"i(vd{sample}{side})" for sample in range(samples) for side in "ab"]
     every = int(round(COARSE_STEP / MISMATCH_STEP))
     result = {}
     for bias, file in (("pair", "pair.raw"), ("tail", "tail.raw")):
         axis, data = read_raw(run.folder / file, names)
         if axis is None or abs(axis[0]) > 1e-9 or len(axis) != (len(vgs) - 1) * every + 1:
             raise spice.SimulationError(f"{run.folder / file}: the sweep does not match the VGS grid")
-        side_a = np.array([data[f"i(vd{sample}a)"] for sample in range(SAMPLES)])
-        side_b = np.array([data[f"i(vd{sample}b)"] for sample in range(SAMPLES)])
+        side_a = np.array([data[f"i(vd{sample}a)"] for sample in range(samples)])
+        side_b = np.array([data[f"i(vd{sample}b)"] for sample in range(samples)])
         if not (np.all(np.isfinite(side_a)) and np.all(np.isfinite(side_b))):
             raise spice.SimulationError(f"{run.folder / file} holds a non-finite current")
         middle = (side_a + side_b) / 2
@@ -231,7 +253,7 @@ def read_mismatch(run: spice.Run, kit: kits.Kit, finger: float, vgs):
         if not (np.all(np.isfinite(dvgs)) and np.all(np.isfinite(di))):
             raise spice.SimulationError(f"{run.folder / file}: a pair conducts no current or has no gm")
         result[bias] = {
-            "id_w": middle[:, ::every].mean(axis=0) / (kit.fingers_per_side * finger),
+            "id_w": middle[:, ::every].mean(axis=0) / width,
             "sigma_dvgs": dvgs.std(axis=0, ddof=1),
             "mean_dvgs": dvgs.mean(axis=0),
             "sigma_di": di.std(axis=0, ddof=1),
@@ -749,6 +771,7 @@ class Plan:
     fingers: tuple
     mismatch_lengths: tuple
     resistor_widths: tuple
+    counts: tuple = INSTANCE_COUNTS
 
     def split_points(self) -> list:
         """(length, (finger width, fingers)) of every split to draw and run."""
@@ -767,7 +790,8 @@ def plan(kit: kits.Kit, corners: list, short: bool) -> Plan:
                 [corners[0]],
                 tuple(kit.finger_widths[index] for index in SHORT_FINGERS),
                 (kit.lengths[0],),
-                tuple(kit.resistor_widths[index] for index in SHORT_RESISTORS))
+                tuple(kit.resistor_widths[index] for index in SHORT_RESISTORS),
+                tuple(INSTANCE_COUNTS[index] for index in SHORT_COUNTS))
 
 
 def ngspice_version() -> str:
@@ -874,6 +898,21 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
                                   ("pair.raw", "tail.raw"),
                                   {"table": "mismatch", "length": length, "finger": finger, "seed": seed}))
 
+    # pairs of whole instances, one a side, at the same corner
+    for length in work.mismatch_lengths if "instances" in selected else ():
+        for finger in work.fingers:
+            for count in work.counts:
+                seed = (INSTANCE_SEED + 100 * kit.lengths.index(length) + 10 * kit.finger_widths.index(finger)
+                        + INSTANCE_COUNTS.index(count))
+                title = (f"{kit.name} pairs of one instance of {count} x {finger:g} um, L={length:g} um, "
+                         f"seed {seed}")
+                runs.append(spice.Run(f"instances L={length:g} W_F={finger:g} N_F={count}",
+                                      folder / f"instances_l{length:g}_w{finger:g}_n{count}",
+                                      instance_deck(kit, typical, length, finger, count, seed, grid, title),
+                                      ("pair.raw", "tail.raw"),
+                                      {"table": "instances", "length": length, "finger": finger, "count": count,
+                                       "seed": seed}))
+
     # resistor pairs at the typical corner
     for width in work.resistor_widths if "resistors" in selected else ():
         seed = RESISTOR_SEED + kit.resistor_widths.index(width)
@@ -906,7 +945,10 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
         elif kind in ("splits", "splits_model"):
             item.data["values"] = read_device(item, (0.0,), (grid.vds_pair,), grid.vgs)
         elif kind == "mismatch":
-            item.data["values"] = read_mismatch(item, kit, item.data["finger"], grid.vgs)
+            item.data["values"] = read_mismatch(item, kit.fingers_per_side * item.data["finger"], SAMPLES, grid.vgs)
+        elif kind == "instances":
+            item.data["values"] = read_mismatch(item, item.data["count"] * item.data["finger"], INSTANCE_SAMPLES,
+                                                grid.vgs)
         elif kind == "passives":
             item.data["values"] = read_passives(item.folder, passive_widths(kit), kit.resistor_lengths, MIM_SIDES)
         elif kind == "junctions":
@@ -961,6 +1003,25 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
                  "vds": {"pair": grid.vds_pair, "tail": grid.vds_tail}, "vgs_step": MISMATCH_STEP, "seeds": seeds,
                  "corner": typical.name}
         written["mismatch"] = tables.save(target / "mismatch.npz", "mismatch", {**header, **extra}, arrays)
+
+    # instances
+    if "instances" in selected:
+        quantities = tables.LAYOUT["instances"][1]
+        axes = {"length_um": list(work.mismatch_lengths), "finger_um": list(work.fingers), "count": list(work.counts),
+                "bias": ["pair", "tail"], "vgs": list(grid.vgs)}
+        arrays = {name: empty(tables.shape("instances", axes), unit) for name, unit in quantities.items()}
+        seeds = {}
+        for item in by_table["instances"]:
+            position = (axes["length_um"].index(item.data["length"]), axes["finger_um"].index(item.data["finger"]),
+                        axes["count"].index(item.data["count"]))
+            seeds[f"{item.data['length']:g} {item.data['finger']:g} {item.data['count']}"] = item.data["seed"]
+            for bias_index, bias in enumerate(axes["bias"]):
+                for name in quantities:
+                    arrays[name][position + (bias_index,)] = item.data["values"][bias][name]
+        extra = {"axes": axes, "samples": INSTANCE_SAMPLES, "device": kit.nfet,
+                 "vds": {"pair": grid.vds_pair, "tail": grid.vds_tail}, "vgs_step": MISMATCH_STEP, "seeds": seeds,
+                 "corner": typical.name}
+        written["instances"] = tables.save(target / "instances.npz", "instances", {**header, **extra}, arrays)
 
     # resistors
     if "resistors" in selected:

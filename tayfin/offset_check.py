@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, kits, schematic, sizer, sizes as sizes_file, spice
+from . import characterise, kits, offset, schematic, sizer, sizes as sizes_file, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "offset_check"
@@ -22,13 +22,17 @@ BENCH = Path("benches") / "sky130" / "offset.sp"
 CASES = (Path("tests") / "cases" / "ctle_offset_d2p5.sizes.toml",
          Path("tests") / "cases" / "ctle_offset_d4.sizes.toml")
 FIRST_SEED = 3001
-SAMPLES = 40
 MAX_JOBS = 3
-RUN_TIMEOUT = 120
+
+# Mismatch samples of each case. At 200 samples the pair residual's sigma has a standard error of
+# 5 percent, so a prediction off by a factor of 2 lands at -50 or +100 percent, far past the limit.
+# The D = 2.5 case keeps its 40 samples and stays a listed miss.
+SAMPLES = {"ctle_offset_d2p5": 40, "ctle_offset_d4": 200}
+DEFAULT_SAMPLES = 40
 
 # agreement with the prediction, as a fraction of it
 LIMIT = 0.25
-PAIR_LIMIT = 0.40
+PAIR_LIMIT = 0.25
 
 # current drawn from the source node and from the output node in the second simulation, A
 INJECTED = 10e-6
@@ -352,18 +356,24 @@ def case_name(path: Path) -> str:
     return path.name.removesuffix(".sizes.toml")
 
 
-def seeds(count: int = SAMPLES) -> tuple:
+def seeds(count: int) -> tuple:
     return tuple(range(FIRST_SEED, FIRST_SEED + count))
 
 
+def sample_count(name: str, samples: int | None = None) -> int:
+    """The samples of a case: as given, else the case's own count."""
+    count = samples if samples is not None else SAMPLES.get(name, DEFAULT_SAMPLES)
+    if count < 5:
+        raise OffsetCheckError(f"the fit needs five samples or more, not {count}")
+    return count
+
+
 def run(cases=CASES, root: Path | str = ROOT, work: Path | str = WORK, jobs: int = MAX_JOBS,
-        samples: int = SAMPLES, progress=print) -> list[CaseResult]:
+        samples: int | None = None, progress=print) -> list[CaseResult]:
     root, work = Path(root), Path(work)
     if not 1 <= jobs <= MAX_JOBS:
         raise OffsetCheckError(f"the check runs 1 to {MAX_JOBS} ngspice jobs at once, not {jobs}")
-    if samples < 5:
-        raise OffsetCheckError(f"the fit needs five samples or more, not {samples}")
-    drawn = seeds(samples)
+    counts = {case_name(Path(path)): sample_count(case_name(Path(path)), samples) for path in cases}
     kit = kits.kit(KIT)
     found = corner(kit, root)
     sample_models, nominal_models = model_lines(kit, found, True), model_lines(kit, found, False)
@@ -375,7 +385,7 @@ def run(cases=CASES, root: Path | str = ROOT, work: Path | str = WORK, jobs: int
     context = sizer.context(KIT, root)
     progress(f"offset check at {found.name}: {found.process}, {found.temp:g} C, {found.vdd:g} V, "
              + ", ".join(f"{key} {value:g}" for key, value in found.params.items())
-             + f"; {len(drawn)} samples a case, seeds {drawn[0]} to {drawn[-1]}")
+             + "; " + ", ".join(f"{name} {count} samples from seed {FIRST_SEED}" for name, count in counts.items()))
 
     # Predict, draw and netlist every case
     prepared, runs = [], []
@@ -392,7 +402,7 @@ def run(cases=CASES, root: Path | str = ROOT, work: Path | str = WORK, jobs: int
         injected_cell = inject(cell, folder / "ctle_injected.spice")
         degeneration = predicted.figures[found.name]["degeneration"]
         progress(f"{name}: RS {sizes.devices['RS'].l:g} um, D {degeneration:.3f}, netlist {cell}")
-        for seed in drawn:
+        for seed in seeds(counts[name]):
             runs.append(spice.Run(f"{name} seed {seed}", folder / f"seed_{seed}",
                                   deck(f"offset check {name}, mismatch seed {seed}", sample_models, found, cell,
                                        bench, seed=seed)))
@@ -406,12 +416,13 @@ def run(cases=CASES, root: Path | str = ROOT, work: Path | str = WORK, jobs: int
     # Run every deck
     start = time.monotonic()
     progress(f"running {len(runs)} ngspice decks, {jobs} at a time")
-    done = {item.name: item.data for item in spice.run_all(runs, kit, jobs, read_run, progress, RUN_TIMEOUT)}
+    done = {item.name: item.data for item in spice.run_all(runs, kit, jobs, read_run, progress)}
     progress(f"ran {len(runs)} decks in {time.monotonic() - start:.1f} s")
 
     # Compare every case with its prediction
     results = []
     for name, path, sizes, predicted, degeneration in prepared:
+        drawn = seeds(counts[name])
         found_samples = [done[f"{name} seed {seed}"] for seed in drawn]
         measured = measure(found_samples)
         write_samples(work / name / "samples.csv", drawn, found_samples)
@@ -448,14 +459,15 @@ def main(argv=None) -> int:
                         help="sizes files (default: the two committed cases)")
     parser.add_argument("--work", default=str(WORK), help=f"run folder (default: {WORK.relative_to(ROOT)})")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs, at most {MAX_JOBS}")
-    parser.add_argument("--samples", type=int, default=SAMPLES,
-                        help=f"mismatch samples a case, seeds from {FIRST_SEED} (default: {SAMPLES})")
+    parser.add_argument("--samples", type=int, default=None,
+                        help=f"mismatch samples of every case, seeds from {FIRST_SEED} (default: each case's own, "
+                             + ", ".join(f"{name} {count}" for name, count in SAMPLES.items()) + ")")
     arguments = parser.parse_args(argv)
 
     start = time.monotonic()
     try:
         results = run(arguments.cases, ROOT, arguments.work, arguments.jobs, arguments.samples)
-    except (OffsetCheckError, spice.SimulationError, sizer.SizerError, sizes_file.SizesError,
+    except (OffsetCheckError, spice.SimulationError, sizer.SizerError, offset.OffsetError, sizes_file.SizesError,
             schematic.SchematicError, kits.KitError, characterise.CharacterisationError) as error:
         print(f"offset check failed: {error}", file=sys.stderr)
         return 1

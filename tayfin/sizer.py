@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, crossings, ctle, gate, junctions, kits, sizes as sizes_file, split as split_module, tables
+from .offset import along_density, offset_terms, resistor_mismatch
 
 
 class SizerError(ValueError):
@@ -239,6 +240,7 @@ class Context:
     gmid: tables.Table
     passives: tables.Table
     mismatch: tables.Table
+    instances: tables.Table
     resistors: tables.Table
     splits: tables.Table
     junctions: tables.Table
@@ -276,7 +278,7 @@ def context(kit_name: str, root: Path | str = ".") -> Context:
 
     folder = root / "tables" / kit.design
     loaded, checksums = {}, {}
-    for name in ("gmid", "passives", "mismatch", "resistors", "splits", "junctions"):
+    for name in ("gmid", "passives", "mismatch", "instances", "resistors", "splits", "junctions"):
         path = folder / f"{name}.npz"
         try:
             loaded[name] = tables.load(path, name)
@@ -504,83 +506,6 @@ def smallest(margins: dict):
     return np.where(np.isfinite(values), values, -np.inf)
 
 
-# Offset from the mismatch tables (R1, R5)
-
-def axis_index(table: tables.Table, axis: str, value: float) -> int:
-    try:
-        return table.index(axis, value)
-    except tables.TableError as error:
-        raise SizerError(str(error)) from None
-
-
-def along_density(table: tables.Table, quantity: str, length: float, finger: float, bias_name: str, density):
-    """A mismatch quantity at a current density, interpolated in 1/sqrt(finger width) between the
-    table's fingers; NaN outside the table."""
-    held = [axis_index(table, "length_um", length)]
-    fingers = table.axis("finger_um")
-    if not fingers[0] - 1e-9 <= finger <= fingers[-1] + 1e-9:
-        return np.full(np.shape(density), np.nan)
-    upper = int(np.clip(np.searchsorted(fingers, finger), 1, len(fingers) - 1))
-    weights = (1 / math.sqrt(fingers[upper - 1]) - 1 / math.sqrt(finger)) / (
-        1 / math.sqrt(fingers[upper - 1]) - 1 / math.sqrt(fingers[upper]))
-    side = table.index("bias", bias_name)
-    value = 0.0
-    for index, weight in ((upper - 1, 1 - weights), (upper, weights)):
-        current = table["id_w"][held[0], index, side]
-        live = current > 0
-        live &= np.concatenate(([True], np.diff(current) > 0))
-        log_current = np.log(current[live])
-        target = np.log(np.asarray(density, dtype=float))
-        inside = (target >= log_current[0]) & (target <= log_current[-1])
-        value = value + weight * np.where(inside, np.interp(target, log_current, table[quantity][held[0], index,
-                                                                                                   side][live]),
-                                          np.nan)
-    return value
-
-
-def resistor_mismatch(table: tables.Table, width: float, length) -> np.ndarray:
-    """sigma(dR/R) of a pair of resistors of one unit each, head and body apart: the head's absolute
-    spread is interpolated in length, the body's variance likewise."""
-    held = [axis_index(table, "width_um", width)]
-    lengths = table.axis("length_um")
-    resistance = table["r"][held[0]]
-    head = table["sigma_head_dr"][held[0]] * resistance
-    body = (table["sigma_body_dr"][held[0]] * resistance) ** 2
-    length = np.asarray(length, dtype=float)
-    inside = (length >= lengths[0] - 1e-9) & (length <= lengths[-1] + 1e-9)
-    found = np.sqrt(np.interp(length, lengths, head) ** 2 + np.interp(length, lengths, body)) / np.interp(
-        length, lengths, resistance)
-    return np.where(inside, found, np.nan)
-
-
-def offset_terms(context: Context, pair_length: float, finger: float, fingers, stage, tail_fingers,
-                 tail_current, load_width: float, load_length, load_units) -> dict:
-    """Input-referred offset sigma in mV and its three terms at the candidate's own finger width (the
-    table's sides hold four fingers, so a side of N fingers scales by sqrt(4/N)):
-    - pair: sigma of dVGS;
-    - tail: dI/I moves the sources apart by I RS/2, which the gates must follow with
-      (gm + gmb + gds)/gm of it, that is (ID/gm)(D - 1) with D = 1 + gm RS/2 when gmb and gds vanish;
-    - load: dR/R gives I RD at the output, over the DC gain, that is (ID/gm) D likewise.
-    The stage's own gds and gmb stay in both weights, with the resistor head and body apart."""
-    table = context.mismatch
-    per_side = float(table.header["fingers_per_side"])
-    space = context.space
-    pair = stage.pair
-    current = pair.current
-    pair_term = along_density(table, "sigma_dvgs", pair_length, finger, "pair", current / (fingers * finger))
-    pair_term = pair_term * np.sqrt(per_side / fingers)
-    sigma_di = along_density(table, "sigma_di", space.tail_length, space.tail_finger, "tail",
-                             tail_current / (tail_fingers * space.tail_finger)) * np.sqrt(per_side / tail_fingers)
-    tail_weight = current * stage.source_resistance * (pair.gm + pair.gmb + pair.gds) / pair.gm
-    sigma_dr = resistor_mismatch(context.resistors, load_width, load_length) / np.sqrt(load_units)
-    load_weight = current * stage.rd / stage.dc_gain
-    tail, load = sigma_di * tail_weight, sigma_dr * load_weight
-    total = np.sqrt(pair_term ** 2 + tail ** 2 + load ** 2)
-    return {"pair_mv": pair_term * 1e3, "tail_mv": tail * 1e3, "load_mv": load * 1e3, "total_mv": total * 1e3,
-            "sigma_di": sigma_di, "sigma_dr": sigma_dr, "tail_weight_mv": tail_weight * 1e3,
-            "load_weight_mv": load_weight * 1e3}
-
-
 # Candidate splits (R5, R6, C3)
 
 def split_labels(context: Context, width: float) -> list[str]:
@@ -624,10 +549,10 @@ def choose_split(context: Context, design: dict, typical: dict, strict: bool = T
                                   typical["cout"], labels)
     offsets = {}
     for item in found:
-        offsets[item.label] = float(np.ravel(offset_terms(
+        offsets[item.label] = max(float(np.ravel(offset_terms(
             context, design["pair_length"], item.finger_width, item.fingers, typical["stage"],
             design["tail_fingers"], typical["tail_current"], design["load_width"], design["load_length"],
-            design["load_units"])["total_mv"])[0])
+            design["load_units"], layout)["total_mv"])[0]) for layout in (True, False))
     kept = [item for item in found if offsets[item.label] <= OFFSET_TARGET_MV]
     if not kept:
         raise SizerError(f"no split of {width:g} um keeps {OFFSET_TARGET_MV} mV of offset sigma")
@@ -700,7 +625,8 @@ def evaluate_views(context: Context, design: dict, views: tuple, grid=ctle.GRID,
             figures.append(values)
         offset = {name: float(np.ravel(value)[0]) for name, value in offset_terms(
             context, design["pair_length"], split.finger, split.fingers, staged[0], design["tail_fingers"],
-            tail_current, design["load_width"], design["load_length"], design["load_units"]).items()}
+            tail_current, design["load_width"], design["load_length"], design["load_units"],
+            view == "layout").items()}
         margins = {name: float(value) for name, value in row_margins(context, figures, offset["total_mv"]).items()}
         headroom = min(value["headroom_v"] for value in figures)
         worst = min(margins, key=lambda name: (margins[name] if math.isfinite(margins[name]) else -math.inf))
@@ -797,19 +723,21 @@ def coarse(context: Context, pair_length: float, load_width: float, progress) ->
     figures = view_figures(views, biased, band_figures)
 
     # offset with the widest drawable finger, a bound the split choice can only raise
-    typical = views["layout"][0]
-    offset = np.full(typical.dc_gain.shape, np.nan)
-    for width in space.pair_widths:
-        labels = split_labels(context, width)
-        if not labels:
-            continue
-        finger = float(context.splits.header["finger_um"][labels[0]])
-        columns = grid[0] == width
-        offset[columns] = offset_terms(
-            context, pair_length, finger, width / finger, subset(typical, columns), grid[1][columns, None],
-            biased.tail["current"][0][columns, None], load_width, grid[2][columns, None],
-            grid[3][columns, None])["total_mv"]
-    margins = np.minimum.reduce([smallest(row_margins(context, figures[view], offset)) for view in VIEWS])
+    offset = {}
+    for view in VIEWS:
+        typical = views[view][0]
+        offset[view] = np.full(typical.dc_gain.shape, np.nan)
+        for width in space.pair_widths:
+            labels = split_labels(context, width)
+            if not labels:
+                continue
+            finger = float(context.splits.header["finger_um"][labels[0]])
+            columns = grid[0] == width
+            offset[view][columns] = offset_terms(
+                context, pair_length, finger, width / finger, subset(typical, columns), grid[1][columns, None],
+                biased.tail["current"][0][columns, None], load_width, grid[2][columns, None],
+                grid[3][columns, None], view == "layout")["total_mv"]
+    margins = np.minimum.reduce([smallest(row_margins(context, figures[view], offset[view])) for view in VIEWS])
     margins = np.where(np.min(biased.headroom, axis=0)[:, None] >= HEADROOM_V, margins, -np.inf)
     order = np.argsort(-margins, axis=None)[:SHORTLIST]
     chosen = []
@@ -842,11 +770,11 @@ def refine(context: Context, result: Result, progress) -> tuple[Result, int]:
     views = {view: stages(context, biased, passives[0], passives[1], np.full(passives.shape[1], design["cs_units"]),
                           design["rs_width"], corrected, view == "layout") for view in VIEWS}
     figures = view_figures(views, biased, lambda stage: ctle.response(stage, SEARCH_GRID))
-    typical = views["layout"][0]
-    offset = offset_terms(context, design["pair_length"], result.split.finger, result.split.fingers, typical,
-                          design["tail_fingers"], biased.tail["current"][0][:, None], design["load_width"],
-                          loads[:, None], design["load_units"])["total_mv"]
-    margins = np.minimum.reduce([smallest(row_margins(context, figures[view], offset)) for view in VIEWS])
+    offset = {view: offset_terms(context, design["pair_length"], result.split.finger, result.split.fingers,
+                                 views[view][0], design["tail_fingers"], biased.tail["current"][0][:, None],
+                                 design["load_width"], loads[:, None], design["load_units"],
+                                 view == "layout")["total_mv"] for view in VIEWS}
+    margins = np.minimum.reduce([smallest(row_margins(context, figures[view], offset[view])) for view in VIEWS])
     margins = np.where(np.min(biased.headroom, axis=0)[:, None] >= HEADROOM_V, margins, -np.inf)
     column, row = np.unravel_index(int(np.argmax(margins)), margins.shape)
     tuned = dict(design, load_length=float(loads[column]), rs_length=float(passives[0][row]),

@@ -20,6 +20,8 @@ LAYOUT = {
         "rg": "ohm", "fmax": "Hz", "nfmin": "1", "no_gain": "flag", "cgg_model": "F"}),
     "mismatch": (("length_um", "finger_um", "bias", "vgs"), {
         "id_w": "A/um", "sigma_dvgs": "V", "mean_dvgs": "V", "sigma_di": "1", "mean_di": "1"}),
+    "instances": (("length_um", "finger_um", "count", "bias", "vgs"), {
+        "id_w": "A/um", "sigma_dvgs": "V", "mean_dvgs": "V", "sigma_di": "1", "mean_di": "1"}),
     "resistors": (("width_um", "length_um"), {
         "r": "ohm", "sigma_dr": "1", "mean_dr": "1", "r_head": "ohm", "sigma_head_dr": "1",
         "sigma_body_dr": "1"}),

@@ -121,9 +121,18 @@ def test_limit_in_both_senses(ratio, passed):
     assert bool(offset_check.misses("case", [row])) is not passed
 
 
-@pytest.mark.parametrize("ratio, passed", [(1.399, True), (1.401, False), (0.601, True), (0.599, False)])
+@pytest.mark.parametrize("ratio, passed", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
 def test_pair_limit_in_both_senses(ratio, passed):
     assert offset_check.within(1.5 * ratio, 1.5, offset_check.PAIR_LIMIT) is passed
+
+
+def test_each_case_takes_its_own_sample_count():
+    assert offset_check.sample_count("ctle_offset_d4") == 200
+    assert offset_check.sample_count("ctle_offset_d2p5") == 40
+    assert offset_check.sample_count("other") == offset_check.DEFAULT_SAMPLES
+    assert offset_check.sample_count("ctle_offset_d4", 12) == 12
+    with pytest.raises(offset_check.OffsetCheckError, match="five samples"):
+        offset_check.sample_count("ctle_offset_d4", 4)
 
 
 def test_every_row_is_held_and_a_miss_is_named():
@@ -280,13 +289,33 @@ def results():
     return {result.name: result for result in found}
 
 
-@pytest.mark.xfail(strict=True, reason="at D 2.5 the 40 samples give a load weight of 130 mV against 203 mV "
-                                       "predicted (its standard error is 95 mV) and a total sigma 25.6 percent "
-                                       "below the prediction")
-def test_whole_check_keeps_its_limits(results):
-    missed = [line for result in results.values() for line in offset_check.misses(result.name, result.rows)]
+def test_d4_case_keeps_its_limits(results):
+    missed = offset_check.misses("ctle_offset_d4", results["ctle_offset_d4"].rows)
     print("\n".join(missed))
     assert not missed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss tayfin:offset_check_d2p5: at D 2.5 the 40 samples give a load "
+                                       "weight of 130 mV against 203 mV predicted (its standard error is 95 mV) "
+                                       "and a tail term 28.4 percent above the prediction")
+def test_d2p5_case_keeps_its_limits(results):
+    missed = offset_check.misses("ctle_offset_d2p5", results["ctle_offset_d2p5"].rows)
+    print("\n".join(missed))
+    assert not missed
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_pair_prediction_off_by_two_fails_with_margin(results, factor):
+    # the D 4 case's pair residual against a prediction doubled or halved must miss the limit by
+    # three standard errors or more
+    result = results["ctle_offset_d4"]
+    scaled = dict(result.predicted, pair_mv=result.predicted["pair_mv"] * factor)
+    row = next(row for row in offset_check.compare(scaled, result.measured) if row.figure == "pair residual")
+    distance = abs(row.error) - row.limit
+    print(f"\npair prediction times {factor:g}: error {row.error:+.1%}, past the limit by {distance:.1%}, "
+          f"standard error {row.spread / row.predicted:.1%}")
+    assert not row.passed
+    assert distance > 3 * row.spread / row.predicted
 
 
 @pytest.mark.parametrize("name", list(TARGETS))
@@ -311,7 +340,7 @@ def test_fitted_weights_agree_with_the_injected_ones_within_their_errors(results
 def test_figures_follow_from_the_written_samples(results, name):
     with (WORK / name / "samples.csv").open() as stream:
         rows = list(csv.DictReader(stream))
-    assert [int(row["seed"]) for row in rows] == list(offset_check.seeds())
+    assert [int(row["seed"]) for row in rows] == list(offset_check.seeds(offset_check.sample_count(name)))
     column = {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
 
     # Recompute every figure from the file through the normal equations, centred

@@ -8,7 +8,7 @@ Vg g 0 dc 0
 Vd d 0 dc ${vds_pair}
 Vb b 0 dc 0
 
-* pairs, each side a row of single-finger instances behind its own ammeter
+* pairs, each side behind its own ammeter
 ${devices}
 
 ${saves}
