@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import characterise, crosscheck, kits, schematic, sizes, spice, tables
+from . import characterise, crosscheck, kits, schematic, signoff_sim, sizes, spice, tables
 
 
 def run_schematic(arguments) -> int:
@@ -125,6 +125,7 @@ def main(argv=None) -> int:
     try:
         return arguments.run(arguments)
     except (kits.KitError, sizes.SizesError, ValueError, schematic.SchematicError, tables.TableError,
-            characterise.CharacterisationError, crosscheck.CheckError, spice.SimulationError) as error:
+            characterise.CharacterisationError, crosscheck.CheckError, spice.SimulationError,
+            signoff_sim.SignoffSimError) as error:
         print(f"tayfin: error: {error}", file=sys.stderr)
         return 1

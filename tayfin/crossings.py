@@ -1,12 +1,13 @@
 """Crossings of the specification's ranges on the ac bench."""
 
 import argparse
-import re
-import subprocess
+import math
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import signoff_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ctle_sky130.toml"
@@ -134,33 +135,18 @@ def config_text(found: list[Crossing], params: dict, project: dict, table: list[
     return "\n".join(text)
 
 
-FIGURES = re.compile(r"^" + BENCH + r" (\S+(?: \S+=\S+)*): (.*)$")
+def places(found: list[Crossing], at: str | None) -> list[str]:
+    """Where values.csv places each crossing's values: its name, or its name at each swept value."""
+    if not at:
+        return [crossing.name for crossing in found]
+    key, _, values = at.partition("=")
+    return [f"{crossing.name} {key}={value}" for crossing in found for value in values.split(",")]
 
 
-def read_figures(output: str, found: list[Crossing]) -> dict:
-    """Figures printed by signoff sim, by crossing; every crossing must appear once."""
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURES.match(line.strip())
-        if not match:
-            continue
-        values = {}
-        for item in match[2].split(", "):
-            key, equals, text = item.partition("=")
-            if not equals:
-                raise CrossingError(f"unparsed figure {item!r} in line {line!r}")
-            try:
-                values[key] = float(text)
-            except ValueError:
-                raise CrossingError(f"figure {key} = {text!r} is not a number") from None
-        if match[1] in figures:
-            raise CrossingError(f"crossing {match[1]} printed twice")
-        figures[match[1]] = values
-    missing = [crossing.name for crossing in found
-               if not any(where.split()[0] == crossing.name for where in figures)]
-    if missing:
-        raise CrossingError(f"no figures for {', '.join(missing)}")
-    return figures
+def figures_of(simulated: signoff_sim.Simulated, table: list[Row], where: list[str]) -> dict:
+    """Each row's figure at every place, from the run's values.csv."""
+    return {place: {row.figure.split(".", 1)[1]: simulated.value(row.name, place) for row in table}
+            for place in where}
 
 
 def run(root: Path, schematic: bool, jobs: int, at: str | None, progress=print) -> tuple:
@@ -173,18 +159,18 @@ def run(root: Path, schematic: bool, jobs: int, at: str | None, progress=print) 
     config = work / "ctle_crossings.toml"
     config.write_text(config_text(found, params, project, table))
     label = ("schematic" if schematic else "extracted") + ("_swept" if at else "")
-    command = ["signoff", "sim", str(config.relative_to(root)), BENCH, "--out",
-               str((work / label).relative_to(root)), "-j", str(jobs)]
-    if schematic:
-        command.append("--schematic")
-    if at:
-        command += ["--at", at]
-    progress(f"running {' '.join(command)} at {len(found)} crossings")
-    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    (work / f"{label}.log").write_text(done.stdout + done.stderr)
-    if "Not a sign-off" not in done.stdout:
-        raise CrossingError(f"signoff sim did not finish; see {work / f'{label}.log'}")
-    return found, table, read_figures(done.stdout, found), " ".join(command)
+    where = places(found, at)
+    progress(f"{len(found)} crossings")
+    simulated = signoff_sim.run(str(config.relative_to(root)), BENCH, (work / label).relative_to(root), root, jobs,
+                                schematic=schematic, at=at, expected={row.name: where for row in table},
+                                progress=progress)
+    return found, table, figures_of(simulated, table, where), simulated.command
+
+
+def finite(row: Row, where: str, value: float) -> float:
+    if not math.isfinite(value):
+        raise CrossingError(f"{row.name} at {where} is {value}")
+    return value
 
 
 def worst(table: list[Row], figures: dict) -> list[tuple]:
@@ -192,7 +178,8 @@ def worst(table: list[Row], figures: dict) -> list[tuple]:
     result = []
     for row in table:
         key = row.figure.split(".", 1)[1]
-        margins = {where: row.margin(values[key]) for where, values in figures.items() if key in values}
+        margins = {where: row.margin(finite(row, where, values[key])) for where, values in figures.items()
+                   if key in values}
         if len(margins) != len(figures):
             raise CrossingError(f"figure {key} of row {row.name} is missing at some crossing")
         where = min(sorted(margins), key=lambda place: margins[place])
@@ -204,7 +191,7 @@ def flagged(table: list[Row], figures: dict) -> list[str]:
     """Crossings where a row misses or comes within NEAR of its limit, at any of their points."""
     keys = [row.figure.split(".", 1)[1] for row in table]
     return sorted({where.split()[0] for where, values in figures.items() for row, key in zip(table, keys)
-                   if row.margin(values[key]) < NEAR})
+                   if row.margin(finite(row, where, values[key])) < NEAR})
 
 
 def introduction(held: tuple, kept: list) -> str:
@@ -240,7 +227,7 @@ def report(found: list[Crossing], table: list[Row], figures: dict, command: str,
     for crossing in found:
         cells = [crossing.name]
         for row, key in zip(table, keys):
-            value = figures[crossing.name][key]
+            value = finite(row, crossing.name, figures[crossing.name][key])
             mark = " *" if row.margin(value) < NEAR else ""
             cells.append(f"{value:.4g}{mark}")
         lines.append("  ".join(text.ljust(size) for text, size in zip(cells, width)).rstrip())
@@ -304,7 +291,7 @@ def main(argv=None) -> int:
             kept |= set(flagged(table, figures)) | set(flagged(table, swept))
             missed += [f"{row.name} ({label})" for values in (figures, swept)
                        for row, _, _, margin in worst(table, values) if margin < 0]
-    except CrossingError as error:
+    except (CrossingError, signoff_sim.SignoffSimError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     held = tuple(crossing.name for crossing in found

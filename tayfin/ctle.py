@@ -308,36 +308,9 @@ def passive_forms(table: tables.Table, corner: str) -> PassiveForms:
 
 # Predictions held against the schematic
 
-# the request's tolerances: DC gain in dB, peak frequency as a fraction
+# tolerances of the prediction: DC gain in dB, peak frequency as a fraction
 GAIN_TOLERANCE_DB = 1.5
 PEAK_TOLERANCE = 0.25
-
-SIM_LINE = r"^ac (\S+(?: vcm=\S+)?): (.*)$"
-
-
-def read_simulated(output: str) -> dict:
-    """Figures of the ac bench by corner, from what signoff sim prints."""
-    import re
-
-    found = {}
-    for line in output.splitlines():
-        match = re.match(SIM_LINE, line.strip())
-        if not match:
-            continue
-        values = {}
-        for item in match[2].split(", "):
-            key, equals, text = item.partition("=")
-            try:
-                values[key] = float(text)
-            except ValueError:
-                raise PredictionError(f"unparsed figure {item!r} at {match[1]}") from None
-            if not equals:
-                raise PredictionError(f"unparsed figure {item!r} at {match[1]}")
-        found[match[1]] = values
-    if not found:
-        raise PredictionError("signoff sim printed no ac figures")
-    return found
-
 
 def compare(predicted: dict, simulated: dict) -> list[dict]:
     """DC gain and peak frequency of each corner against the simulation; every corner must be there."""

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, crossings, ctle, gate, junctions, kits, sizes as sizes_file, split as split_module, tables
+from . import (characterise, crossings, ctle, gate, junctions, kits, signoff_sim, sizes as sizes_file,
+               split as split_module, tables)
 
 
 class SizerError(ValueError):
@@ -22,8 +23,9 @@ PREDICTED = ("ac.dc_gain_db", "ac.peaking_db", "ac.bw_ghz", "ac.idd_ma", "ac.fla
 OFFSET = "offset.vos_mv"
 NEEDED = PREDICTED + (OFFSET,)
 
-# Offset sigma the sizer designs to while the row stays at its limit: a 40-sample draw passes the
-# 3sigma row reliably only below it ("Tayfin architecture", section "The CTLE")
+# Offset sigma the sizer designs to, under the row's 5 mV. The rows judge a draw of 40 samples, whose
+# sigma spreads by about 11 %: at a true 4.0 mV one draw in 70 reads over 5 mV and one in 27 puts
+# mean and 3 sigma past 15 mV.
 OFFSET_TARGET_MV = 4.0
 
 # least VDS - VDSAT of the tails and the pair at every corner, VDSAT taken as 2 ID/gm
@@ -204,15 +206,28 @@ def rows(kit: kits.Kit, space: "Space", pair_length, pair_fingers, tail_fingers)
 
 
 def read_wiring(path: Path) -> Wiring:
-    if not path.is_file():
-        return Wiring()
     data = read_config(path, True)
     try:
-        return Wiring(float(data["output_f"]) / float(data["pair_row_um"]),
-                      float(data["source_f"]) / (float(data["pair_row_um"]) + float(data["tail_row_um"])),
-                      str(data["origin"]))
-    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        output, source, pair_row, tail_row = (float(data[key]) for key in ("output_f", "source_f", "pair_row_um",
+                                                                              "tail_row_um"))
+        origin = data["origin"]
+    except (KeyError, TypeError, ValueError) as error:
         raise SizerError(f"{path}: no readable {error}") from None
+    if not isinstance(origin, str):
+        raise SizerError(f"{path}: no readable origin")
+    if not all(math.isfinite(value) and value >= 0 for value in (output, source)):
+        raise SizerError(f"{path}: no readable wiring, output_f {output} and source_f {source}")
+    if not all(math.isfinite(value) and value > 0 for value in (pair_row, tail_row)):
+        raise SizerError(f"{path}: no readable row lengths, pair_row_um {pair_row} and tail_row_um {tail_row}")
+    return Wiring(output / pair_row, source / (pair_row + tail_row), origin)
+
+
+def drawn_wiring(kit: kits.Kit, root: Path) -> Wiring:
+    """The drawn block's wiring. A kit with no layout yet (IHP) has none to read, so its layout
+    view runs without wiring."""
+    if not (root / "layout" / kit.design / "ctle.tcl").is_file():
+        return Wiring()
+    return read_wiring(root / "design" / kit.design / "ctle.parasitics.toml")
 
 
 # Tables and corners
@@ -287,9 +302,8 @@ def context(kit_name: str, root: Path | str = ".") -> Context:
                if point.corner.device_corner not in loaded["gmid"].axes["corner"]]
     if missing:
         raise SizerError(f"the gmid table has no corner {missing[0]}")
-    found = Context(kit, root, space, rows, others, points, wiring=read_wiring(root / "design" / kit.design /
-                                                                               "ctle.parasitics.toml"),
-                    checksums=checksums, **loaded)
+    found = Context(kit, root, space, rows, others, points, wiring=drawn_wiring(kit, root), checksums=checksums,
+                    **loaded)
     found.forms = {corner.name: ctle.passive_forms(found.passives, corner.name) for corner in corners}
     return found
 
@@ -504,7 +518,7 @@ def smallest(margins: dict):
     return np.where(np.isfinite(values), values, -np.inf)
 
 
-# Offset from the mismatch tables (R1, R5)
+# Offset from the mismatch tables
 
 def axis_index(table: tables.Table, axis: str, value: float) -> int:
     try:
@@ -581,7 +595,7 @@ def offset_terms(context: Context, pair_length: float, finger: float, fingers, s
             "load_weight_mv": load_weight * 1e3}
 
 
-# Candidate splits (R5, R6, C3)
+# Candidate splits
 
 def split_labels(context: Context, width: float) -> list[str]:
     """Splits the common-centroid row can draw at a total width: a whole number of fingers in ABBA
@@ -1056,19 +1070,16 @@ def predict(context: Context, sizes: sizes_file.Sizes, layout: bool = False) -> 
 
 # Predictions held against both views
 
-def simulate(kit: kits.Kit, view: str, root: Path, jobs: int, progress=print) -> dict:
-    """The ac bench's figures of one view from signoff sim: the schematic, or the extracted layout."""
-    import subprocess
-
-    command = ["signoff", "sim", f"signoff/ctle_{kit.design}.toml", "ac", "--out", f"build/predict/{view}",
-               "-j", str(jobs)]
-    if view == "schematic":
-        command.append("--schematic")
-    progress(f"running {' '.join(command)}")
-    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    if done.returncode != 0 and "Not a sign-off" not in done.stdout:
-        raise SizerError(f"signoff sim failed: {done.stderr.strip() or done.stdout[-400:]}")
-    return ctle.read_simulated(done.stdout)
+def simulate(context: Context, view: str, jobs: int, progress=print) -> dict:
+    """The ac bench's figures at every point of one view from signoff sim: the schematic, or the
+    extracted layout."""
+    expected = {row.name: [point.key for point in context.points if applies(row, point)]
+                for row in context.rows if row.figure.startswith("ac.")}
+    found = signoff_sim.run(f"signoff/ctle_{context.kit.design}.toml", "ac", f"build/predict/{view}", context.root,
+                            jobs, schematic=view == "schematic", expected=expected, progress=progress)
+    if found.missed:
+        progress(f"{view}: rows signoff sim reports missed: {', '.join(found.missed)}")
+    return {point.key: found.figures(point.key) for point in context.points}
 
 
 def check(kit_name: str = "sky130", root=".", jobs: int = 4, progress=print) -> bool:
@@ -1080,7 +1091,7 @@ def check(kit_name: str = "sky130", root=".", jobs: int = 4, progress=print) -> 
     passed = True
     for view in VIEWS:
         predicted = predict(found_context, design, layout=view == "layout").figures
-        rows = ctle.compare(predicted, simulate(found_context.kit, view, root, jobs, progress))
+        rows = ctle.compare(predicted, simulate(found_context, view, jobs, progress))
         progress(f"{view}: {'point':26} {'gain':>7} {'sim':>7} {'error':>7} {'peak':>7} {'sim':>7} {'error':>7} "
                  f"{'peaking':>7} {'sim':>7} {'error':>7}")
         for row in rows:

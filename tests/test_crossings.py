@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tayfin import crossings
+from tayfin import crossings, signoff_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -60,36 +60,58 @@ def crossing_list():
             crossings.Crossing("ff_0_1p89v_high", "ff", 0.0, 1.89, "high")]
 
 
-OUTPUT = """\
-ac ss_0_1p71v_low: idd_ma=2.6, peaking_db=7.6, flat_db=1.2
-ac ff_0_1p89v_high: idd_ma=2.7, peaking_db=10.2, flat_db=3.03
-row flatness, missed: 3.03 (at most 3) at ff_0_1p89v_high
-Not a sign-off. Extracted netlists; runs in build
-"""
+def test_places_of_each_crossing():
+    assert crossings.places(crossing_list(), None) == ["ss_0_1p71v_low", "ff_0_1p89v_high"]
+    assert crossings.places(crossing_list(), "vcm=1.1,1.3") == [
+        "ss_0_1p71v_low vcm=1.1", "ss_0_1p71v_low vcm=1.3", "ff_0_1p89v_high vcm=1.1", "ff_0_1p89v_high vcm=1.3"]
 
 
-def test_figures_are_read_per_crossing():
-    figures = crossings.read_figures(OUTPUT, crossing_list())
-    assert figures["ff_0_1p89v_high"]["flat_db"] == 3.03
+def simulated(tmp_path, values: dict):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,layout"
+                                                for (row, where), value in values.items()]
+    return signoff_sim.Simulated(tmp_path, "ac", "", signoff_sim.read_values(write(tmp_path, lines)), [], [])
 
 
-def test_swept_figures_are_read_per_point():
-    text = OUTPUT.replace("ac ss_0_1p71v_low:", "ac ss_0_1p71v_low vcm=1.1:").replace(
-        "ac ff_0_1p89v_high:", "ac ff_0_1p89v_high vcm=1.3:")
-    figures = crossings.read_figures(text, crossing_list())
-    assert figures["ff_0_1p89v_high vcm=1.3"]["peaking_db"] == 10.2
+def write(folder, lines):
+    path = folder / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-@pytest.mark.parametrize("old, new, says", [
-    ("ac ff_0_1p89v_high: idd_ma=2.7, peaking_db=10.2, flat_db=3.03\n", "", "no figures for ff_0_1p89v_high"),
-    ("flat_db=1.2", "flat_db=1.2x", "not a number"),
-    ("peaking_db=7.6", "peaking_db", "unparsed figure"),
-    ("ac ff_0_1p89v_high:", "ac ss_0_1p71v_low:", "printed twice"),
-])
-def test_garbled_output_fails(old, new, says):
-    assert old in OUTPUT
-    with pytest.raises(crossings.CrossingError, match=says):
-        crossings.read_figures(OUTPUT.replace(old, new, 1), crossing_list())
+def test_figures_are_read_per_crossing_from_the_values(tmp_path):
+    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    found = simulated(tmp_path, {("flatness", "ss_0_1p71v_low"): 1.2, ("flatness", "ff_0_1p89v_high"): 3.03})
+    figures = crossings.figures_of(found, [row], crossings.places(crossing_list(), None))
+    assert figures == {"ss_0_1p71v_low": {"flat_db": 1.2}, "ff_0_1p89v_high": {"flat_db": 3.03}}
+
+
+def test_a_crossing_without_its_value_fails(tmp_path):
+    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    found = simulated(tmp_path, {("flatness", "ss_0_1p71v_low"): 1.2})
+    with pytest.raises(signoff_sim.SignoffSimError, match="0 values of flatness at ff_0_1p89v_high"):
+        crossings.figures_of(found, [row], crossings.places(crossing_list(), None))
+
+
+# A figure that is no number must fail, wherever it stands
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_figure_that_is_no_number_fails(order):
+    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    figures = dict([("ss_0_1p71v_low", {"flat_db": float("nan")}), ("ff_0_1p89v_high", {"flat_db": 1.0})][::order])
+    print(f"  figures {figures}")
+    with pytest.raises(crossings.CrossingError, match="flatness at ss_0_1p71v_low is nan"):
+        crossings.worst([row], figures)
+    with pytest.raises(crossings.CrossingError, match="flatness at ss_0_1p71v_low is nan"):
+        crossings.flagged([row], figures)
+    with pytest.raises(crossings.CrossingError, match="flatness at ss_0_1p71v_low is nan"):
+        crossings.report(crossing_list(), [row], figures, "signoff sim", "schematic")
+
+
+@pytest.mark.parametrize("value", [float("inf"), float("-inf")])
+def test_an_infinite_figure_fails(value):
+    row = crossings.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
+    with pytest.raises(crossings.CrossingError, match="peaking at a is"):
+        crossings.worst([row], {"a": {"peaking_db": value}, "b": {"peaking_db": 7.0}})
 
 
 def test_missing_specification_fails(tmp_path):

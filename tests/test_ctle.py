@@ -136,11 +136,8 @@ def test_operating_point_outside_the_table_fails():
 
 # Predictions against the schematic
 
-SIMULATED = """\
-ac tt_27: idd_ma=2.67, dc_gain_db=2.28, peaking_db=7.1, peak_ghz=2.239, flat_db=1.17
-ac ss_85: idd_ma=2.68, dc_gain_db=2.42, peaking_db=8.3, peak_ghz=1.778, flat_db=1.85
-Not a sign-off. Schematic of ctle
-"""
+SIMULATED = {"tt_27": {"idd_ma": 2.67, "dc_gain_db": 2.28, "peaking_db": 7.1, "peak_ghz": 2.239, "flat_db": 1.17},
+             "ss_85": {"idd_ma": 2.68, "dc_gain_db": 2.42, "peaking_db": 8.3, "peak_ghz": 1.778, "flat_db": 1.85}}
 
 
 def predicted(gain=2.28, peak=2.239):
@@ -151,32 +148,38 @@ def predicted(gain=2.28, peak=2.239):
 @pytest.mark.parametrize("gain, passed", [(2.28 + 1.49, True), (2.28 + 1.51, False), (2.28 - 1.49, True),
                                           (2.28 - 1.51, False)])
 def test_gain_tolerance(gain, passed):
-    rows = ctle.compare(predicted(gain=gain), ctle.read_simulated(SIMULATED))
+    rows = ctle.compare(predicted(gain=gain), SIMULATED)
     assert rows[0]["passed"] is passed and rows[1]["passed"]
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
 def test_peak_tolerance(ratio, passed):
-    rows = ctle.compare(predicted(peak=2.239 * ratio), ctle.read_simulated(SIMULATED))
+    rows = ctle.compare(predicted(peak=2.239 * ratio), SIMULATED)
     assert rows[0]["passed"] is passed
 
 
 def test_peaking_error_has_the_sense_of_prediction_less_simulation():
-    rows = ctle.compare(predicted(), ctle.read_simulated(SIMULATED))
+    rows = ctle.compare(predicted(), SIMULATED)
     assert [round(row["peaking_error"], 6) for row in rows] == [-0.1, 0.1]
 
 
-@pytest.mark.parametrize("text, says", [
-    (SIMULATED.replace("dc_gain_db=2.28", "dc_gain_db=2.2x"), "unparsed figure"),
-    ("Not a sign-off.\n", "printed no ac figures"),
-    (SIMULATED.replace("ac ss_85:", "ac ss_0:"), "no simulated figures for corner ss_85"),
-    (SIMULATED.replace("peak_ghz=2.239, ", ""), "printed no peak_ghz"),
-    (SIMULATED.replace("peaking_db=7.1, ", ""), "printed no peaking_db"),
-    (SIMULATED.replace("peak_ghz=2.239", "peak_ghz=nan"), "peak_ghz at tt_27 is not finite"),
-    (SIMULATED.replace("peak_ghz=2.239", "peak_ghz=0"), "simulated peak at tt_27"),
+def changed(corner, **values):
+    found = {name: dict(figures) for name, figures in SIMULATED.items()}
+    for key, value in values.items():
+        if value is None:
+            del found[corner][key]
+        else:
+            found[corner][key] = value
+    return found
+
+
+@pytest.mark.parametrize("simulated, says", [
+    ({"tt_27": SIMULATED["tt_27"]}, "no simulated figures for corner ss_85"),
+    (changed("tt_27", peak_ghz=None), "printed no peak_ghz"),
+    (changed("tt_27", peaking_db=None), "printed no peaking_db"),
+    (changed("tt_27", peak_ghz=float("nan")), "peak_ghz at tt_27 is not finite"),
+    (changed("tt_27", peak_ghz=0.0), "simulated peak at tt_27"),
 ])
-def test_garbled_simulation_fails(text, says):
+def test_garbled_simulation_fails(simulated, says):
     with pytest.raises(ctle.PredictionError, match=says):
-        ctle.compare(predicted(), ctle.read_simulated(text))
-
-
+        ctle.compare(predicted(), simulated)

@@ -4,13 +4,18 @@ import math
 
 import pytest
 
-from tayfin import mc500
+from tayfin import mc500, signoff_sim
 
 
 def write_log(folder, name, text):
-    run = folder / name
+    run = folder / "spec" / "offset" / name
     run.mkdir(parents=True)
     (run / "run.log").write_text(text)
+
+
+def simulated(folder):
+    runs = sorted(path.name for path in (folder / "spec" / "offset").iterdir())
+    return signoff_sim.Simulated(folder, "offset", "", {}, [], runs)
 
 
 def test_summary_by_hand():
@@ -29,36 +34,28 @@ def test_worst_sample_in_both_orders(order):
 
 
 def test_samples_are_read(tmp_path):
+    write_log(tmp_path, "tt_27", "vos_mv = 0.08\n")
     write_log(tmp_path, "tt_27_sample_7", "diff_gain = 6.6e-01\nvos_mv = -2.5e+00\n")
     write_log(tmp_path, "tt_27_sample_8", "vos_mv = 1.5\n")
-    assert mc500.read_samples(tmp_path, "tt_27", 2) == {"tt_27_sample_7": -2.5, "tt_27_sample_8": 1.5}
+    assert mc500.read_samples(simulated(tmp_path), "tt_27", 2) == {"tt_27_sample_7": -2.5, "tt_27_sample_8": 1.5}
 
 
 def test_a_missing_sample_fails(tmp_path):
     write_log(tmp_path, "tt_27_sample_7", "vos_mv = 1.0\n")
     with pytest.raises(mc500.MonteCarloError, match="holds 1 sample runs"):
-        mc500.read_samples(tmp_path, "tt_27", 2)
+        mc500.read_samples(simulated(tmp_path), "tt_27", 2)
 
 
-@pytest.mark.parametrize("text, says", [
-    ("diff_gain = 1\n", "0 vos_mv figures"),
-    ("vos_mv = abc\n", "unparsed"),
-    ("vos_mv = nan\n", "vos_mv is nan"),
-    ("vos_mv = 1\nvos_mv = 2\n", "2 vos_mv figures"),
+@pytest.mark.parametrize("text, error, says", [
+    ("diff_gain = 1\n", mc500.MonteCarloError, "prints no vos_mv"),
+    ("vos_mv = abc\n", signoff_sim.SignoffSimError, "unparsed"),
+    ("vos_mv = nan\n", signoff_sim.SignoffSimError, "non-finite"),
+    ("vos_mv = 1\nvos_mv = 2\n", signoff_sim.SignoffSimError, "vos_mv printed twice"),
 ])
-def test_a_garbled_sample_fails(tmp_path, text, says):
+def test_a_garbled_sample_fails(tmp_path, text, error, says):
     write_log(tmp_path, "tt_27_sample_1", text)
-    with pytest.raises(mc500.MonteCarloError, match=says):
-        mc500.read_samples(tmp_path, "tt_27", 1)
-
-
-def test_signoff_sigma_is_read_and_checked():
-    line = "row offset_sigma, met: 3.477826 mV (at most 5) at tt_27, sigma of 200 samples"
-    assert mc500.signoff_sigma(line, 200) == pytest.approx(3.477826)
-    with pytest.raises(mc500.MonteCarloError, match="took 200 samples"):
-        mc500.signoff_sigma(line, 500)
-    with pytest.raises(mc500.MonteCarloError, match="no offset_sigma row"):
-        mc500.signoff_sigma("nothing here", 500)
+    with pytest.raises(error, match=says):
+        mc500.read_samples(simulated(tmp_path), "tt_27", 1)
 
 
 def test_the_sign_off_seeds_are_refused():

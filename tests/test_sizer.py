@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import ctle, sizer, sizes, split
+from tayfin import ctle, kits, sizer, sizes, split
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130" / "ctle.sizes.toml"
@@ -85,7 +85,7 @@ def test_an_unsettled_candidate_ranks_last():
     assert found[1] == -math.inf and np.argmax(found) == 0
 
 
-# Both views (D5)
+# Both views
 
 def result(view_margins: dict) -> sizer.Result:
     worst = min(view_margins, key=view_margins.get)
@@ -134,7 +134,7 @@ def test_nokit_fails():
 
 
 def copy_root(tmp_path: Path) -> Path:
-    for folder in ("signoff", "tables/sky130", "design/sky130"):
+    for folder in ("signoff", "tables/sky130", "design/sky130", "layout/sky130"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     return tmp_path
 
@@ -178,7 +178,61 @@ def test_a_garbled_limits_file_fails(tmp_path):
         sizer.context("sky130", root)
 
 
-# Offset (R1, R5)
+# Wiring of the drawn block
+
+def test_the_drawn_wiring_is_read():
+    wiring = sizer.drawn_wiring(kits.kit("sky130"), ROOT)
+    print(f"  {wiring}")
+    assert wiring.output_per_um > 0 and wiring.source_per_um > 0 and wiring.origin.startswith("extraction")
+
+
+def test_a_kit_without_a_layout_has_no_wiring():
+    assert not (ROOT / "layout" / "ihp").exists()
+    assert sizer.drawn_wiring(kits.kit("ihp"), ROOT) == sizer.Wiring()
+
+
+def test_missing_wiring_fails(tmp_path):
+    root = copy_root(tmp_path)
+    (root / "design" / "sky130" / "ctle.parasitics.toml").unlink()
+    with pytest.raises(sizer.SizerError, match="ctle.parasitics.toml is missing"):
+        sizer.context("sky130", root)
+
+
+WIRING_TEXT = """\
+origin = "extraction of a case"
+output_f = 1.5e-13
+source_f = 3.5e-13
+pair_row_um = 130.0
+tail_row_um = 47.5
+"""
+
+
+def test_wiring_by_hand(tmp_path):
+    path = tmp_path / "ctle.parasitics.toml"
+    path.write_text(WIRING_TEXT)
+    wiring = sizer.read_wiring(path)
+    assert wiring.output(130.0) == pytest.approx(1.5e-13)
+    assert wiring.source(130.0, 47.5) == pytest.approx(3.5e-13)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("output_f = ", "output = ", "no readable 'output_f'"),
+    ("source_f = 3.5e-13", 'source_f = "much"', "no readable"),
+    ("tail_row_um = 47.5", "tail_row_um = 0.0", "row lengths"),
+    ("pair_row_um = 130.0", "pair_row_um = 0", "row lengths"),
+    ("output_f = 1.5e-13", "output_f = nan", "no readable wiring"),
+    ("origin = ", "start = ", "no readable 'origin'"),
+])
+def test_garbled_wiring_fails(tmp_path, old, new, says):
+    root = copy_root(tmp_path)
+    assert old in WIRING_TEXT
+    (root / "design" / "sky130" / "ctle.parasitics.toml").write_text(WIRING_TEXT.replace(old, new))
+    with pytest.raises(sizer.SizerError, match=says) as caught:
+        sizer.context("sky130", root)
+    print(f"  {caught.value}")
+
+
+# Offset
 
 def test_narrow_fingers_predict_more_offset(context):
     # 32 fingers of 1.5 um against 4 of 12 um, both 48 um at the pair's own density. SKY130 bins its
@@ -208,7 +262,7 @@ def test_resistor_mismatch_outside_the_table_is_no_number(context):
                                                                                             20.0)
 
 
-# Corners and the channel (R2, C1)
+# Corners and the channel
 
 def hand_design():
     design, _ = sizer.design_of(sizes.read(HAND))
@@ -247,7 +301,7 @@ def test_a_bias_below_the_headroom_is_rejected(context, monkeypatch):
     assert sizer.evaluate(context, design, False, sizer.SEARCH_GRID, result.split).smallest == -math.inf
 
 
-# Splits (C3, R6)
+# Splits
 
 def test_split_data_at_another_length_is_refused(context):
     design = dict(hand_design(), pair_length=0.35)
@@ -280,7 +334,7 @@ def test_committed_design_is_the_sizers():
 
 
 def test_committed_sizes_are_predicted_at_every_point():
-    # the request's tolerances against signoff sim on the schematic: DC gain within 1.5 dB, peak
+    # against signoff sim on the schematic and the extracted layout: DC gain within 1.5 dB, peak
     # frequency within 25 percent, at every corner and vcm point
     assert sizer.check("sky130", ROOT, 2, progress=lambda line: print(f"  {line}"))
 
