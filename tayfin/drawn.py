@@ -94,7 +94,7 @@ def magicrc(kit: kits.Kit) -> Path:
 
 
 def extract(kit: kits.Kit, finger_width: float, fingers: int, length: float, folder: Path | str,
-            script: Path | str | None = None, timeout: float = MAGIC_TIMEOUT) -> Extracted:
+            script: Path | str | None = None) -> Extracted:
     """Draw and extract one split with Magic in an empty folder, and check what it wrote."""
     folder = Path(folder)
     script = Path(script) if script else drawing(kit)
@@ -116,9 +116,9 @@ def extract(kit: kits.Kit, finger_width: float, fingers: int, length: float, fol
         with open(folder / LOG, "w") as log:
             done = subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"], cwd=folder,
                                   env=environment, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=timeout)
+                                  timeout=MAGIC_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise DrawnError(f"Magic did not finish in {timeout:g} s in {folder}") from None
+        raise DrawnError(f"Magic did not finish in {MAGIC_TIMEOUT} s in {folder}") from None
     text = (folder / LOG).read_text(errors="replace")
     failure = next((line for line in text.splitlines() if line.startswith(FAILED)), None)
     if failure:
@@ -161,8 +161,8 @@ def magic_version() -> str:
     if program is None:
         raise DrawnError("Magic is not on PATH")
     try:
-        done = subprocess.run([program, "--version"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        done = subprocess.run([program, "--version"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as error:
         raise DrawnError(f"Magic cannot be started: {error}") from None
     version = done.stdout.strip().splitlines()[0] if done.stdout.strip() else ""
     if not re.fullmatch(r"\d+\.\d+\.\d+", version):

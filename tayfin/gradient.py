@@ -26,9 +26,10 @@ OLD_SIZES = Path("tests") / "cases" / "ctle_d3c5e4a.sizes.toml"
 OLD_FINGERS = Path("tests") / "cases" / "pair_fingers_d3c5e4a.csv"
 BENCH = Path("benches") / "sky130" / "offset.sp"
 CORNER = "tt_27"
-MAGIC_TIMEOUT = 300
-NGSPICE_TIMEOUT = 300
 MAX_JOBS = 3
+
+# A safety stop for a Magic left waiting at its prompt; reaching it fails the study.
+MAGIC_TIMEOUT = 600
 
 # pair devices: gate net and the two diffusion nets
 PAIR = {"M1": ("inp", frozenset({"outn", "s1"})), "M2": ("inn", frozenset({"outp", "s2"}))}
@@ -405,7 +406,7 @@ def build_layout(commit: str, sizes_path: Path, folder: Path, progress=print) ->
     for relative in LAYOUT_SCRIPTS:
         try:
             done = subprocess.run(["git", "-C", str(ROOT), "show", f"{commit}:{relative.as_posix()}"],
-                                  capture_output=True, text=True, timeout=60)
+                                  capture_output=True, text=True)
         except FileNotFoundError:
             raise GradientError("git is not on PATH") from None
         if done.returncode != 0:
@@ -764,7 +765,7 @@ def simulate(positions_path: Path | str = ROOT / OLD_FINGERS, sizes_path: Path |
 
     start = time.monotonic()
     try:
-        spice.run_all(runs, kit, jobs, reader, progress, timeout=NGSPICE_TIMEOUT)
+        spice.run_all(runs, kit, jobs, reader, progress)
     except spice.SimulationError as error:
         raise GradientError(str(error)) from None
     progress(f"  ran {len(runs)} decks in {time.monotonic() - start:.1f} s")

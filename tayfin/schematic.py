@@ -39,7 +39,9 @@ ROTATION = {"mos": 0, "res": 2, "cap": 0}
 
 # drawn symbol of the block, which sets its subcircuit's port order
 SYMBOL = "design/{design}/{cell}.sym"
-XSCHEM_TIMEOUT = 60
+
+# A safety stop for an xschem left waiting in its Tcl loop; reaching it fails the netlist.
+XSCHEM_TIMEOUT = 600
 
 
 class SchematicError(ValueError):

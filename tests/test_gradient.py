@@ -187,7 +187,7 @@ def draw(folder, cell):
     (folder / "draw.tcl").write_text(f"load {cell}\nbox 0 0 1um 1um\npaint m1\ngds write {cell}\nquit -noprompt\n")
     rcfile = drawn.magicrc(kits.kit(gradient.KIT))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "draw.tcl"], cwd=folder,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=60, check=True)
+                   stdin=subprocess.DEVNULL, capture_output=True, check=True)
     return folder / f"{cell}.gds"
 
 
