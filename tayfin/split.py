@@ -113,7 +113,7 @@ def candidates(case: Case, gate_module=gate) -> list[Candidate]:
 
 
 def split_table(table: tables.Table, kit: str, length: float) -> int:
-    """Index of the length in a split table, which must be drawn and of the kit (C3, R10)."""
+    """Index of the length in a split table, which must be drawn and of the kit."""
     if not table.header.get("drawn"):
         raise SplitError(f"{table.path}: the split table has no drawn parasitics; draw the splits first")
     if table.header.get("kit") != kit:
