@@ -115,10 +115,10 @@ D5 is not the D5 of the first table.
        because fmax rises with the finger count on both models.
      - high
      - The split objective includes the gate strap resistance, the drawn
-       capacitance per finger and the drain capacitance. The fault test
-       first asserts that the clean optimum is interior and prints both
+       capacitance per finger and the drain capacitance. The split check
+       first holds that the clean optimum is interior and prints both
        rankings.
-     - ``make check-split`` and ``tests/test_split.py`` on the committed case
+     - ``make check-split`` on the committed case
        ``tests/cases/split_sky130.toml``: fmax of the drawn SKY130 splits
        rises to the end of the range (1.5x48), while the stage bandwidth,
        which carries Rg with its strap, the drawn Cgs and Cgd and the drawn
@@ -278,8 +278,8 @@ D5 is not the D5 of the first table.
        bus stack is closed by a vss shield.
      - ``benches/sky130/cm.sp`` and the row ``common_mode`` (at most -40 dB
        at every corner): -51.98 dB at worst. ``tests/test_benches.py`` holds
-       the bench against a stand-in with a hand-calculated leak on either
-       side of the limit.
+       the bench within 0.01 dB of the closed form of a stand-in whose RD2
+       lies 20 ohm above and 40 ohm below RD1.
    * - D5
      - The documents disagreed with the runs: a 1.28 sigma ratio from
        40 samples, a 4.24 mV figure with no design named, and checks not made
@@ -434,6 +434,40 @@ Review of the sized block
        one finger pitch in centroid and a tenth of the old quadratic offset;
        the old quadratic case held against a simulation with a threshold
        shift on every finger); ``common_mode`` in the sign-off run.
+   * - D8
+     - The offset check passed a factor of 2 in its pair term. The pair was
+       predicted finger by finger, 1.590 mV, and measured 1.001 mV in the
+       D 4 case (-37 %, limit 40 %); with the prediction halved the same
+       measurement gave +26 %. The schematic draws each device as one
+       instance of all its fingers, and SKY130 takes its width factors at
+       that instance's whole width (192 um), which gives 1.33 times less
+       than at one 2 um finger.
+     - medium
+     - The sizer reads the schematic view's pair and tail terms from an
+       instances table (one instance of 8 to 128 fingers a side, 200 pairs a
+       point) and the layout view's from the single-finger table, and each
+       view's offset row takes its own. The check holds the pair residual
+       within 25 % with 200 samples of the D 4 case. The D 2.5 case keeps
+       its 40 samples and its listed miss.
+     - ``make check-offset``: pair residual 1.199 mV against 1.119 mV
+       predicted (+7.2 %). ``tests/test_offset_check.py`` holds a case just
+       past 25 % on each side and fails the D 4 case's pair prediction
+       doubled (-46 %) and halved (+114 %) by three standard errors or more.
+       ``tests/test_offset.py`` holds the instances table against the kit's
+       formula and against a second draw of 96 x 2 um (figures in "CTLE
+       sizer", section "Offset check").
+   * - P3
+     - The wiring file ``design/sky130/ctle.parasitics.toml`` fed the sizer
+       with nothing to hold it to the layout as drawn, and a missing file
+       read as zero wiring, so the layout view became the schematic view.
+     - medium
+     - ``make parasitics`` runs ``signoff extract`` and writes the wiring
+       into ``build/parasitics/`` before the sign-off run, and the committed
+       file is written by the same command. The sizer fails on a missing or
+       garbled wiring file for a kit with a layout.
+     - A ``[[rebuilt]]`` entry of ``signoff/ctle_sky130.toml``;
+       ``tests/test_parasitics.py`` and ``tests/test_sizer.py`` with a
+       missing and a garbled file.
 
 Recorded figures
 ----------------

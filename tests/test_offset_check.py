@@ -2,7 +2,6 @@
 
 import csv
 import math
-import subprocess
 import time
 import tomllib
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import kits, offset_check, sizer, sizes, spice
+from tayfin import kits, offset_check, signoff_sim, sizer, sizes, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "offset_check" / "pytest"
@@ -234,12 +233,11 @@ def test_bench_without_endc_fails():
 
 
 def test_model_lines_are_those_of_a_signoff_sample():
-    out = WORK / "signoff_probe"
-    command = ["signoff", "sim", "signoff/ctle_sky130.toml", "offset", "--schematic", "--samples", "2",
-               "--corner", "tt_27", "--out", str(out.relative_to(ROOT)), "-j", "1"]
-    print(f"\nrunning {' '.join(command)}")
-    subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    sample = out / "spec" / "offset" / "tt_27_sample_1" / "run.sp"
+    # the caller empties the folder first and fails on any failed run, so the deck read here is
+    # this run's own
+    found = signoff_sim.run("signoff/ctle_sky130.toml", "offset", WORK.relative_to(ROOT) / "signoff_probe", ROOT,
+                            jobs=1, schematic=True, corner="tt_27", samples=2)
+    sample = found.spec / "offset" / "tt_27_sample_1" / "run.sp"
     assert sample.is_file(), f"signoff wrote no {sample}"
     lines = sample.read_text().splitlines()
     written = lines[1:next(index for index, line in enumerate(lines) if line.startswith(".option seed"))]
