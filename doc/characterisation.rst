@@ -72,6 +72,8 @@ File                Axes                                         Quantities     
                                                                  no-gain flag, model-only Cgg
 ``mismatch.npz``    L (6), finger width (6), bias (2), VGS       ID/W, sigma and mean of dVGS and of     206 kB      134 kB
                                                                  dI/I
+``instances.npz``   L (6), finger width (6), fingers (5), bias   as ``mismatch``                         964 kB      IHP_SIZE
+                    (2), VGS
 ``resistors.npz``   width (5 or 4), length (4)                   R, sigma and mean of dR/R, head R,      15 kB       3 kB
                                                                  sigma of the head and body parts
 ``passives.npz``    corner (14 or 7), width (1 or 4), length     R, capacitance to the substrate, MIM    16 kB       9 kB
@@ -394,6 +396,25 @@ For a side of N_F fingers the sigma is the table's times sqrt(4/N_F),
 because each finger is drawn independently. At L = 0.15 um and VGS = 0.9 V
 on SKY130 the pair's sigma(dVGS) falls from 11.2 mV with 1.5 um fingers to
 2.3 mV with 12 um fingers, four fingers a side.
+
+A schematic draws each device as one instance of all its fingers, and both
+kits set the mismatch of an instance from its whole width. SKY130 takes its
+width factors (0.035 x 7/w + 0.965 and 0.001 x 56/(w l) + 0.999) at the
+instance's width, and IHP draws one spread of W and L (4 nm and 2 nm) for the
+whole instance, which the fingers of an extracted device would average. The
+instances table therefore draws each side of a pair as one instance of
+8, 16, 32, 64 or 128 fingers of each width, with 200 pairs per run, so that
+its sigma carries a standard error of 5 percent. These runs use
+``abstol=1e-12``. An instance carries at least eight fingers' current, and
+with ``abstol=1e-13`` the PSP operating point of 200 IHP pairs of 64 fingers
+of 9 um at VGS = 0 failed gmin and source stepping and fell into minutes of
+transient stepping. Between its counts the
+sizer interpolates sigma sqrt(N_F) in log N_F. At L = 0.15 um, 2 um fingers
+and the committed pair's bias on SKY130, 96 fingers as one instance give
+1.118 mV, where the single fingers give 1.590 mV. On IHP the
+schematic's pair of 32 x 4.5 um at L = 0.18 um is about twice as wide in
+sigma as its fingers taken one by one, because the length spread of the
+instance does not average.
 
 Each resistor run holds 40 pairs at each of the four lengths of one width,
 each resistor fed with 10 uA. The sky130 ``res_high_po`` model is a head
@@ -782,7 +803,12 @@ mismatch coefficients, read from the model files, in
 difference, a pair of four-finger sides is expected at sqrt(2)/2 of one
 finger's sigma(delvto). Over all lengths and finger widths the table's
 geometric mean lies at 0.967 of the hand calculation on SKY130 (with the
-model's width and length factors) and 1.002 on IHP. The SKY130 resistor
+model's width and length factors) and 1.002 on IHP. The SKY130 instances
+table, with the factors taken at the instance's whole width, lies at 0.991
+of its hand calculation (``tests/test_offset.py``, within 5 percent), and a
+second draw of 200 pairs of one 96 x 2 um instance with a seed of its own
+gives 1.193 mV at the committed pair's bias against the table's 1.118 mV
+between its 64 and 128 fingers (within 20 percent). The SKY130 resistor
 table lies at 0.965 of the hand calculation for the head part and 0.963 for
 the body part. Each must lie within 10 percent. The IHP resistor mismatch is
 computed inside the compiled ``r3_cmc`` model and has no hand calculation

@@ -30,6 +30,12 @@ MISMATCH_SEED = 1000
 INSTANCE_SAMPLES = 200
 INSTANCE_SEED = 5000
 INSTANCE_COUNTS = (8, 16, 32, 64, 128)
+
+# Absolute current tolerance of the pair runs. An instance carries at least eight fingers'
+# current, and at 1e-13 A the PSP operating point of 200 IHP pairs of 64 wide fingers at VGS = 0
+# fell through gmin and source stepping into minutes of transient stepping.
+FINGER_ABSTOL = 1e-13
+INSTANCE_ABSTOL = 1e-12
 RESISTOR_SEED = 2000
 RESISTOR_CURRENT = 10e-6
 NOISE_FREQUENCY = 1e9
@@ -191,18 +197,18 @@ def mismatch_deck(kit: kits.Kit, corner: kits.Corner, length: float, finger: flo
                   title: str) -> str:
     """Pairs whose sides are rows of single-finger instances, as Magic extracts a device."""
     side = [kit.mos(f"f{index}", "{drain} g 0 b", finger, length) for index in range(kit.fingers_per_side)]
-    return pair_deck(kit, corner, side, SAMPLES, seed, grid, title)
+    return pair_deck(kit, corner, side, SAMPLES, seed, grid, title, FINGER_ABSTOL)
 
 
 def instance_deck(kit: kits.Kit, corner: kits.Corner, length: float, finger: float, count: int, seed: int,
                   grid: Grid, title: str) -> str:
     """Pairs whose sides are one instance of count fingers each, as a schematic draws a device."""
     return pair_deck(kit, corner, [kit.mos("w", "{drain} g 0 b", finger * count, length, count)], INSTANCE_SAMPLES,
-                     seed, grid, title)
+                     seed, grid, title, INSTANCE_ABSTOL)
 
 
 def pair_deck(kit: kits.Kit, corner: kits.Corner, side: list[str], samples: int, seed: int, grid: Grid,
-              title: str) -> str:
+              title: str, abstol: float) -> str:
     devices, saves = [], []
     for sample in range(samples):
         for letter in "ab":
@@ -213,7 +219,7 @@ def pair_deck(kit: kits.Kit, corner: kits.Corner, side: list[str], samples: int,
                 devices.append(f"X{node}" + line[1:].replace("{drain}", node))
     return template("mismatch.sp").substitute(
         title=title, models="\n".join(kit.model_lines(corner.process, mismatch=True)), temp=f"{corner.temp:g}",
-        seed=seed,
+        seed=seed, abstol=f"{abstol:g}",
         vds_pair=f"{grid.vds_pair:g}", vds_tail=f"{grid.vds_tail:g}", devices="\n".join(devices),
         saves="\n".join(saves), vgs_stop=f"{kit.supply:g}", step=f"{MISMATCH_STEP:g}")
 
@@ -1020,7 +1026,7 @@ def run(kit_name: str, root: Path | str = ".", short: bool = False, jobs: int | 
                     arrays[name][position + (bias_index,)] = item.data["values"][bias][name]
         extra = {"axes": axes, "samples": INSTANCE_SAMPLES, "device": kit.nfet,
                  "vds": {"pair": grid.vds_pair, "tail": grid.vds_tail}, "vgs_step": MISMATCH_STEP, "seeds": seeds,
-                 "corner": typical.name}
+                 "corner": typical.name, "abstol_a": INSTANCE_ABSTOL}
         written["instances"] = tables.save(target / "instances.npz", "instances", {**header, **extra}, arrays)
 
     # resistors

@@ -1,7 +1,7 @@
 * Tayfin mismatch: ${title}
 ${models}
 .temp ${temp}
-.option seed=${seed} reltol=1e-6 abstol=1e-13
+.option seed=${seed} reltol=1e-6 abstol=${abstol}
 
 * bias shared by every pair
 Vg g 0 dc 0
