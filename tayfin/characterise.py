@@ -5,8 +5,7 @@ import itertools
 import re
 import subprocess
 import time
-import tomllib
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 from string import Template
 
@@ -14,6 +13,7 @@ import numpy as np
 from spicelib import RawRead
 
 from . import drawn, gate, kits, rf, spice, tables
+from .config import PASSIVE_PROCESSES, VARIANTS, SpecCorner, spec_corners
 from .derivative import HALF_WINDOW, local_cubic
 
 DECKS = Path(__file__).parent / "decks"
@@ -291,107 +291,12 @@ def read_resistors(run: spice.Run, kit: kits.Kit):
 PASSIVE_WIDTHS = {"sky130": (5.73,)}
 CAPACITORS = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "ihp-sg13g2": "cap_cmim"}
 
-# res, cap and hbt variants from low to high, and the one a corner takes when it names none
-VARIANTS = {"sky130": ("low", "nominal", "high"), "ihp-sg13g2": ("bcs", "typical", "wcs")}
-DEFAULT_VARIANT = {"sky130": "nominal", "ihp-sg13g2": "typical"}
-PASSIVE_PROCESSES = ("tt", "ss", "ff")
-
 # SKY130 file names of the variants, as parameters_res_<name> and rescap/res_<name>
 SKY130_PARAMETERS = {"nominal": "nom", "low": "low", "high": "high"}
 SKY130_RESCAP = {"nominal": "typical", "low": "low", "high": "high"}
 SKY130_COMBINED = "libs.tech/combined"
 SKY130_SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
 IHP_SECTIONS = {"typical": "typ", "bcs": "bcs", "wcs": "wcs"}
-
-
-@dataclass(frozen=True)
-class SpecCorner:
-    name: str
-    process: str
-    temp: float
-    res: str
-    cap: str
-    hbt: str = ""
-    source: str = ""
-    vdd: float = 0.0
-    params: dict = field(default_factory=dict, compare=False, hash=False)
-
-    @property
-    def device_corner(self) -> str:
-        """The device tables' corner: the process at the temperature."""
-        return f"{self.process}_{self.temp:g}"
-
-    @property
-    def setting(self) -> tuple:
-        """What the passives depend on; corners that differ only in supply share a run."""
-        return self.process, self.temp, self.res, self.cap, self.hbt
-
-    @property
-    def label(self) -> str:
-        parts = [self.process, f"{self.temp:g}", self.res, self.cap] + ([self.hbt] if self.hbt else [])
-        return "_".join(parts)
-
-
-def variant(kit: kits.Kit, corner: str, key: str, value) -> str:
-    if value is None:
-        return DEFAULT_VARIANT[kit.name]
-    known = [name for name in VARIANTS[kit.name] if name != DEFAULT_VARIANT[kit.name]]
-    if value not in known:
-        raise CharacterisationError(f"corner {corner}: {key} {value!r} is not a variant of {kit.name}; "
-                                    f"the variants are {', '.join(known)}, or none for {DEFAULT_VARIANT[kit.name]}")
-    return value
-
-
-def spec_corners(kit: kits.Kit, root: Path | str = ".") -> list[SpecCorner]:
-    """The corners of the specification, then the project's own corners of its sign-off file where it exists."""
-    folder = Path(root) / "signoff"
-    limits = folder / f"ctle_{kit.design}.limits.toml"
-    project = folder / f"ctle_{kit.design}.toml"
-    found = []
-    for path in (limits, project):
-        if path == project and not path.is_file():
-            continue
-        try:
-            entries = tomllib.loads(path.read_text()).get("corner", [])
-        except FileNotFoundError:
-            raise CharacterisationError(f"specification {path} is missing") from None
-        except tomllib.TOMLDecodeError as error:
-            raise CharacterisationError(f"{path} cannot be read: {error}") from None
-        for entry in entries:
-            name = str(entry.get("name", ""))
-            try:
-                process, temp = str(entry["process"]), float(entry["temp"])
-            except (KeyError, TypeError, ValueError):
-                raise CharacterisationError(f"{path}: corner {name or '?'} has no process or temp") from None
-            if not name:
-                raise CharacterisationError(f"{path}: a corner at {process} {temp:g} C has no name")
-            if process not in PASSIVE_PROCESSES:
-                raise CharacterisationError(f"{path}: corner {name}: process {process!r} has no passive model "
-                                            f"selection here; the processes are {', '.join(PASSIVE_PROCESSES)}")
-            if kit.name == "sky130" and "hbt" in entry:
-                raise CharacterisationError(f"{path}: corner {name}: sky130 has no hbt variant")
-            try:
-                corner = SpecCorner(name, process, temp, variant(kit, name, "res", entry.get("res")),
-                                    variant(kit, name, "cap", entry.get("cap")),
-                                    variant(kit, name, "hbt", entry.get("hbt")) if kit.name != "sky130" else "",
-                                    f"signoff/{path.name}", float(entry.get("vdd", 0.0)),
-                                    dict(entry.get("params", {})))
-            except CharacterisationError as error:
-                raise CharacterisationError(f"{path}: {error}") from None
-            if any(other.name == name for other in found):
-                raise CharacterisationError(f"{path}: corner {name} is named twice")
-            found.append(corner)
-    if not found:
-        raise CharacterisationError(f"{limits} names no corner")
-    return found
-
-
-def spec_corner(kit: kits.Kit, root: Path | str, name: str) -> SpecCorner:
-    """One corner of the specification or the project, by name."""
-    found = next((entry for entry in spec_corners(kit, root) if entry.name == name), None)
-    if found is None:
-        raise CharacterisationError(f"the specification has no corner {name}")
-    return found
 
 
 def passive_sources(kit: kits.Kit, corner: SpecCorner) -> list[tuple[str, str]]:

@@ -3,13 +3,13 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import signoff_sim
+from . import config, kits, signoff_sim
 
 ROOT = Path(__file__).resolve().parents[1]
+KIT = "sky130"
 CONFIG = "signoff/ctle_sky130.toml"
 LIMITS = "signoff/ctle_sky130.limits.toml"
 WORK = "build/crossings"
@@ -36,42 +36,15 @@ class Crossing:
     passives: str
 
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float | None
-    maximum: float | None
-    unit: str
-
-    def margin(self, value: float) -> float:
-        """Distance inside the limit; negative when the row is missed."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
-
-
-def read_toml(path: Path) -> dict:
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CrossingError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"{path} cannot be read: {error}") from None
-
-
-def crossings(limits: dict) -> tuple[list[Crossing], dict]:
-    """Every combination the ranges allow, and the typical corner's parameters."""
-    corners = limits.get("corner", [])
-    typical = next((corner for corner in corners if corner.get("process") == "tt"), None)
-    extremes = [corner for corner in corners if corner.get("process") in ("ss", "ff")]
+def crossings(corners: list[config.SpecCorner]) -> tuple[list[Crossing], dict]:
+    """Every combination the ranges of the specification's corners allow, and the typical corner's
+    parameters."""
+    typical = next((corner for corner in corners if corner.process == "tt"), None)
+    extremes = [corner for corner in corners if corner.process in ("ss", "ff")]
     if typical is None or not extremes:
         raise CrossingError("the specification needs a tt corner and ss or ff corners")
-    temps = sorted({float(corner["temp"]) for corner in extremes})
-    supplies = sorted({float(corner["vdd"]) for corner in extremes})
+    temps = sorted({corner.temp for corner in extremes})
+    supplies = sorted({corner.vdd for corner in extremes})
     if len(temps) < 2 or len(supplies) < 2:
         raise CrossingError(f"the extremes span temps {temps} and supplies {supplies}; two of each are needed")
 
@@ -82,32 +55,25 @@ def crossings(limits: dict) -> tuple[list[Crossing], dict]:
                 for passives in ("low", "high"):
                     found.append(Crossing(name(process, temp, vdd, passives), process, temp, vdd, passives))
     for passives in ("low", "high"):
-        temp, vdd = float(typical["temp"]), float(typical["vdd"])
+        temp, vdd = typical.temp, typical.vdd
         found.append(Crossing(name("tt", temp, vdd, passives), "tt", temp, vdd, passives))
-    return found, dict(typical.get("params", {}))
+    return found, dict(typical.params)
 
 
 def name(process: str, temp: float, vdd: float, passives: str) -> str:
     return f"{process}_{temp:g}_{vdd:g}v_{passives}".replace(".", "p")
 
 
-def rows(limits: dict, project: dict) -> list[Row]:
-    """Rows of the ac bench without samples, from the specification and the project."""
-    found = []
-    for entry in limits.get("spec", []) + project.get("spec", []):
-        figure = str(entry.get("figure", ""))
-        # rows swept over a parameter repeat a figure of their own row
-        if not figure.startswith(f"{BENCH}.") or entry.get("samples") or entry.get("stretch") or entry.get("at"):
-            continue
-        if "min" not in entry and "max" not in entry:
-            raise CrossingError(f"row {entry.get('name')} has no limit")
-        found.append(Row(str(entry["name"]), figure, entry.get("min"), entry.get("max"), str(entry.get("unit", ""))))
+def rows(table: list[config.Row]) -> list[config.Row]:
+    """Rows of the ac bench without samples, as the specification and the project give them."""
+    # rows swept over a parameter repeat a figure of their own row
+    found = [row for row in table if row.bench == BENCH and not (row.samples or row.stretch or row.at)]
     if not found:
         raise CrossingError(f"no row of the {BENCH} bench in the specification")
     return found
 
 
-def config_text(found: list[Crossing], params: dict, project: dict, table: list[Row]) -> str:
+def config_text(found: list[Crossing], params: dict, project: dict, table: list[config.Row]) -> str:
     cells = project.get("cell", [])
     if len(cells) != 1:
         raise CrossingError(f"{CONFIG} lists {len(cells)} cells; one was expected")
@@ -143,17 +109,16 @@ def places(found: list[Crossing], at: str | None) -> list[str]:
     return [f"{crossing.name} {key}={value}" for crossing in found for value in values.split(",")]
 
 
-def figures_of(simulated: signoff_sim.Simulated, table: list[Row], where: list[str]) -> dict:
+def figures_of(simulated: signoff_sim.Simulated, table: list[config.Row], where: list[str]) -> dict:
     """Each row's figure at every place, from the run's values.csv."""
-    return {place: {row.figure.split(".", 1)[1]: simulated.value(row.name, place) for row in table}
-            for place in where}
+    return {place: {row.key: simulated.value(row.name, place) for row in table} for place in where}
 
 
 def run(root: Path, schematic: bool, jobs: int, at: str | None, progress=print) -> tuple:
-    limits = read_toml(root / LIMITS)
-    project = read_toml(root / CONFIG)
-    found, params = crossings(limits)
-    table = rows(limits, project)
+    kit = kits.kit(KIT)
+    found, params = crossings(config.bench_corners(kit, root, project=False))
+    table = rows(config.rows(kit, root))
+    project = config.read_toml(root / CONFIG)
     work = root / WORK
     work.mkdir(parents=True, exist_ok=True)
     config = work / "ctle_crossings.toml"
@@ -167,29 +132,29 @@ def run(root: Path, schematic: bool, jobs: int, at: str | None, progress=print) 
     return found, table, figures_of(simulated, table, where), simulated.command
 
 
-def finite(row: Row, where: str, value: float) -> float:
+def finite(row: config.Row, where: str, value: float) -> float:
     if not math.isfinite(value):
         raise CrossingError(f"{row.name} at {where} is {value}")
     return value
 
 
-def worst(table: list[Row], figures: dict) -> list[tuple]:
+def worst(table: list[config.Row], figures: dict) -> list[tuple]:
     """Each row's smallest margin and where it falls."""
     result = []
     for row in table:
-        key = row.figure.split(".", 1)[1]
+        key = row.key
         margins = {where: row.margin(finite(row, where, values[key])) for where, values in figures.items()
                    if key in values}
         if len(margins) != len(figures):
             raise CrossingError(f"figure {key} of row {row.name} is missing at some crossing")
         where = min(sorted(margins), key=lambda place: margins[place])
-        result.append((row, where, figures[where][row.figure.split('.', 1)[1]], margins[where]))
+        result.append((row, where, figures[where][key], margins[where]))
     return result
 
 
-def flagged(table: list[Row], figures: dict) -> list[str]:
+def flagged(table: list[config.Row], figures: dict) -> list[str]:
     """Crossings where a row misses or comes within NEAR of its limit, at any of their points."""
-    keys = [row.figure.split(".", 1)[1] for row in table]
+    keys = [row.key for row in table]
     return sorted({where.split()[0] for where, values in figures.items() for row, key in zip(table, keys)
                    if row.margin(finite(row, where, values[key])) < NEAR})
 
@@ -213,9 +178,9 @@ def introduction(held: tuple, kept: list) -> str:
     return "\n".join(lines)
 
 
-def report(found: list[Crossing], table: list[Row], figures: dict, command: str, label: str) -> str:
+def report(found: list[Crossing], table: list[config.Row], figures: dict, command: str, label: str) -> str:
     """One view's figures at every crossing and each row's smallest margin."""
-    keys = [row.figure.split(".", 1)[1] for row in table]
+    keys = [row.key for row in table]
     near = flagged(table, figures)
     title = label[0].upper() + label[1:]
     lines = [title, "-" * len(title), "", f"The figures below are from ``{command}``.", ""]
@@ -238,7 +203,7 @@ def report(found: list[Crossing], table: list[Row], figures: dict, command: str,
     return "\n".join(lines + margin_table(table, figures))
 
 
-def margin_table(table: list[Row], figures: dict) -> list[str]:
+def margin_table(table: list[config.Row], figures: dict) -> list[str]:
     """The smallest margin of each row, as a reStructuredText table."""
     table_rows = [("Row", "Limit", "Worst", "Margin", "Crossing")]
     for row, where, value, margin in worst(table, figures):
@@ -252,7 +217,7 @@ def margin_table(table: list[Row], figures: dict) -> list[str]:
     return lines + [rule, ""]
 
 
-def sweep_section(table: list[Row], figures: dict, command: str, label: str) -> str:
+def sweep_section(table: list[config.Row], figures: dict, command: str, label: str) -> str:
     near = flagged(table, figures)
     lines = [f"The same crossings on the {label} with the input common mode 100 mV either side",
              f"of vcm, from ``{command}``. Crossings within {NEAR} of a limit or past it at",
@@ -273,7 +238,6 @@ def main(argv=None) -> int:
     parser.add_argument("--at", default=None, help="a sweep passed to signoff sim, for example vcm=1.1,1.3")
     parser.add_argument("--write", action="store_true", help=f"run both views at both vcm sets and write {REPORT}")
     arguments = parser.parse_args(argv)
-    project = read_toml(ROOT / CONFIG)
     try:
         if not arguments.write:
             found, table, figures, command = run(ROOT, arguments.schematic, arguments.jobs, arguments.at)
@@ -291,11 +255,11 @@ def main(argv=None) -> int:
             kept |= set(flagged(table, figures)) | set(flagged(table, swept))
             missed += [f"{row.name} ({label})" for values in (figures, swept)
                        for row, _, _, margin in worst(table, values) if margin < 0]
-    except (CrossingError, signoff_sim.SignoffSimError) as error:
+        own = [corner.name for corner in config.spec_corners(kits.kit(KIT), ROOT) if corner.source == CONFIG]
+    except (CrossingError, config.ConfigError, signoff_sim.SignoffSimError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    held = tuple(crossing.name for crossing in found
-                 if any(entry.get("name") == crossing.name for entry in project.get("corner", [])))
+    held = tuple(crossing.name for crossing in found if crossing.name in own)
     text = "\n".join([introduction(held, sorted(kept)), *sections])
     (ROOT / REPORT).write_text(text)
     print(text)

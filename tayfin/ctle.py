@@ -249,20 +249,7 @@ def operating_point(table: tables.Table, corner: str, vdd: float, vcm: float, ib
                 float(bias.supply_current))
 
 
-# Prediction of a sizes file at the specification's corners
-
-def spec_corners(kit_name: str, root) -> list:
-    """The specification's corners and the project's own, with their supply and parameters."""
-    from . import characterise, kits
-
-    found = characterise.spec_corners(kits.kit(kit_name), root)
-    for corner in found:
-        missing = [key for key in ("vcm", "cload", "ibias") if key not in corner.params]
-        if missing or not corner.vdd > 0:
-            raise PredictionError(f"{corner.source}: corner {corner.name} has no "
-                                  f"{', '.join(missing or ['vdd'])}")
-    return found
-
+# Passives at a corner
 
 @dataclass(frozen=True)
 class PassiveForms:

@@ -3,9 +3,10 @@
 import hashlib
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import config
 
 
 class KitError(ValueError):
@@ -230,22 +231,13 @@ def pdk_root() -> Path:
 
 def corners(kit_value: Kit, root: Path | str = ".") -> list[Corner]:
     """The process and temperature pairs of the specification's corners, in its order."""
-    path = Path(root) / "signoff" / f"ctle_{kit_value.design}.limits.toml"
     try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise KitError(f"specification {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"specification {path} cannot be read: {error}") from None
-    found = []
-    for entry in table.get("corner", []):
-        try:
-            process, temp = str(entry["process"]), float(entry["temp"])
-        except (KeyError, TypeError, ValueError):
-            raise KitError(f"{path}: corner {entry.get('name', '?')} has no process or temp") from None
-        corner = Corner(f"{process}_{temp:g}", process, temp)
-        if corner not in found:
-            found.append(corner)
-    if not found:
-        raise KitError(f"{path} names no corner")
-    return found
+        found = config.spec_corners(kit_value, root, project=False)
+    except config.ConfigError as error:
+        raise KitError(str(error)) from None
+    pairs = []
+    for corner in found:
+        pair = Corner(corner.device_corner, corner.process, corner.temp)
+        if pair not in pairs:
+            pairs.append(pair)
+    return pairs

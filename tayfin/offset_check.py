@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, kits, schematic, sizer, sizes as sizes_file, spice
+from . import characterise, config, kits, schematic, sizer, sizes as sizes_file, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "offset_check"
@@ -45,18 +45,15 @@ class OffsetCheckError(RuntimeError):
 
 # Corner and model lines
 
-def corner(kit: kits.Kit, root: Path, name: str = CORNER) -> characterise.SpecCorner:
+def corner(kit: kits.Kit, root: Path, name: str = CORNER) -> config.SpecCorner:
     """The named corner of the specification, with its supply and bench parameters."""
-    limits = f"signoff/ctle_{kit.design}.limits.toml"
     try:
-        chosen = characterise.spec_corner(kit, root, name)
-    except characterise.CharacterisationError as error:
-        raise OffsetCheckError(f"{limits}: {error}") from None
+        chosen = config.bench_corner(kit, root, name)
+    except config.ConfigError as error:
+        raise OffsetCheckError(str(error)) from None
+    limits = f"signoff/{config.files(kit, root)[0].name}"
     if chosen.source != limits:
         raise OffsetCheckError(f"corner {name} comes from {chosen.source}, not the specification {limits}")
-    missing = [key for key in ("vcm", "cload", "ibias") if key not in chosen.params]
-    if missing or not chosen.vdd > 0:
-        raise OffsetCheckError(f"{limits}: corner {name} has no {', '.join(missing or ['vdd'])}")
     return chosen
 
 

@@ -4,14 +4,12 @@ import dataclasses
 import hashlib
 import math
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import (characterise, crossings, ctle, gate, junctions, kits, signoff_sim, sizes as sizes_file,
-               split as split_module, tables)
+from . import config, ctle, gate, junctions, kits, signoff_sim, sizes as sizes_file, split as split_module, tables
 
 
 class SizerError(ValueError):
@@ -50,73 +48,32 @@ SEARCH_GRID = np.logspace(7, 11.5, 451)
 
 # Rows
 
-@dataclass(frozen=True)
-class Row(crossings.Row):
-    """A row the sizer predicts, with the vcm values it is swept over and its sample statistic."""
-    vcm: tuple = (None,)
-    statistic: str = ""
-
-    def limits(self) -> tuple:
-        """The limits the sizer holds: the offset sigma row at the design target, not its limit."""
-        if self.figure == OFFSET and self.statistic == "sigma":
-            return None, min(OFFSET_TARGET_MV, self.maximum)
-        return self.minimum, self.maximum
-
-    def fraction(self, value):
-        """Distance inside the limits as a fraction of the limit; a margin in dB as the ratio it
-        stands for. Negative when the row is missed, NaN where the value is."""
-        value = np.asarray(value, dtype=float)
-        low, high = self.limits()
-        found = []
-        if low is not None:
-            found.append(self._fraction(value - low, low))
-        if high is not None:
-            found.append(self._fraction(high - value, high))
-        return np.minimum.reduce(found) if len(found) > 1 else found[0]
-
-    def _fraction(self, distance, limit):
-        if self.unit == "dB":
-            return 10 ** (distance / 20) - 1
-        if limit == 0:
-            raise SizerError(f"row {self.name}: a limit of 0 {self.unit} has no fraction; the sizer cannot weigh it")
-        return distance / abs(limit)
+def held(row: config.Row) -> config.Row:
+    """A row as the sizer holds it: the offset sigma row at the design target, not its limit."""
+    if row.figure == OFFSET and row.statistic == "sigma":
+        return dataclasses.replace(row, maximum=min(OFFSET_TARGET_MV, row.maximum))
+    return row
 
 
-def read_config(path: Path, needed: bool) -> dict:
+def read_rows(kit: kits.Kit, root: Path) -> tuple[list[config.Row], list[str]]:
+    """Rows the sizer predicts, from the specification and the project's own configuration, as it
+    holds them, and the names of the rows it does not predict."""
     try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        if needed:
-            raise SizerError(f"{path} is missing") from None
-        return {}
-    except tomllib.TOMLDecodeError as error:
-        raise SizerError(f"{path} cannot be read: {error}") from None
-
-
-def read_rows(kit: kits.Kit, root: Path) -> tuple[list[Row], list[str]]:
-    """Rows the sizer predicts, from the specification and the project's own configuration, and the
-    names of the rows it does not predict."""
-    limits = root / "signoff" / f"ctle_{kit.design}.limits.toml"
-    project = root / "signoff" / f"ctle_{kit.design}.toml"
-    entries = read_config(limits, True).get("spec", []) + read_config(project, False).get("spec", [])
+        entries = config.rows(kit, root)
+    except config.ConfigError as error:
+        raise SizerError(str(error)) from None
     found, others = [], []
-    for entry in entries:
-        name, figure = str(entry.get("name", "?")), str(entry.get("figure", ""))
-        statistic = str(entry.get("statistic", ""))
-        offset = figure == OFFSET and statistic in ("sigma", "3sigma")
-        if entry.get("stretch") or not (figure in PREDICTED or offset):
-            others.append(name)
+    for row in entries:
+        offset = row.figure == OFFSET and row.statistic in ("sigma", "3sigma")
+        if row.stretch or not (row.figure in PREDICTED or offset):
+            others.append(row.name)
             continue
-        if "min" not in entry and "max" not in entry:
-            raise SizerError(f"row {name} has no limit")
-        if offset and statistic == "sigma" and "max" not in entry:
-            raise SizerError(f"row {name} holds the offset sigma without a max")
-        swept = entry.get("at", {})
-        if set(swept) - {"vcm"}:
-            raise SizerError(f"row {name} is swept over {', '.join(sorted(swept))}; the sizer sweeps vcm only")
-        vcm = tuple(float(value) for value in swept.get("vcm", [])) or (None,)
-        found.append(Row(name, figure, entry.get("min"), entry.get("max"), str(entry.get("unit", "")), vcm,
-                         statistic))
+        if offset and row.statistic == "sigma" and row.maximum is None:
+            raise SizerError(f"row {row.name} holds the offset sigma without a max")
+        if set(row.at) - {"vcm"}:
+            raise SizerError(f"row {row.name} is swept over {', '.join(sorted(row.at))}; the sizer sweeps vcm only")
+        found.append(held(row))
+    limits, project = config.files(kit, root)
     for figure in NEEDED:
         if not any(row.figure == figure and (figure != OFFSET or row.statistic == "sigma") for row in found):
             raise SizerError(f"{limits} and {project} hold no row of {figure}"
@@ -206,7 +163,10 @@ def rows(kit: kits.Kit, space: "Space", pair_length, pair_fingers, tail_fingers)
 
 
 def read_wiring(path: Path) -> Wiring:
-    data = read_config(path, True)
+    try:
+        data = config.read_toml(path)
+    except config.ConfigError as error:
+        raise SizerError(str(error)) from None
     try:
         output, source, pair_row, tail_row = (float(data[key]) for key in ("output_f", "source_f", "pair_row_um",
                                                                               "tail_row_um"))
@@ -280,8 +240,8 @@ def context(kit_name: str, root: Path | str = ".") -> Context:
     space = SPACES[kit.design]
     rows, others = read_rows(kit, root)
     try:
-        corners = ctle.spec_corners(kit.name, root)
-    except (ctle.PredictionError, characterise.CharacterisationError) as error:
+        corners = config.bench_corners(kit, root)
+    except config.ConfigError as error:
         raise SizerError(str(error)) from None
     vcms = sorted({value for row in rows for value in row.vcm if value is not None})
     points = [Point(corner, float(corner.params["vcm"]), False) for corner in corners]
@@ -506,7 +466,7 @@ def row_margins(context: Context, figures: list, offset_mv) -> dict:
     return found
 
 
-def applies(row: Row, point: Point) -> bool:
+def applies(row: config.Row, point: Point) -> bool:
     """A row without a sweep holds at each corner's own vcm, a swept row at its listed values."""
     if row.vcm == (None,):
         return not point.swept

@@ -1,11 +1,10 @@
 """CTLE sizes file."""
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kits
+from . import config, kits
 
 CELL = "ctle"
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
@@ -97,12 +96,9 @@ def read(path: Path | str) -> Sizes:
 
     # Parse the file
     try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise SizesError(f"{path}: sizes file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML: {error}") from None
+        data = config.read_toml(path)
+    except config.ConfigError as error:
+        raise SizesError(f"sizes file {error}") from None
 
     # Refuse keys and tables the reader does not know
     for key, value in data.items():

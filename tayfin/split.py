@@ -1,13 +1,12 @@
 """Choice of the input pair's finger split."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import gate, kits, rf, tables
+from . import config, gate, kits, rf, tables
 
 
 class SplitError(ValueError):
@@ -54,11 +53,9 @@ class Candidate:
 def load_case(path: Path | str, root: Path | str = ".") -> Case:
     path, root = Path(path), Path(root)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SplitError(f"split case {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SplitError(f"split case {path} cannot be read: {error}") from None
+        data = config.read_toml(path)
+    except config.ConfigError as error:
+        raise SplitError(f"split case {error}") from None
     try:
         kit = kits.kit(str(data["kit"]))
         corner = str(data["corner"])
@@ -82,16 +79,10 @@ def load_case(path: Path | str, root: Path | str = ".") -> Case:
 
 def load_capacitance(kit: kits.Kit, corner: str, root: Path) -> float:
     """cload of the specification at the case's corner."""
-    from . import characterise
-
     try:
-        found = characterise.spec_corner(kit, root, corner)
-    except characterise.CharacterisationError as error:
+        return float(config.bench_corner(kit, root, corner).params["cload"])
+    except (config.ConfigError, TypeError, ValueError) as error:
         raise SplitError(str(error)) from None
-    try:
-        return float(found.params["cload"])
-    except (KeyError, TypeError, ValueError):
-        raise SplitError(f"{found.source}: corner {corner} has no cload") from None
 
 
 def at_current(current: np.ndarray, values: np.ndarray, target: float, where: str) -> float:

@@ -1,11 +1,10 @@
 """The multi-finger study's splits through the equation module."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import rf
+from . import config, rf
 
 FIXTURE = Path(__file__).resolve().parents[1] / "tests" / "fixtures" / "multifinger_study.toml"
 
@@ -52,11 +51,9 @@ def load(path: Path | str = FIXTURE) -> Study:
     """Table II of the study with gm from its Table I, in SI units."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise StudyError(f"study fixture {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"study fixture {path} cannot be read: {error}") from None
+        data = config.read_toml(path)
+    except config.ConfigError as error:
+        raise StudyError(f"study fixture {error}") from None
     try:
         width_mm = float(data["total_width_um"]) * 1e-3
         frequency = float(data["noise_frequency_ghz"]) * 1e9

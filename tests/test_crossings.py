@@ -4,18 +4,16 @@ from pathlib import Path
 
 import pytest
 
-from tayfin import crossings, signoff_sim
+from tayfin import config, crossings, kits, signoff_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def specification():
-    return (crossings.read_toml(ROOT / crossings.LIMITS), crossings.read_toml(ROOT / crossings.CONFIG))
+KIT = kits.kit(crossings.KIT)
 
 
 def test_every_combination_of_the_ranges():
-    limits, _ = specification()
-    found, params = crossings.crossings(limits)
+    found, params = crossings.crossings(config.bench_corners(KIT, ROOT, project=False))
     names = [crossing.name for crossing in found]
     print(f"  {len(found)} crossings: {', '.join(names)}")
     assert len(found) == 18 and len(set(names)) == 18
@@ -27,8 +25,7 @@ def test_every_combination_of_the_ranges():
 
 
 def test_rows_are_read_from_the_specification():
-    limits, project = specification()
-    table = {row.name: row for row in crossings.rows(limits, project)}
+    table = {row.name: row for row in crossings.rows(config.rows(KIT, ROOT))}
     print(f"  rows: {', '.join(table)}")
     assert table["peaking"].minimum == 6 and table["flatness"].maximum == 3
     assert "offset_sigma" not in table and "noise" not in table and "peaking_vcm" not in table
@@ -36,19 +33,19 @@ def test_rows_are_read_from_the_specification():
 
 @pytest.mark.parametrize("value, margin", [(6.1, 0.1), (5.9, -0.1)])
 def test_margin_of_a_minimum(value, margin):
-    row = crossings.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
+    row = config.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
     assert row.margin(value) == pytest.approx(margin)
 
 
 @pytest.mark.parametrize("value, margin", [(2.9, 0.1), (3.1, -0.1)])
 def test_margin_of_a_maximum(value, margin):
-    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    row = config.Row("flatness", "ac.flat_db", None, 3.0, "dB")
     assert row.margin(value) == pytest.approx(margin)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_crossing_in_both_orders(order):
-    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    row = config.Row("flatness", "ac.flat_db", None, 3.0, "dB")
     figures = dict([("a", {"flat_db": 2.0}), ("b", {"flat_db": 2.9}), ("c", {"flat_db": 1.0})][::order])
     (found, where, value, margin), = crossings.worst([row], figures)
     assert (where, value) == ("b", 2.9)
@@ -79,14 +76,14 @@ def write(folder, lines):
 
 
 def test_figures_are_read_per_crossing_from_the_values(tmp_path):
-    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    row = config.Row("flatness", "ac.flat_db", None, 3.0, "dB")
     found = simulated(tmp_path, {("flatness", "ss_0_1p71v_low"): 1.2, ("flatness", "ff_0_1p89v_high"): 3.03})
     figures = crossings.figures_of(found, [row], crossings.places(crossing_list(), None))
     assert figures == {"ss_0_1p71v_low": {"flat_db": 1.2}, "ff_0_1p89v_high": {"flat_db": 3.03}}
 
 
 def test_a_crossing_without_its_value_fails(tmp_path):
-    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    row = config.Row("flatness", "ac.flat_db", None, 3.0, "dB")
     found = simulated(tmp_path, {("flatness", "ss_0_1p71v_low"): 1.2})
     with pytest.raises(signoff_sim.SignoffSimError, match="0 values of flatness at ff_0_1p89v_high"):
         crossings.figures_of(found, [row], crossings.places(crossing_list(), None))
@@ -96,7 +93,7 @@ def test_a_crossing_without_its_value_fails(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_figure_that_is_no_number_fails(order):
-    row = crossings.Row("flatness", "ac.flat_db", None, 3.0, "dB")
+    row = config.Row("flatness", "ac.flat_db", None, 3.0, "dB")
     figures = dict([("ss_0_1p71v_low", {"flat_db": float("nan")}), ("ff_0_1p89v_high", {"flat_db": 1.0})][::order])
     print(f"  figures {figures}")
     with pytest.raises(crossings.CrossingError, match="flatness at ss_0_1p71v_low is nan"):
@@ -109,24 +106,26 @@ def test_a_figure_that_is_no_number_fails(order):
 
 @pytest.mark.parametrize("value", [float("inf"), float("-inf")])
 def test_an_infinite_figure_fails(value):
-    row = crossings.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
+    row = config.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
     with pytest.raises(crossings.CrossingError, match="peaking at a is"):
         crossings.worst([row], {"a": {"peaking_db": value}, "b": {"peaking_db": 7.0}})
 
 
-def test_missing_specification_fails(tmp_path):
-    with pytest.raises(crossings.CrossingError, match="missing"):
-        crossings.read_toml(tmp_path / "none.toml")
-
-
 def test_specification_without_extremes_fails():
     with pytest.raises(crossings.CrossingError, match="tt corner and ss or ff"):
-        crossings.crossings({"corner": [{"name": "tt_27", "process": "tt", "temp": 27, "vdd": 1.8}]})
+        crossings.crossings([config.SpecCorner("tt_27", "tt", 27.0, "nominal", "nominal", vdd=1.8)])
+
+
+def test_extremes_of_one_supply_fail():
+    corners = [config.SpecCorner(name, process, temp, "nominal", "nominal", vdd=1.8)
+               for name, process, temp in (("tt_27", "tt", 27.0), ("ss_0", "ss", 0.0), ("ff_85", "ff", 85.0))]
+    with pytest.raises(crossings.CrossingError, match="two of each"):
+        crossings.crossings(corners)
 
 
 @pytest.mark.parametrize("value, kept", [(6.29, True), (6.31, False), (5.9, True)])
 def test_a_crossing_near_a_limit_is_kept(value, kept):
-    row = crossings.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
+    row = config.Row("peaking", "ac.peaking_db", 6.0, None, "dB")
     figures = {"ss_0_1p71v_low vcm=1.1": {"peaking_db": value}, "ss_0_1p71v_low vcm=1.3": {"peaking_db": 8.0},
                "ff_0_1p89v_high vcm=1.1": {"peaking_db": 9.0}}
     found = crossings.flagged([row], figures)

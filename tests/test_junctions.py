@@ -368,7 +368,7 @@ def test_junction_check_on_the_design(tmp_path, kit_name):
 
 
 def test_junction_check_without_a_sizes_file_fails(tmp_path):
-    with pytest.raises(crosscheck.CheckError, match="sizes file not found"):
+    with pytest.raises(crosscheck.CheckError, match="sizes file .* is missing"):
         crosscheck.run_junctions(setting("sky130", tmp_path / "check", tmp_path), 1)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import characterise, kits, spice, tables
+from tayfin import characterise, config, kits, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -88,8 +88,8 @@ def write_limits(root: Path, design: str, corner: str):
 ])
 def test_unknown_variant_fails(tmp_path, kit, entry, words):
     write_limits(tmp_path, kit.design, f'[[corner]]\nname = "ss_0"\nprocess = "ss"\ntemp = 0\n{entry}\n')
-    with pytest.raises(characterise.CharacterisationError) as caught:
-        characterise.spec_corners(kit, tmp_path)
+    with pytest.raises(config.ConfigError) as caught:
+        config.spec_corners(kit, tmp_path)
     print(f"  {caught.value}")
     assert words in str(caught.value)
 
@@ -118,13 +118,13 @@ def test_unknown_variant_of_a_corner_built_by_hand_fails():
 ])
 def test_bad_corner_fails(tmp_path, entry, words):
     write_limits(tmp_path, "sky130", entry)
-    with pytest.raises(characterise.CharacterisationError, match=words):
-        characterise.spec_corners(SKY130, tmp_path)
+    with pytest.raises(config.ConfigError, match=words):
+        config.spec_corners(SKY130, tmp_path)
 
 
 def test_missing_specification_fails(tmp_path):
-    with pytest.raises(characterise.CharacterisationError, match="ctle_sky130.limits.toml is missing"):
-        characterise.spec_corners(SKY130, tmp_path)
+    with pytest.raises(config.ConfigError, match="ctle_sky130.limits.toml is missing"):
+        config.spec_corners(SKY130, tmp_path)
 
 
 # Output files

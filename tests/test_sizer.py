@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import ctle, kits, sizer, sizes, split
+from tayfin import config, ctle, kits, sizer, sizes, split
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130" / "ctle.sizes.toml"
@@ -21,7 +21,7 @@ def context():
 
 
 def row(name="peaking", figure="ac.peaking_db", minimum=6.0, maximum=None, unit="dB", statistic=""):
-    return sizer.Row(name, figure, minimum, maximum, unit, (None,), statistic)
+    return sizer.held(config.Row(name, figure, minimum, maximum, unit, statistic))
 
 
 # Limits and margins
@@ -48,7 +48,7 @@ def test_a_db_margin_is_the_ratio_it_stands_for():
 
 
 def test_a_limit_of_zero_cannot_be_weighed():
-    with pytest.raises(sizer.SizerError, match="limit of 0"):
+    with pytest.raises(config.ConfigError, match="limit of 0"):
         row("polarity", "ac.idd_ma", 0.0, None, "").fraction(1.0)
 
 
@@ -64,7 +64,7 @@ def test_the_worst_point_sets_the_row(context, order):
 
 
 def test_a_swept_row_holds_only_at_its_points(context):
-    swept = sizer.Row("peaking_vcm", "ac.peaking_db", 6.0, None, "dB", (1.1,))
+    swept = config.Row("peaking_vcm", "ac.peaking_db", 6.0, None, "dB", at={"vcm": [1.1]})
     plain = [point for point in context.points if not point.swept][0]
     at = [point for point in context.points if point.swept and point.vcm == 1.1][0]
     other = [point for point in context.points if point.swept and point.vcm == 1.3][0]

@@ -97,13 +97,13 @@ def test_nets_follow_the_polarity():
 # Broken inputs
 
 def test_missing_file(tmp_path):
-    read_fails(tmp_path / "ctle.sizes.toml", "not found")
+    read_fails(tmp_path / "ctle.sizes.toml", "is missing")
 
 
 def test_garbled_line(tmp_path):
     text = committed_text().replace("w = 6.0\n", "w = = 6.0\n", 1)
     assert "w = = 6.0" in text
-    read_fails(write(tmp_path, text), "not valid TOML", "line")
+    read_fails(write(tmp_path, text), "cannot be read", "line")
 
 
 def test_missing_device(tmp_path):
