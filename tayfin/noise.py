@@ -2,8 +2,6 @@
 
 import argparse
 import math
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -115,25 +113,11 @@ def hold(name: str, measured: float, expected: float, limit: float, progress=pri
 
 # Plain ngspice runs
 
-def _ngspice(folder: Path, deck: str, kit: kits.Kit) -> str:
-    """Run one deck in its own folder and return its log; any ngspice error raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+def simulate(folder: Path, deck: str, kit: kits.Kit) -> str:
     try:
-        done = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=spice.RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise NoiseError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NoiseError(f"ngspice did not finish in {folder} within {spice.RUN_TIMEOUT} s") from None
-    log_path = folder / "run.log"
-    log = (log_path.read_text() if log_path.is_file() else "") + done.stdout + done.stderr
-    found = spice.errors(log)
-    if done.returncode != 0 or found:
-        raise NoiseError(f"ngspice failed in {folder}: " + "; ".join(found or [log[-400:]]))
-    return log
+        return spice.run_deck(folder, deck, kit.spiceinit())
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
 
 
 @dataclass
@@ -158,7 +142,7 @@ def run_bench(netlist: Path, folder: Path, process: str | None = "tt", temperatu
     header = kit.model_lines(process) if process else []
     header += [f".temp {temperature:g}", *(f".param {name}={value:g}" for name, value in params.items()),
                f'.include "{netlist}"']
-    log = _ngspice(folder, "\n".join([title, *header, body]), kit)
+    log = simulate(folder, "\n".join([title, *header, body]), kit)
 
     figures = read_figures(log)
     for name in FIGURES:
@@ -251,7 +235,7 @@ def device_noise(name: str, device: sizes.Device, current: float, vds: float, vs
         f"print @{instance}[gm] @{instance}[id]",
         f"noise v(sensed) Vg lin 1 {frequency:g} {frequency:g} 1",
         f"print onoise_spectrum onoise.{instance}.1overf", ".endc", ".end", ""])
-    figures = read_figures(_ngspice(Path(folder), deck, kit))
+    figures = read_figures(simulate(Path(folder), deck, kit))
     drawn = figure(figures, f"@{instance}[id]")
     if not math.isclose(drawn, current, rel_tol=1e-3):
         raise NoiseError(f"{name} alone draws {drawn:.6g} A, not {current:.6g} A")

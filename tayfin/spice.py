@@ -1,4 +1,4 @@
-"""Batch ngspice runs through spicelib."""
+"""Batch ngspice runs."""
 
 import logging
 import math
@@ -22,6 +22,7 @@ RUN_TIMEOUT = 3600
 
 DECK = "deck.sp"
 RUN = "run.sp"
+LOG = "run.log"
 
 _ERROR = re.compile(
     r"^\s*(?:error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -113,7 +114,7 @@ def prepare(run: Run, kit: kits.Kit):
 
 def check(run: Run, returncode_ok: bool = True) -> str:
     """Why the run's results can't be used, or '' when they can."""
-    log = run.folder / "run.log"
+    log = run.folder / LOG
     failed = run.folder / "run.fail"
     if failed.exists():
         log = failed
@@ -191,6 +192,31 @@ def run_all(runs: list[Run], kit: kits.Kit, jobs: int, reader=None, progress=pri
         more = f" and {len(failed) - 5} more" if len(failed) > 5 else ""
         raise SimulationError(f"{len(failed)} of {len(runs)} runs failed{more}:\n  " + "\n  ".join(lines))
     return runs
+
+
+def run_deck(folder: Path | str, deck: str, init: str, name: str = DECK) -> str:
+    """Run one deck by batch ngspice in its own folder, on one thread, and return its log. init is
+    the folder's start-up file (a kit's spiceinit() where the deck reads its models); an ngspice
+    error raises SimulationError."""
+    folder = Path(folder)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(deck)
+    (folder / ".spiceinit").write_text(init)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run([program, "-b", "-o", LOG, name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish in {folder} within {RUN_TIMEOUT} s") from None
+    path = folder / LOG
+    log = (path.read_text(errors="replace") if path.is_file() else "") + done.stdout + done.stderr
+    found = errors(log)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed in {folder}: " + "; ".join(found[:3] or [log[-400:]]))
+    return log
 
 
 def read_columns(path: Path, columns: int) -> np.ndarray:

@@ -2,13 +2,14 @@
 
 import os
 import re
-import subprocess
 import textwrap
 from dataclasses import astuple, dataclass, fields
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from tayfin import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -154,21 +155,13 @@ def run_deck(netlist: Path, folder: Path) -> tuple[dict[str, float], np.ndarray,
                                DECK.read_text())
     if count != 1:
         raise HandCalcError(f"{DECK.name} has no single include of ctle.spice")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / DECK.name
-    deck.write_text(deck_text)
 
-    # Run batch ngspice on one thread
+    # Run batch ngspice on one thread; the deck reads its own models
     print(f"running ngspice on {netlist} in {folder}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise HandCalcError(f"ngspice failed (exit {result.returncode}) in {folder}: "
-                            + "; ".join(errors[:3]))
+    try:
+        log = spice.run_deck(folder, deck_text, "set num_threads=1\n", DECK.name)
+    except spice.SimulationError as error:
+        raise HandCalcError(str(error)) from None
 
     # Read the printed operating point
     figures = {}
