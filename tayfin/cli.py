@@ -32,17 +32,17 @@ def run_split(arguments) -> int:
 
 
 def run_predict(arguments) -> int:
-    from . import sizer
+    from . import prediction
 
-    return 0 if sizer.check(arguments.kit, arguments.root, arguments.jobs or 4) else 1
+    return 0 if prediction.check(arguments.kit, arguments.root, arguments.jobs or 4) else 1
 
 
 def run_size(arguments) -> int:
-    from . import sizer
+    from . import prediction, writer
 
     if arguments.check_split:
-        return 0 if sizer.split_check(arguments.kit, arguments.root) else 1
-    sizer.size(arguments.kit, arguments.root, arguments.out)
+        return 0 if prediction.split_check(arguments.kit, arguments.root) else 1
+    writer.size(arguments.kit, arguments.root, arguments.out)
     return 0
 
 

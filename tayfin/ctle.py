@@ -291,33 +291,3 @@ def passive_forms(table: tables.Table, corner: str) -> PassiveForms:
     return PassiveForms(table.axis("width_um"), *(np.asarray(table[name][index], dtype=float) for name in
                                                   ("r_head", "r_body", "c_sub_fixed", "c_sub_length")),
                         *(float(table[name][index]) for name in ("c_area", "c_perimeter", "c_fixed")))
-
-
-# Predictions held against the schematic
-
-# tolerances of the prediction: DC gain in dB, peak frequency as a fraction
-GAIN_TOLERANCE_DB = 1.5
-PEAK_TOLERANCE = 0.25
-
-def compare(predicted: dict, simulated: dict) -> list[dict]:
-    """DC gain and peak frequency of each corner against the simulation; every corner must be there."""
-    rows = []
-    for corner, figure in predicted.items():
-        if corner not in simulated:
-            raise PredictionError(f"no simulated figures for corner {corner}")
-        other = simulated[corner]
-        for key in ("dc_gain_db", "peak_ghz", "peaking_db"):
-            if key not in other:
-                raise PredictionError(f"the simulation of {corner} printed no {key}")
-            if not (math.isfinite(figure[key]) and math.isfinite(other[key])):
-                raise PredictionError(f"{key} at {corner} is not finite")
-        if not other["peak_ghz"] > 0:
-            raise PredictionError(f"the simulated peak at {corner} is {other['peak_ghz']} GHz")
-        gain_error = figure["dc_gain_db"] - other["dc_gain_db"]
-        peak_error = figure["peak_ghz"] / other["peak_ghz"] - 1
-        rows.append({"corner": corner, "gain": figure["dc_gain_db"], "gain_sim": other["dc_gain_db"],
-                     "gain_error": gain_error, "peak": figure["peak_ghz"], "peak_sim": other["peak_ghz"],
-                     "peak_error": peak_error, "peaking": figure["peaking_db"], "peaking_sim": other["peaking_db"],
-                     "peaking_error": figure["peaking_db"] - other["peaking_db"],
-                     "passed": abs(gain_error) <= GAIN_TOLERANCE_DB and abs(peak_error) <= PEAK_TOLERANCE})
-    return rows

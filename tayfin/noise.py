@@ -1,13 +1,14 @@
 """CTLE noise figures and their hand calculation."""
 
 import argparse
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kits, sizer, sizes, spice
+from . import candidates, config, ctle, kits, sizes, spice, tables
 
 DECK = Path("benches") / "sky130" / "noise.sp"
 SPECTRUM = "noise_density.txt"
@@ -151,7 +152,7 @@ def run_bench(netlist: Path, folder: Path, process: str | None = "tt", temperatu
     return Bench(figures, frequency, density, folder)
 
 
-# Operating point of the sizer
+# Operating point of the committed sizes
 
 @dataclass
 class Point:
@@ -175,30 +176,37 @@ class Point:
 
 
 def operating_point(root: Path | str = ".", corner: str = "tt_27") -> Point:
-    """The block's half circuit at one corner as the sizer evaluates the committed sizes for the
-    schematic (drawn split's gm, gmb and gds; no wiring)."""
+    """The half circuit of the committed sizes at one corner of the specification, as its schematic:
+    the bias point from the gmid table, with the drawn split's gm, gmb and gds from the split table."""
     root = Path(root)
-    context = sizer.context("sky130", root)
-    found = sizes.read(root / "design" / "sky130" / "ctle.sizes.toml")
-    keys = [point.key for point in context.points]
-    if corner not in keys:
-        raise NoiseError(f"the sizer has no point {corner}; it has {', '.join(keys)}")
-    index = keys.index(corner)
-    point = context.points[index]
+    kit = kits.kit("sky130")
+    try:
+        found = config.bench_corner(kit, root, corner)
+    except config.ConfigError as error:
+        raise NoiseError(str(error)) from None
+    devices = sizes.read(root / "design" / kit.design / "ctle.sizes.toml").devices
+    pair, tail, diode, load, degeneration = (devices[name] for name in ("M1", "M3", "M5", "RD1", "RS"))
+    folder = root / "tables" / kit.design
+    gmid, passives, splits = (tables.load(folder / f"{name}.npz", name) for name in ("gmid", "passives", "splits"))
 
-    # the sizer's own half circuit at that point
-    result = sizer.predict(context, found, layout=False)
-    stage, biased = result.stages[index], result.biased
+    # bias point, then the drawn split's ratios at its current density
+    forms = ctle.passive_forms(passives, found.name)
+    rd = forms.resistance(load.w, load.l) / load.units
+    width = pair.w * pair.fingers
+    bias = ctle.operating_point(gmid, found.device_corner, found.vdd, float(found.params["vcm"]),
+                                float(found.params["ibias"]), rd, pair.l, width, tail.l, tail.w * tail.fingers,
+                                diode.w * diode.fingers)
+    ratio = candidates.drawn_ratio(splits, gmid, kit.name, found.device_corner, pair.l, pair.w,
+                                   np.array([bias.pair.current / width]))
+    drawn = dataclasses.replace(bias.pair, **{name: getattr(bias.pair, name) * float(ratio[name][0])
+                                              for name in ("gm", "gmb", "gds")})
 
-    def scalar(value) -> float:
-        return float(np.ravel(value)[0])
-
-    current = scalar(biased.pair["current"][index])
-    return Point(corner, point.corner.temp, point.corner.process, scalar(stage.pair.gm), scalar(stage.pair.gmb),
-                 scalar(stage.pair.gds), current, scalar(biased.pair["vds"][index]),
-                 scalar(biased.pair["vsb"][index]), scalar(biased.tail["gm"][index]), scalar(stage.tail_gds),
-                 scalar(biased.tail["current"][index]), scalar(biased.tail["vds"][index]),
-                 scalar(stage.rd), scalar(stage.rs), scalar(stage.degeneration), scalar(stage.dc_gain))
+    # the capacitances play no part at the hand calculation's frequency, so they are left unknown
+    stage = ctle.Stage(drawn, bias.tail.gds, rd, float(forms.resistance(degeneration.w, degeneration.l)), math.nan,
+                       math.nan)
+    return Point(corner, found.temp, found.process, drawn.gm, drawn.gmb, drawn.gds, bias.pair.current,
+                 bias.pair.vds, bias.pair.vsb, bias.tail.gm, bias.tail.gds, bias.tail.current, bias.tail.vds,
+                 float(rd), stage.rs, float(stage.degeneration), float(stage.dc_gain))
 
 
 # Device noise of the kit's model
@@ -297,7 +305,7 @@ def hand(root: Path | str, folder: Path, corner: str = "tt_27", frequency: float
 
 def report(found: Hand, progress=print):
     point = found.point
-    progress(f"operating point from the sizer at {point.corner} (schematic, drawn split):")
+    progress(f"operating point of the committed sizes at {point.corner} (schematic, drawn split):")
     progress(f"  pair gm {point.gm * 1e3:.3f} mS, gmb {point.gmb * 1e3:.3f} mS, gds {point.gds * 1e3:.3f} mS, "
              f"ID {point.current * 1e3:.3f} mA, VDS {point.pair_vds:.3f} V, VSB {point.pair_vsb:.3f} V")
     progress(f"  tail gm {point.tail_gm * 1e3:.3f} mS, gds {point.tail_gds * 1e3:.4f} mS, "

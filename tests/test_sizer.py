@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import config, ctle, kits, sizer, sizes, split
+from tayfin import candidates, config, ctle, kits, offset, sizer, sizes, split
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130" / "ctle.sizes.toml"
@@ -17,11 +17,11 @@ LAYOUT_ONLY = ROOT / "tests" / "cases" / "ctle_d3c5e4a.sizes.toml"
 
 @pytest.fixture(scope="module")
 def context():
-    return sizer.context("sky130", ROOT)
+    return candidates.context("sky130", ROOT)
 
 
 def row(name="peaking", figure="ac.peaking_db", minimum=6.0, maximum=None, unit="dB", statistic=""):
-    return sizer.held(config.Row(name, figure, minimum, maximum, unit, statistic))
+    return candidates.held(config.Row(name, figure, minimum, maximum, unit, statistic))
 
 
 # Limits and margins
@@ -118,19 +118,19 @@ def test_a_block_met_only_with_its_wiring_is_rejected(context):
 def test_the_schematic_view_takes_the_shared_diffusions(context):
     # 36 tail fingers of 8 um share their drains: the excess over the table's single finger is
     # negative, about a quarter of the single finger's drain capacitance
-    excess = sizer.junction_excess(context, "tt_27", 0.5, 8.0, np.array([36.0, 12.0]), np.array([0.4, 0.4]),
+    excess = candidates.junction_excess(context, "tt_27", 0.5, 8.0, np.array([36.0, 12.0]), np.array([0.4, 0.4]),
                                    "drain")
     print(f"  drain excess of 36 and 12 fingers of 8 um at 0.4 V: {excess[0] * 1e15:.1f}, {excess[1] * 1e15:.1f} fF")
     assert excess[0] < 0 and excess[1] < 0 and excess[0] == pytest.approx(3 * excess[1], rel=0.05)
-    with pytest.raises(sizer.SizerError, match="even finger counts"):
-        sizer.junction_excess(context, "tt_27", 0.5, 8.0, 35, 0.4, "drain")
+    with pytest.raises(candidates.SizerError, match="even finger counts"):
+        candidates.junction_excess(context, "tt_27", 0.5, 8.0, 35, 0.4, "drain")
 
 
 # Inputs that must fail
 
 def test_nokit_fails():
-    with pytest.raises(sizer.SizerError, match="nokit"):
-        sizer.context("nokit", ROOT)
+    with pytest.raises(candidates.SizerError, match="nokit"):
+        candidates.context("nokit", ROOT)
 
 
 def copy_root(tmp_path: Path) -> Path:
@@ -142,15 +142,15 @@ def copy_root(tmp_path: Path) -> Path:
 def test_a_missing_table_fails(tmp_path):
     root = copy_root(tmp_path)
     (root / "tables" / "sky130" / "mismatch.npz").unlink()
-    with pytest.raises(sizer.SizerError, match="mismatch"):
-        sizer.context("sky130", root)
+    with pytest.raises(candidates.SizerError, match="mismatch"):
+        candidates.context("sky130", root)
 
 
 def test_a_garbled_table_fails(tmp_path):
     root = copy_root(tmp_path)
     (root / "tables" / "sky130" / "gmid.npz").write_bytes(b"not a table")
-    with pytest.raises(sizer.SizerError, match="gmid"):
-        sizer.context("sky130", root)
+    with pytest.raises(candidates.SizerError, match="gmid"):
+        candidates.context("sky130", root)
 
 
 @pytest.mark.parametrize("name, figure", [("peaking", "ac.peaking_db"), ("offset_sigma", "offset.vos_mv")])
@@ -167,35 +167,35 @@ def test_limits_without_a_needed_row_fail(tmp_path, name, figure):
         start = text.index('[[spec]]\nname = "peaking_vcm"')
         end = text.index("[[spec]]", start + 1)
         project.write_text(text[:start] + text[end:])
-    with pytest.raises(sizer.SizerError, match=figure):
-        sizer.context("sky130", root)
+    with pytest.raises(candidates.SizerError, match=figure):
+        candidates.context("sky130", root)
 
 
 def test_a_garbled_limits_file_fails(tmp_path):
     root = copy_root(tmp_path)
     (root / "signoff" / "ctle_sky130.limits.toml").write_text("[[spec]\nname = ")
-    with pytest.raises(sizer.SizerError, match="cannot be read"):
-        sizer.context("sky130", root)
+    with pytest.raises(candidates.SizerError, match="cannot be read"):
+        candidates.context("sky130", root)
 
 
 # Wiring of the drawn block
 
 def test_the_drawn_wiring_is_read():
-    wiring = sizer.drawn_wiring(kits.kit("sky130"), ROOT)
+    wiring = candidates.drawn_wiring(kits.kit("sky130"), ROOT)
     print(f"  {wiring}")
     assert wiring.output_per_um > 0 and wiring.source_per_um > 0 and wiring.origin.startswith("extraction")
 
 
 def test_a_kit_without_a_layout_has_no_wiring():
     assert not (ROOT / "layout" / "ihp").exists()
-    assert sizer.drawn_wiring(kits.kit("ihp"), ROOT) == sizer.Wiring()
+    assert candidates.drawn_wiring(kits.kit("ihp"), ROOT) == candidates.Wiring()
 
 
 def test_missing_wiring_fails(tmp_path):
     root = copy_root(tmp_path)
     (root / "design" / "sky130" / "ctle.parasitics.toml").unlink()
-    with pytest.raises(sizer.SizerError, match="ctle.parasitics.toml is missing"):
-        sizer.context("sky130", root)
+    with pytest.raises(candidates.SizerError, match="ctle.parasitics.toml is missing"):
+        candidates.context("sky130", root)
 
 
 WIRING_TEXT = """\
@@ -210,7 +210,7 @@ tail_row_um = 47.5
 def test_wiring_by_hand(tmp_path):
     path = tmp_path / "ctle.parasitics.toml"
     path.write_text(WIRING_TEXT)
-    wiring = sizer.read_wiring(path)
+    wiring = candidates.read_wiring(path)
     assert wiring.output(130.0) == pytest.approx(1.5e-13)
     assert wiring.source(130.0, 47.5) == pytest.approx(3.5e-13)
 
@@ -227,8 +227,8 @@ def test_garbled_wiring_fails(tmp_path, old, new, says):
     root = copy_root(tmp_path)
     assert old in WIRING_TEXT
     (root / "design" / "sky130" / "ctle.parasitics.toml").write_text(WIRING_TEXT.replace(old, new))
-    with pytest.raises(sizer.SizerError, match=says) as caught:
-        sizer.context("sky130", root)
+    with pytest.raises(candidates.SizerError, match=says) as caught:
+        candidates.context("sky130", root)
     print(f"  {caught.value}")
 
 
@@ -238,18 +238,18 @@ def test_narrow_fingers_predict_more_offset(context):
     # 32 fingers of 1.5 um against 4 of 12 um, both 48 um at the pair's own density. SKY130 bins its
     # model at 1 um and the mismatch table starts at 1.5 um, so 1 um itself has no prediction.
     density = 1.3e-3 / 48.0
-    narrow = sizer.along_density(context.mismatch, "sigma_dvgs", 0.15, 1.5, "pair", density) * math.sqrt(4 / 32)
-    wide = sizer.along_density(context.mismatch, "sigma_dvgs", 0.15, 12.0, "pair", density) * math.sqrt(4 / 4)
+    narrow = offset.along_density(context.mismatch, "sigma_dvgs", 0.15, 1.5, "pair", density) * math.sqrt(4 / 32)
+    wide = offset.along_density(context.mismatch, "sigma_dvgs", 0.15, 12.0, "pair", density) * math.sqrt(4 / 4)
     print(f"  32 x 1.5 um: {narrow * 1e3:.3f} mV, 4 x 12 um: {wide * 1e3:.3f} mV")
     assert narrow > wide
-    assert np.isnan(sizer.along_density(context.mismatch, "sigma_dvgs", 0.15, 1.0, "pair", density))
+    assert np.isnan(offset.along_density(context.mismatch, "sigma_dvgs", 0.15, 1.0, "pair", density))
 
 
 def test_offset_terms_by_hand(context):
     # the tail term is sigma(dI/I) I RS/2 (gm + gmb + gds)/gm and the load term sigma(dR/R) I RD / A
     pair = ctle.Device(1e-3, 10e-3, 2e-3, 0.0, 0.0, 0.0, 0.0, 0.8, 0.9, 0.3)
     stage = ctle.Stage(pair, 0.0, 400.0, 400.0, 1e-12, 1e-13)
-    found = sizer.offset_terms(context, 0.15, 6.0, 16, stage, 28, 1e-3, 5.73, 10.0, 2)
+    found = offset.offset_terms(context, 0.15, 6.0, 16, stage, 28, 1e-3, 5.73, 10.0, 2)
     assert found["tail_weight_mv"] == pytest.approx(1e-3 * 200 * 1.2 * 1e3)
     assert found["load_weight_mv"] == pytest.approx(1e-3 * 400 / (10e-3 * 400 / (1 + 12e-3 * 200)) * 1e3)
     total = math.sqrt(found["pair_mv"] ** 2 + found["tail_mv"] ** 2 + found["load_mv"] ** 2)
@@ -257,8 +257,8 @@ def test_offset_terms_by_hand(context):
 
 
 def test_resistor_mismatch_outside_the_table_is_no_number(context):
-    assert np.isnan(sizer.resistor_mismatch(context.resistors, 5.73, 25.0))
-    assert sizer.resistor_mismatch(context.resistors, 5.73, 10.0) > sizer.resistor_mismatch(context.resistors, 5.73,
+    assert np.isnan(offset.resistor_mismatch(context.resistors, 5.73, 25.0))
+    assert offset.resistor_mismatch(context.resistors, 5.73, 10.0) > offset.resistor_mismatch(context.resistors, 5.73,
                                                                                             20.0)
 
 
@@ -306,8 +306,8 @@ def test_a_bias_below_the_headroom_is_rejected(context, monkeypatch):
 def test_split_data_at_another_length_is_refused(context):
     design = dict(hand_design(), pair_length=0.35)
     with pytest.raises(split.SplitError, match="not at the case's 0.35"):
-        sizer.correction(context, 0.35, 6.0, sizer.bias(context, 0.35, 96.0, 28, 5.73, 12.3, 2), 96.0)
-    with pytest.raises((split.SplitError, sizer.SizerError)):
+        candidates.correction(context, 0.35, 6.0, candidates.bias(context, 0.35, 96.0, 28, 5.73, 12.3, 2), 96.0)
+    with pytest.raises((split.SplitError, candidates.SizerError)):
         sizer.evaluate(context, design, grid=sizer.SEARCH_GRID)
 
 
@@ -315,8 +315,8 @@ def test_drawable_splits(context):
     # 96 um: finger counts that fill groups of eight units of four fingers in both devices (a multiple
     # of 16), inside the mismatch table's 1.5 to 12 um, off the bin edges; 12, 8 and 4 um give 8, 12
     # and 24 fingers
-    assert sizer.split_labels(context, 96.0) == ["6x12", "2x36", "1.5x48"]
-    assert "4.5x16" not in sizer.split_labels(context, 96.0)
+    assert candidates.split_labels(context, 96.0) == ["6x12", "2x36", "1.5x48"]
+    assert "4.5x16" not in candidates.split_labels(context, 96.0)
 
 
 def test_a_split_table_without_drawn_parasitics_is_refused(context):
@@ -331,12 +331,6 @@ def test_committed_design_is_the_sizers():
     text = DESIGN.read_text()
     assert 'origin = "tayfin size --kit sky130"' in text and "Generated by tayfin size" in text
     assert design.devices["M1"].fingers % 4 == 0
-
-
-def test_committed_sizes_are_predicted_at_every_point():
-    # against signoff sim on the schematic and the extracted layout: DC gain within 1.5 dB, peak
-    # frequency within 25 percent, at every corner and vcm point
-    assert sizer.check("sky130", ROOT, 2, progress=lambda line: print(f"  {line}"))
 
 
 def test_ihp_sizes_are_the_sizers():

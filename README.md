@@ -50,7 +50,7 @@ The sizer reads the kit's own device data from `tables/<kit>/`, which `make char
 
 | Path | Contents |
 | --- | --- |
-| `tayfin/` | The Python package: kits, characterisation (`characterise.py`, with its deck templates in `decks/`), table files, the junction capacitance of multi-finger devices (`junctions.py`), second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer (`sizer.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the noise bench's hand calculation (`noise.py`), the eye (`eye.py`), the 500-sample offset run (`mc500.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
+| `tayfin/` | The Python package: kits, the specification's corners and rows (`config.py`), characterisation (`characterise.py`, with its deck templates in `decks/`), table files, ngspice runs (`spice.py`), runs of `signoff sim` (`signoff_sim.py`), the junction capacitance of multi-finger devices (`junctions.py`), second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer's bias points and half circuits over arrays of candidates (`candidates.py`), the offset model (`offset.py`), the sizer's search and split choice (`sizer.py`), the sizes file and reports it writes (`writer.py`), the checks of the committed sizes against `signoff sim` and of their split (`prediction.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the noise bench's hand calculation (`noise.py`), the eye (`eye.py`), the 500-sample offset run (`mc500.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
 | `tables/sky130/`, `tables/ihp/` | Characterisation tables as compressed NumPy files, written by `make char` |
 | `design/sky130/`, `design/ihp/` | The sizer's sizes files, and for SKY130 the xschem schematic generated from it, the drawn symbol and the wiring of the last extraction |
 | `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`, `cm.sp`, `noise.sp`, `tran.sp`) and the eye's post script (`eye.py`) |
