@@ -121,12 +121,12 @@ def run(root: Path, schematic: bool, jobs: int, at: str | None, progress=print) 
     project = config.read_toml(root / CONFIG)
     work = root / WORK
     work.mkdir(parents=True, exist_ok=True)
-    config = work / "ctle_crossings.toml"
-    config.write_text(config_text(found, params, project, table))
+    generated = work / "ctle_crossings.toml"
+    generated.write_text(config_text(found, params, project, table))
     label = ("schematic" if schematic else "extracted") + ("_swept" if at else "")
     where = places(found, at)
     progress(f"{len(found)} crossings")
-    simulated = signoff_sim.run(str(config.relative_to(root)), BENCH, (work / label).relative_to(root), root, jobs,
+    simulated = signoff_sim.run(str(generated.relative_to(root)), BENCH, (work / label).relative_to(root), root, jobs,
                                 schematic=schematic, at=at, expected={row.name: where for row in table},
                                 progress=progress)
     return found, table, figures_of(simulated, table, where), simulated.command
@@ -242,7 +242,11 @@ def main(argv=None) -> int:
         if not arguments.write:
             found, table, figures, command = run(ROOT, arguments.schematic, arguments.jobs, arguments.at)
             label = "schematic" if arguments.schematic else "extracted netlist"
-            print(report(found, table, figures, command, label))
+            if arguments.at:
+                print(f"Smallest margin of each row on the {label} at {arguments.at}, from ``{command}``:\n")
+                print("\n".join(margin_table(table, figures)))
+            else:
+                print(report(found, table, figures, command, label))
             return 1 if any(margin < 0 for _, _, _, margin in worst(table, figures)) else 0
 
         # both views, each at the specification's vcm and either side of it

@@ -137,3 +137,11 @@ def test_the_introduction_names_crossings_the_configuration_does_not_hold():
     text = crossings.introduction(("ff_0_1p89v_high",), ["ff_0_1p71v_low", "ff_0_1p89v_high"])
     assert "does not hold: ff_0_1p71v_low." in text
     assert "does not hold: none." in crossings.introduction(("ff_0_1p71v_low",), ["ff_0_1p71v_low"])
+
+
+def test_a_schematic_run_reads_every_crossing():
+    found, table, figures, command = crossings.run(ROOT, True, 2, None, progress=lambda line: print(f"  {line}"))
+    print(f"  {command}")
+    assert set(figures) == {crossing.name for crossing in found}
+    assert all(set(values) == {row.key for row in table} for values in figures.values())
+    assert len(crossings.worst(table, figures)) == len(table)
