@@ -5,9 +5,10 @@ import math
 import numpy as np
 
 from . import tables
+from .candidates import SizerError
 
 
-class OffsetError(ValueError):
+class OffsetError(SizerError):
     pass
 
 
