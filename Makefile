@@ -53,7 +53,8 @@ $(LAYOUT): $(SIZES) layout/$(KIT)/ctle.tcl layout/$(KIT)/devices.tcl
 # sizes from the sizer, into build/; the sign-off run holds the committed file equal to them
 SIZED = build/sizer/ctle.sizes.toml
 sizes: $(SIZED)
-$(SIZED): tayfin/sizer.py tayfin/ctle.py tayfin/split.py tayfin/gate.py tayfin/tables.py \
+$(SIZED): tayfin/sizer.py tayfin/candidates.py tayfin/offset.py tayfin/writer.py tayfin/config.py tayfin/ctle.py \
+	    tayfin/split.py tayfin/gate.py tayfin/tables.py tayfin/junctions.py \
 	    design/$(KIT)/ctle.parasitics.toml $(wildcard tables/$(KIT)/*.npz) signoff/ctle_$(KIT).limits.toml \
 	    $(CONFIG)
 	$(PYTHON) -m tayfin size --kit $(KIT) --out $(SIZED)
@@ -64,7 +65,7 @@ $(SIZED): tayfin/sizer.py tayfin/ctle.py tayfin/split.py tayfin/gate.py tayfin/t
 EXTRACTED = build/extracted/ctle.spice
 PARASITICS = build/parasitics/ctle.parasitics.toml
 parasitics: $(PARASITICS)
-$(PARASITICS): $(LAYOUT) $(NETLIST) $(SIZES) tayfin/parasitics.py tayfin/sizer.py $(CONFIG)
+$(PARASITICS): $(LAYOUT) $(NETLIST) $(SIZES) tayfin/parasitics.py tayfin/candidates.py $(CONFIG)
 	signoff extract $(CONFIG) -j $(JOBS) --out build/parasitics/extract
 	$(PYTHON) -m tayfin.parasitics --kit $(KIT) --netlist $(EXTRACTED) --out $(PARASITICS)
 

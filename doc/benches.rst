@@ -464,8 +464,9 @@ offset --samples 500 --seed N --corner tt_27``, and prints the sigma, the
 mean, the 3sigma span about the mean and the worst sample. The default seed
 is 20261225, and ``make mc500 SEED=N`` takes another. The script refuses the
 seeds 1 to 40, which are the sign-off run's own samples. It reads every
-sample's ``vos_mv`` from its run folder, fails on a missing or garbled one,
-and holds its own sigma to the one signoff reports.
+sample's ``vos_mv`` from its run folder, fails on a missing or garbled one
+or on any failed run, and prints its own summary. A missed row alone is
+printed and does not fail it.
 
 ``make mc500 SEED=4242 JOBS=6`` on the committed design, the same run on
 the block of e69b661 (before the pair and loads were interleaved), and

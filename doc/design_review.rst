@@ -361,7 +361,7 @@ Review of the sized block
        the least schematic peaking was 6.689 dB at ff_85 and 6.655 dB there
        at vcm 1.1 V, every row met; on the interleaved block it is 6.898 dB
        at ff_85 and 6.841 dB at ss_85_1p71v_low at vcm 1.1 V.
-       ``tayfin predict`` in ``tests/test_sizer.py``: both views against
+       ``tayfin predict`` in ``tests/test_prediction.py``: both views against
        ``signoff sim``, on e69b661 peak frequency -1.7 to +1.7 % on the
        schematic and -5.0 to -1.1 % after extraction, now -1.7 to +2.3 %
        and +1.2 to +5.3 %. ``tests/test_sizer.py`` rejects the
@@ -468,6 +468,96 @@ Review of the sized block
      - A ``[[rebuilt]]`` entry of ``signoff/ctle_sky130.toml``;
        ``tests/test_parasitics.py`` and ``tests/test_sizer.py`` with a
        missing and a garbled file.
+
+Review of the tool's checks
+---------------------------
+
+These cases were found by reading the sizer, the offset check, the
+crossings, the 500-sample run and their tests, each shown by a run or a
+concrete input. D8 and P3 of the table above came from the same reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - One strict xfail covered both cases of the offset check, so a new
+       miss of the D 4 case would still have read "xfailed".
+     - medium
+     - One test a case. The D 4 case gates, and the D 2.5 case is the
+       listed miss.
+     - ``tests/test_offset_check.py`` and ``tayfin:offset_check_d2p5``.
+   * - T2
+     - Tests repeated the sign-off. ``tests/test_split.py`` and
+       ``tests/test_gate_magic.py`` applied the ``drop_nf_term``,
+       ``gate_k3`` and ``gate_rcon_double`` patches, which the
+       ``[[fault]]`` entries apply. ``tayfin.mc500`` failed unless its sigma
+       equalled the one ``signoff sim`` printed. ``tests/test_benches.py``
+       judged the common-mode figure against the row's limit.
+     - medium
+     - The patch tests are removed and the tests of each check's own logic
+       kept, with made-up cases on the split hold. ``tayfin.mc500`` prints
+       its own summary. The common-mode bench is held to its closed form.
+     - The ``[[fault]]`` entries; ``tests/test_benches.py`` holds the bench
+       within 0.01 dB of the closed form with RD2 20 ohm above and 40 ohm
+       below RD1 (-40.762 and -34.681 dB, 1e-4 dB apart), and the closed
+       form against its low-frequency hand value.
+   * - T3
+     - ``tayfin predict`` and ``tayfin.mc500`` took a non-zero exit of
+       ``signoff sim`` as a missed row whenever "Not a sign-off" was printed,
+       and the crossings ignored the exit. The command exits 1 both on a
+       missed row and on a failed run. The offset check's probe could read
+       a deck left in ``build/`` by an earlier run.
+     - high
+     - One caller of ``signoff sim`` (``tayfin/signoff_sim.py``). It empties
+       its folder, keeps the command's output, and fails on a run whose log
+       is missing or carries an ngspice error or a void mark, on a missing
+       or garbled ``spec/values.csv`` or ``spec/table.md``, on a non-finite
+       value, on a row not measured and on an exit that does not match the
+       rows it reports missed. A missed row alone is returned.
+     - ``tests/test_signoff_sim.py``, on hand-written folders and three
+       one-corner runs (a missed row passes, a deck line ngspice ignored
+       fails, a place not run fails).
+   * - T4
+     - ``crossings.worst`` passed over a NaN or took it as the worst,
+       depending on the order of the crossings' names.
+     - medium
+     - A non-finite figure fails.
+     - ``tests/test_crossings.py``, with the NaN first and last.
+   * - T5
+     - The test of ``design/ihp/ctle.sizes.toml`` read its header and
+       finger count only, so M1 w changed from 4.5 to 9.0 passed.
+     - medium
+     - The sizer is run for IHP and the whole file compared.
+     - ``tests/test_ihp_sizes.py``, which also tells the changed copy
+       apart.
+   * - T6
+     - Tests set wall-clock limits of 2 to 300 s.
+     - low
+     - The tests set none. Magic, xschem and ngspice runs keep a hang
+       guard of an hour, which no normal run reaches, and a time-out is
+       shown to fail with a runner that raises it.
+     - ``tests/test_characterise.py``, ``tests/test_gate_magic.py`` and
+       ``tests/test_gradient.py``.
+   * - T7
+     - The corners were read in four places, TOML by five readers, ngspice
+       run by four runners and ``signoff sim`` called from three places
+       with three kinds of exit handling. Margins were computed twice, the
+       sizer's rows came from the crossings script, and the half circuit
+       parsed the command's output.
+     - low
+     - One configuration reader (``tayfin/config.py``), one ngspice runner
+       (``tayfin/spice.py``) and one caller of ``signoff sim``. The sizer is
+       split into its candidates, the offset model, the search, the writer
+       of the sizes file and the prediction check.
+     - ``tests/test_config.py``. Before the offset model took its two
+       views, the split sizer wrote both kits' sizes files byte for byte
+       as committed.
 
 Recorded figures
 ----------------

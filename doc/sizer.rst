@@ -200,8 +200,9 @@ Split             N_F   W_F um  Rg ohm  fT GHz  fmax GHz  NFmin dB  VIP3 V  stag
 1.5x128           128   1.5     4.97    12.38   39.28     1.444     0.628   2.792      2.816
 ================  ====  ======  ======  ======  ========  ========  ======  =========  ==========
 
-The predicted offset sigma is 2.591 mV (pair 1.590, tail 1.902 and load
-0.753 mV). The smallest margin of the search is 6.9 % on peaking at
+The predicted offset sigma is 2.591 mV in the layout view (pair 1.590, tail
+1.902 and load 0.753 mV) and 2.232 mV in the schematic view (pair 1.119 and
+tail 1.779 mV), where each device is one instance of all its fingers. The smallest margin of the search is 6.9 % on peaking at
 vcm - 100 mV in the schematic view.
 
 The design comes from repeating four steps: size, lay out, extract
@@ -331,20 +332,24 @@ ss_85_1p89v_high, 0.37 dB there at vcm 1.3 V, a project corner).
 Over 500 samples of the extracted netlist with a seed other than CI's
 (``make mc500 SEED=4242``) the block gives 2.431 mV of offset sigma and a
 mean of +0.071 mV (3sigma span -7.223 to +7.365 mV), against the 2.591 mV
-the sizer predicts. The block of e69b661 gave 2.502 mV with the same seed,
+the sizer predicts for the layout view. The block of e69b661 gave 2.502 mV with the same seed,
 against 2.362 mV predicted.
 
 IHP SG13G2
 ----------
 
 ``python3 -m tayfin size --kit ihp`` writes ``design/ihp/ctle.sizes.toml``:
-32 fingers of 4.5 um at L = 0.18 um, 28 tail fingers, loads of two units of
-4 by 7.9 um, RS of 4 by 11 um and four MIM units of 12 um, with a predicted
-offset sigma of 3.42 mV and a smallest margin of 14.2 % (peaking at
-vcm - 100 mV, schematic view). Its pair counts are held to multiples of 16
-as on SKY130, since the IHP pair row is to be drawn the same way; with
-counts in steps of 4 the run before chose 16 fingers. The split 4.5x32 is
-interior (stage bandwidth 3.643 GHz against 3.552 and 3.378 GHz beside
+32 fingers of 4.5 um at L = 0.25 um, 28 tail fingers, loads of four units of
+4 by 15.5 um, RS of 4 by 10.8 um and six MIM units of 10 um, with a
+smallest margin of 13.7 % (flatness at vcm +-100 mV, layout view). The
+predicted offset sigma is 3.02 mV in the layout view and 3.33 mV in the
+schematic view, where the pair term is 1.18 mV against 0.84 mV, because IHP
+draws one length spread for a whole instance. The design before the
+schematic view took the instances table (32 x 4.5 um at L = 0.18 um, loads
+of two units of 7.9 um) gives 4.07 mV in the schematic view, past the
+4.0 mV design target. Its pair counts are held to multiples of 16 as on
+SKY130, since the IHP pair row is to be drawn the same way. The split 4.5x32
+is interior (stage bandwidth 3.495 GHz against 3.436 and 3.192 GHz beside
 it). The rows come
 from ``signoff/ctle_ihp.toml``, which holds the project's own rows for IHP
 with vcm at 0.8 and 1.0 V. IHP has no layout yet, so its layout view carries

@@ -130,7 +130,11 @@ def spec_corners(kit, root: Path | str = ".", project: bool = True) -> list[Spec
 
 def spec_corner(kit, root: Path | str, name: str) -> SpecCorner:
     """One corner of the specification or the project, by name."""
-    found = next((entry for entry in spec_corners(kit, root) if entry.name == name), None)
+    return named(spec_corners(kit, root), name)
+
+
+def named(corners: list, name: str) -> SpecCorner:
+    found = next((entry for entry in corners if entry.name == name), None)
     if found is None:
         raise ConfigError(f"the specification has no corner {name}")
     return found
@@ -147,10 +151,7 @@ def bench_corners(kit, root: Path | str = ".", project: bool = True) -> list[Spe
 
 
 def bench_corner(kit, root: Path | str, name: str) -> SpecCorner:
-    found = next((entry for entry in bench_corners(kit, root) if entry.name == name), None)
-    if found is None:
-        raise ConfigError(f"the specification has no corner {name}")
-    return found
+    return named(bench_corners(kit, root), name)
 
 
 # Rows

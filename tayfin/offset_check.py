@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, config, kits, offset, schematic, sizer, sizes as sizes_file, spice
+from . import candidates, characterise, config, kits, offset, schematic, sizer, sizes as sizes_file, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "offset_check"
@@ -379,7 +379,7 @@ def run(cases=CASES, root: Path | str = ROOT, work: Path | str = WORK, jobs: int
         bench = bench_path.read_text()
     except FileNotFoundError:
         raise OffsetCheckError(f"{bench_path} is missing") from None
-    context = sizer.context(KIT, root)
+    context = candidates.context(KIT, root)
     progress(f"offset check at {found.name}: {found.process}, {found.temp:g} C, {found.vdd:g} V, "
              + ", ".join(f"{key} {value:g}" for key, value in found.params.items())
              + "; " + ", ".join(f"{name} {count} samples from seed {FIRST_SEED}" for name, count in counts.items()))

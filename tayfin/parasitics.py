@@ -79,7 +79,7 @@ def relative(path: Path, root: Path) -> str:
 
 
 def write(root: Path, source: Path, sizes_path: Path, out: Path) -> dict:
-    from . import kits, sizer, sizes
+    from . import candidates, kits, sizes
 
     # read the extraction
     try:
@@ -96,7 +96,7 @@ def write(root: Path, source: Path, sizes_path: Path, out: Path) -> dict:
     # take the rows of the drawn sizes, along which the sizer scales the wiring
     drawn = sizes.read(sizes_path)
     kit = kits.kit(drawn.kit)
-    pair, tail = sizer.rows(kit, sizer.SPACES[kit.design], drawn.devices["M1"].l, drawn.devices["M1"].fingers,
+    pair, tail = candidates.rows(kit, candidates.SPACES[kit.design], drawn.devices["M1"].l, drawn.devices["M1"].fingers,
                             drawn.devices["M3"].fingers)
     header = (
         f"# Wiring capacitance of the drawn CTLE, {kit.design}\n"

@@ -11,9 +11,6 @@ from .candidates import (OFFSET, OFFSET_TARGET_MV, Biased, Context, Point, Sizer
                          correction, split_labels, stages, subset)
 from .offset import offset_terms
 
-# the wiring generator and the offset check take these from here
-from .candidates import SPACES, context, pair_unit, read_wiring, rows
-
 # least VDS - VDSAT of the tails and the pair at every corner, VDSAT taken as 2 ID/gm
 HEADROOM_V = 0.0
 

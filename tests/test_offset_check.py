@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import kits, offset_check, signoff_sim, sizer, sizes, spice
+from tayfin import candidates, kits, offset_check, signoff_sim, sizer, sizes, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "offset_check" / "pytest"
@@ -261,7 +261,7 @@ def test_injected_netlist_sinks_on_the_m1_side(tmp_path):
 def test_case_degeneration_is_near_its_target(name):
     path = ROOT / "tests" / "cases" / f"{name}.sizes.toml"
     assert not {"prediction", "search", "tables"} & set(tomllib.loads(path.read_text()))
-    found = sizer.predict(sizer.context("sky130", ROOT), sizes.read(path), layout=False)
+    found = sizer.predict(candidates.context("sky130", ROOT), sizes.read(path), layout=False)
     degeneration = found.figures["tt_27"]["degeneration"]
     print(f"\n{name}: D {degeneration:.3f}")
     assert abs(degeneration - TARGETS[name]) <= 0.15
