@@ -72,7 +72,7 @@ File                Axes                                         Quantities     
                                                                  no-gain flag, model-only Cgg
 ``mismatch.npz``    L (6), finger width (6), bias (2), VGS       ID/W, sigma and mean of dVGS and of     206 kB      134 kB
                                                                  dI/I
-``instances.npz``   L (6), finger width (6), fingers (5), bias   as ``mismatch``                         964 kB      IHP_SIZE
+``instances.npz``   L (6), finger width (6), fingers (5), bias   as ``mismatch``                         964 kB      659 kB
                     (2), VGS
 ``resistors.npz``   width (5 or 4), length (4)                   R, sigma and mean of dR/R, head R,      15 kB       3 kB
                                                                  sigma of the head and body parts
@@ -822,6 +822,7 @@ Run                                                                SKY130      I
 =================================================================  ==========  ==========
 ``tayfin char --kit <kit> --table splits --jobs 3`` (420 runs)     479 s       49 s
 ``tayfin char --kit <kit> --table passives --jobs 3``              2.2 s       1.8 s
+``tayfin char --kit <kit> --table instances`` (180 runs)           686 s       500 s
 ``tayfin char --kit <kit> --table gmid --jobs 8`` (42 runs)        34 s        25 s
 Its short form, ``taskset -c 0,1`` and ``--jobs 2`` (4 runs)       7.2 s       2.4 s
 ``tayfin char --kit <kit> --table junctions --jobs 4`` (42 runs)   62 s        20 s
@@ -829,7 +830,8 @@ Its short form, ``--short --table junctions --jobs 4`` (4 runs)    7.6 s       4
 Whole short form, ``taskset -c 0,1 tayfin char --short``           27.6 s      7.2 s
 =================================================================  ==========  ==========
 
-The runs shared the machine's 8 cores with other work. The whole short form
+The runs shared the machine's 8 cores with other work. The instances runs
+took 3 jobs on SKY130 and 2 on IHP. The whole short form
 was timed before the split lengths and the passives were added, and the
 other tables were last rebuilt in full with 83 runs for SKY130 and 82 for
 IHP besides the splits. Magic draws and
