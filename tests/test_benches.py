@@ -1,9 +1,7 @@
 # Bench arithmetic tests
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +17,7 @@ CORNER = {"vdd": 1.8, "vcm": 1.2, "cload": 50e-15, "ibias": 100e-6, "vid": 0.2}
 CHANNEL_LOSS_DB = 8.0
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = spice.SimulationError
 
 
 def read_figures(text):
@@ -40,20 +37,7 @@ def run_deck(deck, netlist, folder, params=CORNER):
     title, body = deck.read_text().split("\n", 1)
     header = [f".param {name}={value}" for name, value in params.items()]
     header += [".temp 27", f'.include "{netlist}"']
-    (folder / "deck.sp").write_text("\n".join([title, *header, body]))
-
-    # Keep the user's own start-up file out of the run
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed on {deck.name}: " + "; ".join(errors or [log[-400:]]))
-    return read_figures(log)
+    return read_figures(spice.run_deck(folder, "\n".join([title, *header, body]), "set num_threads=1\n"))
 
 
 def case_values(path):
