@@ -14,7 +14,7 @@ DECK = Path("benches") / "sky130" / "noise.sp"
 SPECTRUM = "noise_density.txt"
 LOW, HIGH = 1e6, 2e9
 FIGURES = ("vn_in_mvrms", "vn_in_100meg_nv")
-CORNER = {"vdd": 1.8, "vcm": 1.2, "cload": 50e-15, "ibias": 100e-6, "vid": 0.2}
+CORNER = "tt_27"
 
 # The hand calculation sits a tenth of the degeneration zero down (290 MHz for the layout, 364 MHz
 # for the schematic), where CS moves the impedance between the sources by under 1 %. Flicker is
@@ -129,13 +129,24 @@ class Bench:
     folder: Path
 
 
+def bench_parameters(root: Path | str = ".", corner: str = CORNER) -> dict:
+    """The supply and bench parameters of a corner of the specification."""
+    try:
+        found = config.bench_corner(kits.kit("sky130"), root, corner)
+    except config.ConfigError as error:
+        raise NoiseError(str(error)) from None
+    return {"vdd": found.vdd, **found.params}
+
+
 def run_bench(netlist: Path, folder: Path, process: str | None = "tt", temperature: float = 27,
-              params: dict = CORNER, root: Path | str = ".") -> Bench:
-    """The noise bench on a netlist in plain ngspice; process None leaves the models out."""
+              params: dict | None = None, root: Path | str = ".") -> Bench:
+    """The noise bench on a netlist in plain ngspice, with tt_27's parameters unless given;
+    process None leaves the models out."""
     netlist, folder = Path(netlist).resolve(), Path(folder)
     if not netlist.is_file():
         raise NoiseError(f"netlist {netlist} is missing (make netlist writes the block's)")
     kit = kits.kit("sky130")
+    params = bench_parameters(root) if params is None else params
     print(f"running the noise bench on {netlist.name} in {folder}")
 
     # put what signoff would supply between the title and the body
@@ -175,7 +186,7 @@ class Point:
     dc_gain: float
 
 
-def operating_point(root: Path | str = ".", corner: str = "tt_27") -> Point:
+def operating_point(root: Path | str = ".", corner: str = CORNER) -> Point:
     """The half circuit of the committed sizes at one corner of the specification, as its schematic:
     the bias point from the gmid table, with the drawn split's gm, gmb and gds from the split table."""
     root = Path(root)
@@ -292,7 +303,7 @@ def hand_terms(point: Point, pair: DeviceNoise, tail: DeviceNoise) -> dict:
     }
 
 
-def hand(root: Path | str, folder: Path, corner: str = "tt_27", frequency: float = HAND_FREQUENCY) -> Hand:
+def hand(root: Path | str, folder: Path, corner: str = CORNER, frequency: float = HAND_FREQUENCY) -> Hand:
     root, folder = Path(root), Path(folder)
     point = operating_point(root, corner)
     found = sizes.read(root / "design" / "sky130" / "ctle.sizes.toml").devices
@@ -345,7 +356,7 @@ def plot(root: Path | str = ".", out: Path | str | None = None, run: Path | str 
     # draw every corner, the typical one on top
     canvas, axes = plt.subplots(figsize=(6.5, 4.2))
     for corner, (frequency, density) in found.items():
-        typical = corner == "tt_27"
+        typical = corner == CORNER
         axes.plot(frequency, density * 1e9, color="black" if typical else None, linewidth=2 if typical else 0.8,
                   label=f"{corner}, {integrate(frequency, density) * 1e3:.3f} mVrms", zorder=3 if typical else 2)
     axes.set_xscale("log")

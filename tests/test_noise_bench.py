@@ -66,7 +66,7 @@ def reference_rms(values, low=noise.LOW, high=noise.HIGH, temperature=27.0):
     return math.sqrt(white + shaped * corner * (math.atan(high / corner) - math.atan(low / corner)))
 
 
-def filter_gain(values, frequency, cload=noise.CORNER["cload"]):
+def filter_gain(values, frequency, cload=noise.bench_parameters(ROOT)["cload"]):
     # two RC sections, the second loaded by the bench's capacitor
     s = 2j * math.pi * np.asarray(frequency)
     r, c = values["rfilter"], values["cfilter"]
