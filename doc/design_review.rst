@@ -585,21 +585,21 @@ Each figure below names the run that made it.
        40 samples of the sign-off run give 2.302 mV extracted.
    * - R3
      - Wall time of ``taskset -c 0,1 make test``, with the time of each stage
-     - 1541 s: netlist and layout 1 s, pytest 426 s (unit tests, the short
-       characterisation of both kits with its drawn splits and junctions,
-       the second simulations, the Magic gate extraction, the split stage,
-       the hand sizing runs, the offset check, the noise and eye second
-       calculations, the gradient study with its per-finger simulation and
-       ``tayfin predict`` in both views), sign-off run 1097 s (the sizer's
-       rebuilt sizes in both views in 250 s of processor time, DRC, LVS,
-       PEX, 15 corners of five benches with the vcm points and 40 offset
-       samples in 775 s, most of it the transient bench, the goal and six
-       faults in 70 s), schematic rows 17 s. Measured inside
-       ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
-       the interleaved block (4d26465 with its guides, 981fbf0), which took
-       1553 s with its installs. The extracted netlist holds 3339 resistors,
-       against 4955 on e69b661, whose run took 1798 s (sign-off run 1432 s,
-       spec rows 1124 s).
+     - 1933 s: netlist and layout 1 s, pytest 631 s (unit tests, the short
+       characterisation of both kits with its drawn splits, junctions and
+       instances, the second simulations, the Magic gate extraction, the
+       split stage, the hand sizing runs, the offset check with 200 samples
+       of its D 4 case, the noise and eye second calculations, the gradient
+       study with its per-finger simulation, ``tayfin predict`` in both
+       views and the IHP sizer), sign-off run 1282 s (the sizer's rebuilt
+       sizes, the wiring written from ``signoff extract``, DRC, LVS, PEX,
+       15 corners of five benches with the vcm points and 40 offset samples
+       in 942 s, most of it the transient bench, the goal and six faults in
+       86 s), schematic rows 19 s. Measured with ``HOME=<empty folder>
+       taskset -c 0,1 make test JOBS=2`` on a clean clone of 9c78dc8. The
+       interleaved block before the offset model took its two views
+       (981fbf0) took 1541 s, with pytest 426 s and the sign-off run
+       1097 s.
    * - C1
      - Largest flatness spread over the corners, extracted netlist, with its
        corner
