@@ -9,8 +9,8 @@ zero and the amount of peaking. M5 takes the reference current at ``ibias``
 and the tails M3 and M4 mirror it. M1 (gate ``inp``) drives ``outn`` and M2
 (gate ``inn``) drives ``outp``, so ``outp`` is in phase with ``inp``.
 
-This guide works the small-signal equations of the stage by hand for the
-hand-sized block, whose sizes are kept in
+This guide sizes the stage from its small-signal equations in closed form,
+without the sizer. Those sizes are kept in
 ``tests/cases/ctle_hand.sizes.toml``. It shows why those sizes met the
 specification and where the calculation is weakest. The block in
 ``design/sky130/ctle.sizes.toml`` is now the sizer's (user guide "CTLE

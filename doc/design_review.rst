@@ -520,7 +520,8 @@ concrete input. D8 and P3 of the table above came from the same reading.
        or garbled ``spec/values.csv`` or ``spec/table.md``, on a non-finite
        value, on a row not measured and on an exit that does not match the
        rows it reports missed. A missed row alone is returned.
-     - ``tests/test_signoff_sim.py``, on hand-written folders and three
+     - ``tests/test_signoff_sim.py``, on the fixture folders of
+       ``tests/cases/signoff_sim/`` and three
        one-corner runs (a missed row passes, a deck line ngspice ignored
        fails, a place not run fails).
    * - T4

@@ -196,27 +196,31 @@ def intercept(gm, gm3, noise):
 def mismatch_deck(kit: kits.Kit, corner: kits.Corner, length: float, finger: float, seed: int, grid: Grid,
                   title: str) -> str:
     """Pairs whose sides are rows of single-finger instances, as Magic extracts a device."""
-    side = [kit.mos(f"f{index}", "{drain} g 0 b", finger, length) for index in range(kit.fingers_per_side)]
+    def side(node: str) -> list[str]:
+        return [kit.mos(f"{node}f{index}", f"{node} g 0 b", finger, length) for index in range(kit.fingers_per_side)]
+
     return pair_deck(kit, corner, side, SAMPLES, seed, grid, title, FINGER_ABSTOL)
 
 
 def instance_deck(kit: kits.Kit, corner: kits.Corner, length: float, finger: float, count: int, seed: int,
                   grid: Grid, title: str) -> str:
     """Pairs whose sides are one instance of count fingers each, as a schematic draws a device."""
-    return pair_deck(kit, corner, [kit.mos("w", "{drain} g 0 b", finger * count, length, count)], INSTANCE_SAMPLES,
-                     seed, grid, title, INSTANCE_ABSTOL)
+    def side(node: str) -> list[str]:
+        return [kit.mos(f"{node}w", f"{node} g 0 b", finger * count, length, count)]
+
+    return pair_deck(kit, corner, side, INSTANCE_SAMPLES, seed, grid, title, INSTANCE_ABSTOL)
 
 
-def pair_deck(kit: kits.Kit, corner: kits.Corner, side: list[str], samples: int, seed: int, grid: Grid,
-              title: str, abstol: float) -> str:
+def pair_deck(kit: kits.Kit, corner: kits.Corner, side, samples: int, seed: int, grid: Grid, title: str,
+              abstol: float) -> str:
+    """Pairs of sides side(node), each side's drain node behind its own ammeter."""
     devices, saves = [], []
     for sample in range(samples):
         for letter in "ab":
             node = f"d{sample}{letter}"
             devices.append(f"V{node} d {node} 0")
             saves.append(f".save i(v{node})")
-            for line in side:
-                devices.append(f"X{node}" + line[1:].replace("{drain}", node))
+            devices += side(node)
     return template("mismatch.sp").substitute(
         title=title, models="\n".join(kit.model_lines(corner.process, mismatch=True)), temp=f"{corner.temp:g}",
         seed=seed, abstol=f"{abstol:g}",

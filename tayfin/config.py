@@ -81,6 +81,11 @@ class SpecCorner:
         return self.process, self.temp, self.res, self.cap, self.hbt
 
     @property
+    def bench_parameters(self) -> dict:
+        """The supply and the parameters signoff gives a bench at this corner."""
+        return {"vdd": self.vdd, **self.params}
+
+    @property
     def label(self) -> str:
         parts = [self.process, f"{self.temp:g}", self.res, self.cap] + ([self.hbt] if self.hbt else [])
         return "_".join(parts)

@@ -129,15 +129,6 @@ class Bench:
     folder: Path
 
 
-def bench_parameters(root: Path | str = ".", corner: str = CORNER) -> dict:
-    """The supply and bench parameters of a corner of the specification."""
-    try:
-        found = config.bench_corner(kits.kit("sky130"), root, corner)
-    except config.ConfigError as error:
-        raise NoiseError(str(error)) from None
-    return {"vdd": found.vdd, **found.params}
-
-
 def run_bench(netlist: Path, folder: Path, process: str | None = "tt", temperature: float = 27,
               params: dict | None = None, root: Path | str = ".") -> Bench:
     """The noise bench on a netlist in plain ngspice, with tt_27's parameters unless given;
@@ -146,7 +137,11 @@ def run_bench(netlist: Path, folder: Path, process: str | None = "tt", temperatu
     if not netlist.is_file():
         raise NoiseError(f"netlist {netlist} is missing (make netlist writes the block's)")
     kit = kits.kit("sky130")
-    params = bench_parameters(root) if params is None else params
+    if params is None:
+        try:
+            params = config.bench_corner(kit, root, CORNER).bench_parameters
+        except config.ConfigError as error:
+            raise NoiseError(str(error)) from None
     print(f"running the noise bench on {netlist.name} in {folder}")
 
     # put what signoff would supply between the title and the body

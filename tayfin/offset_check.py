@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import candidates, characterise, config, kits, offset, schematic, sizer, sizes as sizes_file, spice
+from . import candidates, characterise, config, kits, schematic, sizer, sizes as sizes_file, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "offset_check"
@@ -61,7 +61,7 @@ def corner(kit: kits.Kit, root: Path, name: str = CORNER) -> config.SpecCorner:
     return chosen
 
 
-def model_lines(kit: kits.Kit, found: characterise.SpecCorner, mismatch: bool) -> list[str]:
+def model_lines(kit: kits.Kit, found: config.SpecCorner, mismatch: bool) -> list[str]:
     """The switches and includes signoff writes at a corner, with the mismatch switch on for a sample."""
     if kit.name != "sky130":
         raise OffsetCheckError(f"the offset check runs on sky130 only, not {kit.name}")
@@ -120,7 +120,7 @@ def bench_body(text: str) -> tuple[list[str], list[str]]:
     return body[:ends[0]], body[ends[0]:]
 
 
-def deck(title: str, models: list[str], found: characterise.SpecCorner, cell: Path, bench: str,
+def deck(title: str, models: list[str], found: config.SpecCorner, cell: Path, bench: str,
          seed: int | None = None, injected: dict | None = None) -> str:
     before, after = bench_body(bench)
     lines = [f"* {title}", *models]
@@ -464,7 +464,7 @@ def main(argv=None) -> int:
     start = time.monotonic()
     try:
         results = run(arguments.cases, ROOT, arguments.work, arguments.jobs, arguments.samples)
-    except (OffsetCheckError, spice.SimulationError, sizer.SizerError, offset.OffsetError, sizes_file.SizesError,
+    except (OffsetCheckError, spice.SimulationError, candidates.SizerError, sizes_file.SizesError,
             schematic.SchematicError, kits.KitError, characterise.CharacterisationError) as error:
         print(f"offset check failed: {error}", file=sys.stderr)
         return 1

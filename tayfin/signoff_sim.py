@@ -1,7 +1,6 @@
 """Runs of signoff sim."""
 
 import csv
-import math
 import re
 import shutil
 import subprocess
@@ -155,12 +154,7 @@ def read_values(path: Path) -> dict:
         if len(line) != len(VALUES_HEADER):
             raise SignoffSimError(f"{path}, line {number}: {len(line)} fields, not {len(VALUES_HEADER)}")
         row, where, text = line[:3]
-        try:
-            value = float(text)
-        except ValueError:
-            raise SignoffSimError(f"{path}, line {number}: {row} at {where} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise SignoffSimError(f"{path}, line {number}: {row} at {where} is {value}")
+        value = spice.number(text, f"{path}, line {number}: {row} at {where}", SignoffSimError)
         values.setdefault((row, where), []).append(value)
     return values
 

@@ -36,21 +36,24 @@ _ERROR = re.compile(
 FIGURE_LINE = re.compile(r"^([A-Za-z_@][\w.@\[\]]*)\s*=\s*(\S+)")
 
 
+def number(text: str, what: str, error=ValueError) -> float:
+    """A finite number; anything else raises error, naming what it is."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is {value}, not finite")
+    return value
+
+
 def read_figures(text: str, error=ValueError) -> dict:
     """Every "name = number" line of a bench's output; an unparsed or non-finite number raises."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise error(f"unparsed figure: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise error(f"non-finite figure: {line.strip()}")
-        figures[name] = number
+        if match:
+            figures[match[1]] = number(match[2], f"figure {line.strip()!r}", error)
     return figures
 
 

@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import spice
+from tayfin import config, kits, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "sky130"
 CASES = ROOT / "tests" / "cases"
 
-CORNER = {"vdd": 1.8, "vcm": 1.2, "cload": 50e-15, "ibias": 100e-6, "vid": 0.2}
+# the benches' supply and parameters at tt_27, as signoff supplies them
+CORNER = config.bench_corner(kits.kit("sky130"), ROOT, "tt_27").bench_parameters
 CHANNEL_LOSS_DB = 8.0
 
 

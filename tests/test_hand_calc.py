@@ -120,14 +120,7 @@ def read_table(text: str, title: str) -> dict[str, dict[str, str]]:
 def table_number(table: dict[str, dict[str, str]], row: str, column: str) -> float:
     if row not in table:
         raise HandCalcError(f"row '{row}' is missing")
-    text = table[row].get(column, "")
-    try:
-        value = float(text)
-    except ValueError:
-        raise HandCalcError(f"row '{row}', column '{column}' holds {text!r}, not a number") from None
-    if not np.isfinite(value):
-        raise HandCalcError(f"row '{row}', column '{column}' is not finite")
-    return value
+    return spice.number(table[row].get(column, ""), f"row '{row}', column '{column}'", HandCalcError)
 
 
 def predictions(text: str) -> Response:
@@ -164,14 +157,7 @@ def run_deck(netlist: Path, folder: Path) -> tuple[dict[str, float], np.ndarray,
         raise HandCalcError(str(error)) from None
 
     # Read the printed operating point
-    figures = {}
-    for line in log.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise HandCalcError(f"unparsed figure in {folder}: {line.strip()}") from None
+    figures = spice.read_figures(log, HandCalcError)
 
     # Read the AC sweep
     data_path = folder / AC_DATA

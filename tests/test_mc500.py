@@ -48,8 +48,8 @@ def test_a_missing_sample_fails(tmp_path):
 
 @pytest.mark.parametrize("text, error, says", [
     ("diff_gain = 1\n", mc500.MonteCarloError, "prints no vos_mv"),
-    ("vos_mv = abc\n", signoff_sim.SignoffSimError, "unparsed"),
-    ("vos_mv = nan\n", signoff_sim.SignoffSimError, "non-finite"),
+    ("vos_mv = abc\n", signoff_sim.SignoffSimError, "not a number"),
+    ("vos_mv = nan\n", signoff_sim.SignoffSimError, "nan, not finite"),
     ("vos_mv = 1\nvos_mv = 2\n", signoff_sim.SignoffSimError, "vos_mv printed twice"),
 ])
 def test_a_garbled_sample_fails(tmp_path, text, error, says):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayfin import noise
+from tayfin import config, kits, noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -66,7 +66,7 @@ def reference_rms(values, low=noise.LOW, high=noise.HIGH, temperature=27.0):
     return math.sqrt(white + shaped * corner * (math.atan(high / corner) - math.atan(low / corner)))
 
 
-def filter_gain(values, frequency, cload=noise.bench_parameters(ROOT)["cload"]):
+def filter_gain(values, frequency, cload=config.bench_corner(kits.kit("sky130"), ROOT, "tt_27").params["cload"]):
     # two RC sections, the second loaded by the bench's capacitor
     s = 2j * math.pi * np.asarray(frequency)
     r, c = values["rfilter"], values["cfilter"]

@@ -108,8 +108,8 @@ def test_a_missing_value_fails(tmp_path):
 
 @pytest.mark.parametrize("text, says", [
     ("peak_ghz = 2.5\npeak_ghz = 2.6\n", "printed twice"),
-    ("peak_ghz = nan\n", "non-finite"),
-    ("peak_ghz = 2.5x\n", "unparsed"),
+    ("peak_ghz = nan\n", "nan, not finite"),
+    ("peak_ghz = 2.5x\n", "not a number"),
 ])
 def test_garbled_figures_fail(tmp_path, text, says):
     folder = copy(tmp_path)
