@@ -15,7 +15,8 @@ LAYOUT = build/layout/ctle.gds
 CONFIG = signoff/ctle_$(KIT).toml
 
 .PHONY: ctle sizes schematic netlist layout signoff check-schematic pytest test clean char char-short plots check-char \
-	check-vip3 check-gate-magic check-split check-offset char-splits crossings mc500 gradient parasitics
+	check-vip3 check-gate-magic check-split check-offset char-splits crossings mc500 gradient parasitics \
+	check-dummies
 
 # main job: build the block and sign it off
 ctle: netlist layout signoff
@@ -59,15 +60,23 @@ $(SIZED): tayfin/sizer.py tayfin/candidates.py tayfin/offset.py tayfin/writer.py
 	    $(CONFIG)
 	$(PYTHON) -m tayfin size --kit $(KIT) --out $(SIZED)
 
-# Wiring of the drawn block from its extraction, into build/. The sign-off run holds the
-# committed design/$(KIT)/ctle.parasitics.toml equal to it. Extraction logs go to their own
-# folder because signoff extract empties its --out folder, by default the sign-off run's.
+# Extracted netlist of the drawn block. Extraction logs go to their own folder because
+# signoff extract empties its --out folder, by default the sign-off run's.
 EXTRACTED = build/extracted/ctle.spice
+$(EXTRACTED): $(LAYOUT) $(NETLIST) $(CONFIG)
+	signoff extract $(CONFIG) -j $(JOBS) --out build/parasitics/extract
+	test -s $(EXTRACTED)
+
+# Wiring of the drawn block from its extraction, into build/. The sign-off run holds the
+# committed design/$(KIT)/ctle.parasitics.toml equal to it.
 PARASITICS = build/parasitics/ctle.parasitics.toml
 parasitics: $(PARASITICS)
-$(PARASITICS): $(LAYOUT) $(NETLIST) $(SIZES) tayfin/parasitics.py tayfin/candidates.py $(CONFIG)
-	signoff extract $(CONFIG) -j $(JOBS) --out build/parasitics/extract
+$(PARASITICS): $(EXTRACTED) $(SIZES) tayfin/parasitics.py tayfin/candidates.py
 	$(PYTHON) -m tayfin.parasitics --kit $(KIT) --netlist $(EXTRACTED) --out $(PARASITICS)
+
+# every dummy of the extracted block on vss; LVS drops a device whose terminals share one net
+check-dummies: $(EXTRACTED)
+	$(PYTHON) -m tayfin.dummies --netlist $(EXTRACTED) --sizes $(SIZES)
 
 # whole sign-off run; only a last line of SIGNOFF PASS is signed off
 signoff: netlist layout sizes parasitics
