@@ -346,8 +346,9 @@ shows a negative height. The ``polarity`` row of the ac bench holds the sign.
 Running it
 ~~~~~~~~~~
 
-The bench is listed in ``signoff/ctle_sky130.toml``, so every ``signoff run``
-measures the ``eye_height`` row at every corner. The runs below were made
+The bench is listed in ``signoff/ctle_sky130.toml``, and every ``signoff run``
+measures the ``eye_height`` row at tt_27, ss_85 and ff_0, the three corners
+that the specification's row names. The runs below were made
 before it was listed, with ``build/tran_work/ctle_tran.toml``, a copy of that
 file with this entry added after the ``cm`` bench, which is the entry the
 configuration now holds:
@@ -400,11 +401,11 @@ Results over the corners
 The figures below are from ``signoff sim build/tran_work/ctle_tran.toml tran
 --out build/tran_work/run -j 3``, run from the project's root on the
 extracted netlist of the block before it was re-sized in both views. On the
-re-sized block the sign-off run gives an eye height of 295.5 mV at worst, at
-ss_85_1p71v_low. The last two columns hold the eye height against 2 vid
-times the DC gain, with ``dc_gain_db`` from ``signoff sim
-build/tran_work/ctle_tran.toml ac --out build/tran_work/run_ac -j 3`` on the
-same netlist.
+re-sized block the sign-off run, which takes tt_27, ss_85 and ff_0, gives an
+eye height of 326.0 mV at worst, at ff_0. The last two columns hold the eye
+height against 2 vid times the DC gain, with ``dc_gain_db`` from ``signoff
+sim build/tran_work/ctle_tran.toml ac --out build/tran_work/run_ac -j 3`` on
+the same netlist.
 
 =================  =============  ============  ============  ===========  ======
 Corner             eye_height_mv  eye_width_ui  eye_delay_ui  2 vid A_DC   Gap
