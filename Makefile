@@ -154,6 +154,8 @@ pytest: netlist layout
 test:
 	@t=$$(date +%s); $(MAKE) --no-print-directory netlist layout && \
 	    echo "== netlist and layout: $$(($$(date +%s) - t)) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory check-dummies && \
+	    echo "== dummies: $$(($$(date +%s) - t)) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory pytest && \
 	    echo "== pytest: $$(($$(date +%s) - t)) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory signoff && \

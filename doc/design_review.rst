@@ -468,6 +468,12 @@ Review of the sized block
      - A ``[[rebuilt]]`` entry of ``signoff/ctle_sky130.toml``;
        ``tests/test_parasitics.py`` and ``tests/test_sizer.py`` with a
        missing and a garbled file.
+   * - D10
+     - The middle pair dummy floated on a net of its own, which LVS drops.
+     - low
+     - A metal1 stub ties it to the vss shield under the row.
+     - ``make check-dummies`` in ``make test``; the ``[[fault]]``
+       ``middle_dummy_floating``.
 
 Review of the tool's checks
 ---------------------------

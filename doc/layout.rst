@@ -64,7 +64,10 @@ image of the row about x = 0 swaps A and B, so any wiring drawn as a mirror
 image gives both devices the same paths. A dummy unit on vss sits at each
 end of the row and one in the middle. The end units therefore have the
 same neighbours as the inner ones, and the middle dummy leaves room for
-the bus crossovers.
+the bus crossovers. Each dummy unit joins its gates, sources and drains at
+its gate strap. The end units reach the guard ring along their straps, and
+the middle unit drops a metal1 stub from the centre of its strap to the
+vss shield under the row.
 
 The pair's finger count must be a multiple of 16, so that both devices
 fill whole groups of eight units. The sizer searches only such counts.
@@ -130,7 +133,12 @@ Checks
 ------
 
 ``signoff run signoff/ctle_sky130.toml`` checks DRC and LVS (with sizes)
-and simulates the extracted block. ``make gradient`` computes the input
+and simulates the extracted block. LVS drops a device whose terminals all
+share one net, so a dummy left floating still matches. ``make
+check-dummies`` therefore reads the extracted netlist and fails unless
+every dummy finger of the pair and tail rows and every dummy load unit has
+all its terminals on vss, and as many of them as the schematic. ``make
+gradient`` computes the input
 offset of threshold gradients across the pair row, as described below, and
 ``tests/test_gradient.py`` holds the built layout to its limits.
 
@@ -198,11 +206,11 @@ takes the larger side:
 Coupling                               e69b661   Now
 =====================================  ========  ========
 s1 to s2                               118.0     80.7
-s1 to vss                              100.5     95.3
-s2 to vss                              98.3      97.0
+s1 to vss                              100.5     95.6
+s2 to vss                              98.3      97.2
 s1 to outn (its own drain)             62.6      70.8
 s2 to outp (its own drain)             64.0      71.4
-s1 or s2 to the other nets             17.9      18.9
+s1 or s2 to the other nets             17.9      18.8
 Source node, half circuit              417.1     348.4
 Output node, half circuit              129.0     155.7
 =====================================  ========  ========
@@ -223,21 +231,21 @@ common-mode figure (``common_mode``) at every corner:
 ====================  ====================  ===================
 Corner                Offset (mV)           Common mode (dB)
 ====================  ====================  ===================
-tt_27                 0.086                 -51.0
-tt_0                  0.084                 -50.8
-tt_85                 0.090                 -51.4
-ss_0                  0.091                 -49.1
-ss_85                 0.097                 -49.5
-ff_0                  0.080                 -53.0
-ff_85                 0.086                 -53.9
-ff_0_1p89v_high       0.077                 -47.6
-ff_0_1p71v_high       0.079                 -48.0
-ff_85_1p71v_high      0.086                 -48.6
-ff_85_1p89v_high      0.084                 -48.4
-ss_0_1p89v_high       0.089                 -48.9
-ss_85_1p89v_high      0.096                 -49.3
-tt_27_1p8v_high       0.086                 -48.5
-ss_85_1p71v_low       0.096                 -55.7
+tt_27                 0.086                 -48.0
+tt_0                  0.084                 -47.9
+tt_85                 0.090                 -48.1
+ss_0                  0.091                 -46.4
+ss_85                 0.097                 -46.6
+ff_0                  0.080                 -49.9
+ff_85                 0.086                 -50.1
+ff_0_1p89v_high       0.077                 -45.3
+ff_0_1p71v_high       0.079                 -45.6
+ff_85_1p71v_high      0.086                 -46.1
+ff_85_1p89v_high      0.084                 -45.8
+ss_0_1p89v_high       0.089                 -46.2
+ss_85_1p89v_high      0.096                 -46.4
+tt_27_1p8v_high       0.086                 -46.0
+ss_85_1p71v_low       0.096                 -51.2
 ====================  ====================  ===================
 
 The offset row's limit is 0.5 mV; the layout's own design target is
@@ -245,6 +253,13 @@ The offset row's limit is 0.5 mV; the layout's own design target is
 ``signoff/ctle_sky130.toml``. On e69b661 the offset was 0.482 mV at
 ss_85_1p71v_low. The common-mode limit is -40 dB; e69b661 gave -44.7 dB at
 ff_0_1p89v_high.
+
+The common-mode figure comes from the resistance of the wiring as Magic
+reduces it. Extracted with capacitance only, the block gives -51.3 dB at
+ff_0_1p89v_high. Magic does not extract one GDS the same way twice: the
+resistor networks keep their size, but device terminals land on different
+nodes, and seven runs of ``signoff sim signoff/ctle_sky130.toml cm`` gave
+-45.3 to -46.1 dB at ff_0_1p89v_high on this layout.
 
 The gap between the schematic's and the extracted block's peaking at every
 corner is in the user guide "CTLE sizer": -0.36 to +0.44 dB, against

@@ -275,7 +275,7 @@ error is not yet explained.
 
 Every row's worst figure over the corners, with its margin in the row's unit,
 on the extracted netlist (``signoff run signoff/ctle_sky130.toml``, SIGNOFF
-PASS, six of six faults caught) and on the schematic (``make
+PASS, seven of seven faults caught) and on the schematic (``make
 check-schematic``), the vcm rows at 1.1 and 1.3 V:
 
 ====================  ==========  ==========================  ====================  ==========================  ====================
@@ -294,7 +294,7 @@ flatness_vcm          3 dB        2.63 dB (0.37)              ss_85_1p89v_high 1
 offset_sigma          5 mV        2.75 mV (2.25)              tt_27                 2.53 mV (2.47)              tt_27
 offset_3sigma         15 mV       -8.74 mV (6.26)             tt_27                 -7.61 mV (7.39)             tt_27
 offset_systematic     0.5 mV      0.097 mV (0.403)            ss_85                 0.000 mV (0.5)              every corner
-common_mode           -40 dB      -47.6 dB (7.6)              ff_0_1p89v_high       -265 dB (225)               ss_0
+common_mode           -40 dB      -45.3 dB (5.3)              ff_0_1p89v_high       -265 dB (225)               ss_0
 polarity              0.5         1 (0.5)                     every corner          1 (0.5)                     every corner
 area                  20000 um2   11693 um2                                         
 ====================  ==========  ==========================  ====================  ==========================  ====================

@@ -389,6 +389,12 @@ foreach dummy [list $left_dummy $right_dummy] edge [list [expr {$ring_left - 0.1
     rect m1 [expr {min($x1, $edge)}] [expr {$y_pair - 0.665}] [expr {max($x2, $edge)}] [expr {$y_pair - 0.335}]
 }
 
+# Middle dummy down to the vss shield under the row, from the centre of its gate strap
+lassign [dict get $middle_dummy strap] x1 x2
+set centre [grid [expr {($x1 + $x2) / 2.0}]]
+rect m1 [expr {$centre - 0.15}] [expr {$y_shield_in - 0.16}] [expr {$centre + 0.15}] [expr {$y_pair - 0.5}]
+via1_at $centre $y_shield_in
+
 # Input buses across the whole block, inp entering on the left and inn on the right
 set x_port_left [expr {$ring_left - $ring_width - 1.0}]
 set x_port_right [expr {$ring_right + $ring_width + 1.0}]

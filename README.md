@@ -11,7 +11,7 @@ make ctle KIT=sky130
 make test
 ```
 
-`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make mc500` runs the offset bench over 500 samples of the extracted netlist (user guide "Benches"). `make crossings` runs the ac bench at every combination of the specification's ranges outside CI, on the schematic and on the extracted netlist, and writes `doc/crossings.rst`. `make gradient` gives the input offset of a linear and a quadratic threshold gradient across the pair row as drawn, for the old and the new arrangement. The user guide "CTLE layout, SKY130" (`doc/layout.rst`) describes the floorplan, the interleaved pair and loads, the bus crossovers and the source wiring, with the gradient study and the figures of the drawn block. `make test` is the test command. It builds the netlist and the layout, runs pytest, the whole sign-off run and then the schematic-level runs (`make check-schematic`), and prints the time of each of these four stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`, and it fails when a schematic-level run exits non-zero. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
+`make ctle KIT=sky130` builds the schematic netlist and the layout and runs `signoff run signoff/ctle_sky130.toml`. The schematic is written to `build/schematic/` and netlisted from there, and the sign-off run holds the committed `design/sky130/ctle.sch` equal to it, so after a change of sizes you renew the committed file with `python3 -m tayfin schematic --kit sky130 --out design/sky130/ctle.sch`. `make mc500` runs the offset bench over 500 samples of the extracted netlist (user guide "Benches"). `make crossings` runs the ac bench at every combination of the specification's ranges outside CI, on the schematic and on the extracted netlist, and writes `doc/crossings.rst`. `make gradient` gives the input offset of a linear and a quadratic threshold gradient across the pair row as drawn, for the old and the new arrangement. The user guide "CTLE layout, SKY130" (`doc/layout.rst`) describes the floorplan, the interleaved pair and loads, the bus crossovers and the source wiring, with the gradient study and the figures of the drawn block. `make check-dummies` extracts the layout with `signoff extract` and fails unless every dummy of the pair row, the tail row and the loads has all its terminals on `vss` in the extracted netlist, because LVS drops a device whose terminals share one net. `make test` is the test command. It builds the netlist and the layout, runs `make check-dummies`, pytest, the whole sign-off run and then the schematic-level runs (`make check-schematic`), and prints the time of each of these five stages as it finishes. It fails unless the last line of the sign-off run is `SIGNOFF PASS` or `SIGNOFF OPEN`, and it fails when a schematic-level run exits non-zero. CI runs the same command through `.ci/run`, which first installs the Debian packages and the Python package and checks that the EDA tools and the PDK are present. At its end `.ci/run` prints `signoff/pending`.
 
 ## Sign-off
 
@@ -50,7 +50,7 @@ The sizer reads the kit's own device data from `tables/<kit>/`, which `make char
 
 | Path | Contents |
 | --- | --- |
-| `tayfin/` | The Python package: kits, the specification's corners and rows (`config.py`), characterisation (`characterise.py`, with its deck templates in `decks/`), table files, ngspice runs (`spice.py`), runs of `signoff sim` (`signoff_sim.py`), the junction capacitance of multi-finger devices (`junctions.py`), second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer's bias points and half circuits over arrays of candidates (`candidates.py`), the offset model (`offset.py`), the sizer's search and split choice (`sizer.py`), the sizes file and reports it writes (`writer.py`), the checks of the committed sizes against `signoff sim` and of their split (`prediction.py`), the wiring read from an extraction (`parasitics.py`), the offset check (`offset_check.py`), the noise bench's hand calculation (`noise.py`), the eye (`eye.py`), the 500-sample offset run (`mc500.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
+| `tayfin/` | The Python package: kits, the specification's corners and rows (`config.py`), characterisation (`characterise.py`, with its deck templates in `decks/`), table files, ngspice runs (`spice.py`), runs of `signoff sim` (`signoff_sim.py`), the junction capacitance of multi-finger devices (`junctions.py`), second simulations (`crosscheck.py`), gate resistance (`gate.py`, and `gate_magic.py` for its check against Magic), the RF figures (`rf.py`), the study's splits (`study.py`), the split choice (`split.py`), the CTLE half circuit (`ctle.py`), the sizer's bias points and half circuits over arrays of candidates (`candidates.py`), the offset model (`offset.py`), the sizer's search and split choice (`sizer.py`), the sizes file and reports it writes (`writer.py`), the checks of the committed sizes against `signoff sim` and of their split (`prediction.py`), the wiring read from an extraction (`parasitics.py`), the dummies of the extracted block (`dummies.py`), the offset check (`offset_check.py`), the noise bench's hand calculation (`noise.py`), the eye (`eye.py`), the 500-sample offset run (`mc500.py`), the crossings of the specification's ranges (`crossings.py`), plots, the sizes file reader, the schematic writer, a netlist reader and the command line |
 | `tables/sky130/`, `tables/ihp/` | Characterisation tables as compressed NumPy files, written by `make char` |
 | `design/sky130/`, `design/ihp/` | The sizer's sizes files, and for SKY130 the xschem schematic generated from it, the drawn symbol and the wiring of the last extraction |
 | `benches/sky130/` | ngspice decks that `signoff` runs (`ac.sp`, `offset.sp`, `cm.sp`, `noise.sp`, `tran.sp`) and the eye's post script (`eye.py`) |
