@@ -68,8 +68,6 @@ def groups(sizes: sizes_file.Sizes) -> dict:
         nets = sizes_file.NETS[name]
         key = size_key(device.model, device.w, device.l)
         group = found.setdefault(key, Group(key, device.kind, (), 0, set(), [], []))
-        if group.kind != device.kind:
-            raise DummyError(f"{name} has the size of a {group.kind} device but is a {device.kind}")
         if is_dummy(nets):
             group.dummies += (name,)
             group.expected += device.count
