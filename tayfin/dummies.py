@@ -32,7 +32,6 @@ class Device:
 @dataclass
 class Group:
     size: tuple[str, float, float]
-    kind: str
     dummies: tuple[str, ...]
     expected: int
     active: set
@@ -67,7 +66,7 @@ def groups(sizes: sizes_file.Sizes) -> dict:
     for name, device in sizes.devices.items():
         nets = sizes_file.NETS[name]
         key = size_key(device.model, device.w, device.l)
-        group = found.setdefault(key, Group(key, device.kind, (), 0, set(), [], []))
+        group = found.setdefault(key, Group(key, (), 0, set(), [], []))
         if is_dummy(nets):
             group.dummies += (name,)
             group.expected += device.count
